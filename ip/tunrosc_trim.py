@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+"""Types out ip/tunrosc_trim.spice, the 31-unit trim string of one ring stage."""
+import argparse
+from pathlib import Path
+
+# Segment order from the driver end. The common-centroid order keeps the channel
+# capacitance of closed switches behind open MSB units, which makes the carry steps
+# several LSB wide (doc/failures.md), so the string is built LSB first.
+ORDERS = {
+    "centroid": [("4a", 8, 4), ("3a", 4, 3), ("2a", 2, 2), ("1a", 1, 1), ("0", 1, 0),
+                 ("1b", 1, 1), ("2b", 2, 2), ("3b", 4, 3), ("4b", 8, 4)],
+    "lsb_first": [("0", 1, 0), ("1", 2, 1), ("2", 4, 2), ("3", 8, 3), ("4", 16, 4)],
+}
+
+
+def junction(width):
+    area = round(width * 0.29, 4)
+    perimeter = round(2 * width + 0.58, 4)
+    return f"ad={area} as={area} pd={perimeter} ps={perimeter}"
+
+
+def netlist(unit_length, switch_n, switch_p, order="lsb_first"):
+    def node(index):
+        return {0: "near", 31: "far"}.get(index, f"t{index}")
+
+    lines = [
+        "* tunrosc trim string",
+        "* Written by ip/tunrosc_trim.py; edit the script, not this file.",
+        "",
+        ".subckt tunrosc_trim VDD VSS near far TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRIM4_N TRIM3_N TRIM2_N TRIM1_N TRIM0_N",
+    ]
+    start = 0
+    for name, count, bit in ORDERS[order]:
+        half = {"a": " first half", "b": " second half"}.get(name[-1], "")
+        lines += ["", f"* bit {bit}{half}"]
+        for index in range(start, start + count):
+            lines.append(f"xr{index + 1} {node(index)} {node(index + 1)} VSS "
+                         f"sky130_fd_pr__res_high_po w=0.35 l={unit_length}")
+        end = start + count
+        lines.append(f"xsw{name}_n {node(start)} TRIM{bit}_N {node(end)} VSS sky130_fd_pr__nfet_01v8 "
+                     f"w={switch_n} l=0.15 nf=1 {junction(switch_n)}")
+        lines.append(f"xsw{name}_p {node(start)} TRIM{bit} {node(end)} VDD sky130_fd_pr__pfet_01v8 "
+                     f"w={switch_p} l=0.15 nf=1 {junction(switch_p)}")
+        start = end
+    lines += ["", ".ends tunrosc_trim", ""]
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--unit-length", type=float, default=7.0, help="res_high_po unit length, um")
+    parser.add_argument("--switch-n", type=float, default=0.42, help="switch NMOS width, um")
+    parser.add_argument("--switch-p", type=float, default=0.42, help="switch PMOS width, um")
+    parser.add_argument("--order", choices=sorted(ORDERS), default="lsb_first")
+    parser.add_argument("--output", type=Path, default=Path(__file__).with_name("tunrosc_trim.spice"))
+    args = parser.parse_args()
+    args.output.write_text(netlist(args.unit_length, args.switch_n, args.switch_p, args.order))
+
+
+if __name__ == "__main__":
+    main()
