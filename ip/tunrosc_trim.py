@@ -19,7 +19,13 @@ def junction(width):
     return f"ad={area} as={area} pd={perimeter} ps={perimeter}"
 
 
-def netlist(unit_length, switch_n, switch_p, order="lsb_first"):
+# Unit length of each bit, um. The switch residual and the channel capacitance of
+# closed switches make the bits weigh unequally, so each bit's units are set from a
+# 32-code sweep at tt to give equal period steps.
+BIT_LENGTHS = {0: 7.45, 1: 6.23, 2: 5.6, 3: 5.48, 4: 5.99}
+
+
+def netlist(unit_length, switch_n, switch_p, order="lsb_first", bit_lengths=BIT_LENGTHS):
     def node(index):
         return {0: "near", 31: "far"}.get(index, f"t{index}")
 
@@ -33,9 +39,10 @@ def netlist(unit_length, switch_n, switch_p, order="lsb_first"):
     for name, count, bit in ORDERS[order]:
         half = {"a": " first half", "b": " second half"}.get(name[-1], "")
         lines += ["", f"* bit {bit}{half}"]
+        length = (bit_lengths or {}).get(bit, unit_length)
         for index in range(start, start + count):
             lines.append(f"xr{index + 1} {node(index)} {node(index + 1)} VSS "
-                         f"sky130_fd_pr__res_high_po w=0.35 l={unit_length}")
+                         f"sky130_fd_pr__res_high_po w=0.35 l={length}")
         end = start + count
         lines.append(f"xsw{name}_n {node(start)} TRIM{bit}_N {node(end)} VSS sky130_fd_pr__nfet_01v8 "
                      f"w={switch_n} l=0.15 nf=1 {junction(switch_n)}")
@@ -48,13 +55,15 @@ def netlist(unit_length, switch_n, switch_p, order="lsb_first"):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--unit-length", type=float, default=7.0, help="res_high_po unit length, um")
+    parser.add_argument("--unit-length", type=float, default=None,
+                        help="one res_high_po unit length for every bit, um")
     parser.add_argument("--switch-n", type=float, default=0.42, help="switch NMOS width, um")
     parser.add_argument("--switch-p", type=float, default=0.42, help="switch PMOS width, um")
     parser.add_argument("--order", choices=sorted(ORDERS), default="lsb_first")
     parser.add_argument("--output", type=Path, default=Path(__file__).with_name("tunrosc_trim.spice"))
     args = parser.parse_args()
-    args.output.write_text(netlist(args.unit_length, args.switch_n, args.switch_p, args.order))
+    lengths = BIT_LENGTHS if args.unit_length is None else {}
+    args.output.write_text(netlist(args.unit_length, args.switch_n, args.switch_p, args.order, lengths))
 
 
 if __name__ == "__main__":

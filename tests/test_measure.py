@@ -243,3 +243,38 @@ def test_read_single_scale_layout():
 def test_bad_wrdata_raises(name, count, message):
     with pytest.raises(MeasurementError, match=message):
         measure.read_wrdata(CASES / name, count)
+
+
+# period average
+
+@pytest.mark.parametrize("duty", [25.0, 60.0])
+def test_period_average_of_pulse_train(duty):
+    # A current of 5 uA during the high phase only averages to duty times 5 uA.
+    time = random_grid()
+    clock = trapezoid(time, 10e6, duty=duty)
+    current = 5e-6 * clock / VDD
+    average = measure.period_average(time, current, clock, VDD / 2, start=100 * NS)
+    assert average == pytest.approx(duty / 100 * 5e-6, rel=2e-3)
+    assert average != pytest.approx((100 - duty) / 100 * 5e-6, rel=0.05)
+
+
+def test_period_average_skips_start_up_spike():
+    time = random_grid()
+    clock = trapezoid(time, 10e6)
+    current = np.where(time < 150 * NS, 1e-3, 2e-6)
+    average = measure.period_average(time, current, clock, VDD / 2, start=200 * NS)
+    assert average == pytest.approx(2e-6, rel=1e-9)
+
+
+def test_period_average_needs_two_periods():
+    time = random_grid(stop=160 * NS)
+    clock = trapezoid(time, 10e6)
+    with pytest.raises(MeasurementError):
+        measure.period_average(time, np.ones_like(time), clock, VDD / 2)
+
+
+def test_period_average_rejects_length_mismatch():
+    time = random_grid()
+    clock = trapezoid(time, 10e6)
+    with pytest.raises(MeasurementError):
+        measure.period_average(time, np.ones(len(time) - 1), clock, VDD / 2)

@@ -120,6 +120,16 @@ def duty_cycle(time, voltage, threshold, start=0.0):
 
 # edges and pulses
 
+def period_average(time, signal, clock, threshold, start=0.0):
+    """Time average of signal between the first and last rising clock crossing."""
+    rises, _ = _periods(time, clock, threshold, start)
+    time, signal = _waveform(time, signal)
+    inside = (time > rises[0]) & (time < rises[-1])
+    points = np.concatenate(([rises[0]], time[inside], [rises[-1]]))
+    values = np.interp(points, time, signal)
+    return float(np.trapezoid(values, points) / (rises[-1] - rises[0]))
+
+
 def full_swing_edges(time, voltage, vdd, low=0.1, high=0.9):
     time, voltage = _waveform(time, voltage)
     vdd = _scalar(vdd, "vdd")

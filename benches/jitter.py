@@ -1,0 +1,242 @@
+# Period jitter at mid code, an estimate from .noise because ngspice has no periodic noise analysis
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from tunrosc.measure import MeasurementError, crossings, frequency, read_wrdata
+
+BOLTZMANN = 1.380649e-23
+STAGES = (1, 2, 3)
+EDGES = [(stage, edge) for stage in STAGES for edge in ("rise", "fall")]
+SETTLE = 300e-9
+STOP = 900e-9
+
+# The drain and source resistance of the MOS load capacitors leaves a white
+# floor above 1 GHz, so the node noise still grows slowly with the top of the
+# band (about 2 % from 1 GHz to 10 GHz). The inverter cannot follow it.
+TOP_FREQUENCY = "10g"
+
+
+def fail(message):
+    print(f"jitter: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def upstream(stage):
+    return (stage - 2) % 3 + 1
+
+
+def downstream(stage):
+    return stage % 3 + 1
+
+
+def ngspice(work, name, text):
+    (work / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (work / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        fail(f"ngspice exited with {result.returncode}, see {name}.log")
+    for line in log.splitlines():
+        if re.match(r"\s*error", line, re.IGNORECASE) or "aborted" in line:
+            fail(f"{name}.log: {line.strip()}")
+    return log
+
+
+def read_printed(path):
+    values = {}
+    if not path.is_file():
+        fail(f"{path.name} was not written")
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*(\S+)\s*=\s*(\S+)", line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def coupling_resistors(netlist, driver):
+    # coupling string names in the top cell
+    names = []
+    inside = False
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == "tunrosc"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and re.fullmatch(rf"xrc{driver}_\d+", words[0]):
+            names.append(words[0])
+    if not names:
+        fail(f"no coupling resistors xrc{driver}_* in the tunrosc cell")
+    return names
+
+
+def preamble(title, header, netlist):
+    return f"""* tunrosc jitter: {title}
+.include {header}
+.include {netlist}
+
+* supply and mid code
+vsupply vdd 0 {{vdd}}
+vtrim4 trim4 0 {{vdd}}
+vtrim_low trim_low 0 0
+xdut vdd 0 enable trim4 trim_low trim_low trim_low trim_low clk tunrosc
+cclk_wire clk 0 10f
+"""
+
+
+def transient_deck(header, netlist):
+    return preamble("running ring", header, netlist) + f"""
+* enable
+venable enable 0 pwl(0 0 20n 0 21n {{vdd}})
+
+.control
+tran 0.05n {STOP}
+wrdata jitter_tran.txt v(xdut.stage1_in) v(xdut.stage2_in) v(xdut.stage3_in)
+.endc
+.end
+"""
+
+
+def noise_deck(header, netlist, vdd):
+    # Each stage input is held through a 1 MH inductor, so its DC level is set
+    # exactly while the hold adds no noise and opens above a fraction of a hertz.
+    lines = [preamble("each stage frozen at its switching point", header, netlist), """
+* enable and holds
+venable enable 0 {vdd}
+vreference reference 0 0 ac 1
+"""]
+    for stage in STAGES:
+        lines.append(f"lhold{stage} xdut.stage{stage}_in hold{stage} 1e6\n"
+                     f"vhold{stage} hold{stage} 0 0\n")
+    lines.append("\n.control\n")
+
+    for index, (stage, edge) in enumerate(EDGES, start=1):
+        driver = upstream(stage)
+        third = downstream(stage)
+        node = f"xdut.stage{stage}_in"
+        driver_input = 0.0 if edge == "rise" else vdd
+
+        # The third input sits at the far rail, where its stage has no gain, so
+        # the ring stays open for small signals once the holds open.
+        coupling = " + ".join(
+            f"onoise_r.xdut.{name}.{part}_thermal^2"
+            for name in coupling_resistors(netlist, driver)
+            for part in ("rbody", "rhead"))
+        lines.append(f"""
+* stage {stage} {edge}
+alter vhold{driver} dc = {driver_input}
+alter vhold{third} dc = {vdd - driver_input}
+dc vhold{stage} {0.2 * vdd:.4f} {0.6 * vdd:.4f} {0.002 * vdd:.5f}
+meas dc trip find v({node}) when v(xdut.xstage{stage}.edge_b)=v({node})
+alter vhold{stage} dc = $&trip
+op
+let line_current = lhold{stage}#branch
+print v({node}) v(xdut.xstage{stage}.edge_b) v(xdut.n{driver}) v(xdut.trim{driver}_out) v(xdut.en_latched) line_current > jitter_edge{index}_op.txt
+noise v({node}) vreference dec 25 1k {TOP_FREQUENCY} 1
+setplot noise1
+let coupling = {coupling}
+wrdata jitter_edge{index}_noise.txt onoise_spectrum coupling
+destroy all
+""")
+    lines.append(".endc\n.end\n")
+    return "".join(lines)
+
+
+def edge_noise(work, index, stage, edge, vdd, temperature):
+    driver = upstream(stage)
+    point = read_printed(work / f"jitter_edge{index}_op.txt")
+    node = point[f"v(xdut.stage{stage}_in)"]
+    rail = vdd if edge == "rise" else 0.0
+
+    # frozen state checks
+    if abs(point[f"v(xdut.xstage{stage}.edge_b)"] - node) > 0.005:
+        fail(f"stage {stage} {edge}: input is not held at the switching point")
+    if abs(point[f"v(xdut.n{driver})"] - rail) > 0.1 * vdd:
+        fail(f"stage {stage} {edge}: n{driver} is at {point[f'v(xdut.n{driver})']:.3f} V, not at its rail")
+    if point["v(xdut.en_latched)"] < 0.9 * vdd:
+        fail(f"stage {stage} {edge}: the enable latch is not set")
+
+    frequency_hz, (density, coupling) = read_wrdata(work / f"jitter_edge{index}_noise.txt", 2)
+    variance = np.trapezoid(density ** 2 * frequency_hz, np.log(frequency_hz))
+
+    # At the lowest frequency the node is open, so every series resistor shows
+    # its whole 4kTR there. A ratio far from one means the kit resistors are
+    # silent and the estimate is worthless.
+    resistance = (point[f"v(xdut.trim{driver}_out)"] - node) / point["line_current"]
+    expected = 4 * BOLTZMANN * (temperature + 273.15) * resistance
+    ratio = coupling[0] / expected
+    if not 0.9 < ratio < 1.1:
+        fail(f"stage {stage} {edge}: coupling resistor noise is {ratio:.3f} of 4kTR")
+    return node, np.sqrt(variance), ratio
+
+
+def main():
+    work = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+
+    # A command bench gets no .spiceinit, so we write the settings the plain
+    # decks run with: hsa mode for the kit models and a single thread.
+    (work / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+
+    # frozen stages
+    log = ngspice(work, "jitter_noise", noise_deck(header, netlist, vdd))
+    if re.search(r"Using KLU", log):
+        fail("jitter_noise.log: KLU was used, and it gives wrong .noise results")
+    frozen = [edge_noise(work, index, stage, edge, vdd, temperature)
+              for index, (stage, edge) in enumerate(EDGES, start=1)]
+
+    # running ring
+    ngspice(work, "jitter_tran", transient_deck(header, netlist))
+    time, inputs = read_wrdata(work / "jitter_tran.txt", 3)
+    stage2_trip = frozen[EDGES.index((2, "rise"))][0]
+    period = 1 / frequency(time, inputs[1], stage2_trip, start=SETTLE)
+
+    print("jitter: estimate from .noise of each stage frozen at its switching point,"
+          " not a periodic noise analysis", file=sys.stderr)
+    print("stage  edge  trip_v  slope_v_per_us  noise_uv  sigma_ps  resistor_noise_ratio",
+          file=sys.stderr)
+    sigmas = []
+    for (stage, edge), (trip, noise, ratio) in zip(EDGES, frozen):
+        voltage = inputs[stage - 1]
+        times = crossings(time, voltage, trip, edge)
+        times = times[times >= SETTLE]
+        if len(times) < 2:
+            fail(f"stage {stage} {edge}: {len(times)} crossings of {trip:.3f} V after settling")
+        after = np.searchsorted(time, times)
+        slope = np.mean(np.abs(np.diff(voltage)[after - 1] / np.diff(time)[after - 1]))
+        sigma = noise / slope
+        sigmas.append(sigma)
+        print(f"{stage:5d}  {edge:4s}  {trip:6.3f}  {slope * 1e-6:14.2f}  {noise * 1e6:8.1f}"
+              f"  {sigma * 1e12:8.2f}  {ratio:20.4f}", file=sys.stderr)
+
+    # The six crossings a period are taken as independent. Stages share no noise
+    # source, but one node's noise stays correlated for about one RC (a third of
+    # a period), so its rise and fall are not fully independent.
+    sigma_period = np.sqrt(np.sum(np.square(sigmas)))
+    print(f"period {period * 1e9:.3f} ns, period sigma {sigma_period * 1e12:.2f} ps",
+          file=sys.stderr)
+    print(f"period_jitter_pct = {100 * sigma_period / period:.5f}")
+    print(f"edge_jitter_ps = {max(sigmas) * 1e12:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except KeyError as error:
+        fail(f"missing value {error}")
+    except (MeasurementError, ValueError) as error:
+        fail(str(error))

@@ -1,0 +1,113 @@
+"""Runs one ngspice process over a list of trim codes, supplies and temperatures."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from tunrosc.measure import MeasurementError, frequency, read_wrdata
+from tunrosc.trim import bits
+
+FIXTURE = """\
+.param bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
+
+* supplies
+vsupply vdd 0 {vdd}
+vdrive vdrv 0 {vdd}
+
+* enable and trim drivers
+venable_src enable_src 0 pwl(0 0 20n 0 21n {vdd})
+xenable_drv enable_src 0 0 vdrv vdrv enable sky130_fd_sc_hd__buf_1
+vcode4 code4 0 {vdd*bit4}
+vcode3 code3 0 {vdd*bit3}
+vcode2 code2 0 {vdd*bit2}
+vcode1 code1 0 {vdd*bit1}
+vcode0 code0 0 {vdd*bit0}
+xtrim4_drv code4 0 0 vdrv vdrv trim4 sky130_fd_sc_hd__buf_1
+xtrim3_drv code3 0 0 vdrv vdrv trim3 sky130_fd_sc_hd__buf_1
+xtrim2_drv code2 0 0 vdrv vdrv trim2 sky130_fd_sc_hd__buf_1
+xtrim1_drv code1 0 0 vdrv vdrv trim1 sky130_fd_sc_hd__buf_1
+xtrim0_drv code0 0 0 vdrv vdrv trim0 sky130_fd_sc_hd__buf_1
+
+* oscillator
+xdut vdd 0 enable trim4 trim3 trim2 trim1 trim0 clk tunrosc
+
+* toggle flip-flop load and clock wire
+xload clk q_n 0 0 vdd vdd q q_n sky130_fd_sc_hd__dfxbp_1
+cclk_wire clk 0 10f
+"""
+
+BENCH_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__dfxbp_1")
+SETTLE = 300e-9
+STOP = "1.2u"
+
+
+def corner():
+    return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+
+
+def spiceinit(folder):
+    # A command bench gets no .spiceinit, so we write the settings the plain
+    # decks run with: hsa mode for the kit models and a single thread.
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+
+
+def bench_cells(folder):
+    """Copies the kit cells that only the fixture uses into the run folder."""
+    library = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text().lower()
+    text = library.read_text()
+    found = []
+    for cell in BENCH_CELLS:
+        if f".subckt {cell} " in netlist:
+            continue
+        match = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.M | re.S | re.I)
+        if match is None:
+            raise MeasurementError(f"{cell} is not in {library}")
+        found.append(match.group(0))
+    path = folder / "bench_cells.spice"
+    path.write_text("\n".join(found) + "\n")
+    return path
+
+
+def run(points, name):
+    """Frequency in Hz at each (code, vdd, temp) point, all in one ngspice process."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    lines = [f"* tunrosc {name}: frequency at {len(points)} points",
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}", f".include {bench_cells(folder)}",
+             FIXTURE, ".control"]
+    for index, (code, vdd, temp) in enumerate(points):
+        lines += [f"alterparam bit{bit}={value}" for bit, value in bits(code).items()]
+        # reset brings back the header's .temp, so the temperature is set after it
+        lines += [f"alterparam vdd={vdd}", "reset", f"option temp={temp}",
+                  f"tran 0.1n {STOP}", f"wrdata {name}_{index}.txt v(clk)", "destroy all", ""]
+    lines += [".endc", ".end", ""]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines))
+    spiceinit(folder)
+
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or "rror" in text.replace("error_pct", ""):
+        raise MeasurementError(f"ngspice failed in {deck}, see {log}")
+
+    frequencies = []
+    for index, (code, vdd, temp) in enumerate(points):
+        time, (clk,) = read_wrdata(folder / f"{name}_{index}.txt", 1)
+        frequencies.append(frequency(time, clk, vdd / 2, start=SETTLE))
+    return frequencies
+
+
+def main(body):
+    try:
+        body()
+    except (MeasurementError, OSError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

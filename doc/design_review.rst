@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+requirements and the plan. A second round of cases came later from a reading of
+the plan and the specification. Each row below gives the failing case, its
+severity, what was done and the test or run that covers it. No limit was eased.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - One trim string in one stage gives f(0)/f(31) near 1.29, because the
+       slowed stage's node stops settling and its delay saturates.
+     - blocks trim
+     - A string in every stage, all on TRIM[4:0]. A one-stage string with
+       three-times units was simulated again for the second round (case S2) and
+       gave a 7.6 % step at code 15 to 16, so the three strings stay.
+     - steps bench (f_code0_mhz, f_code31_mhz, span) and trim bench at every
+       corner
+   * - 2
+     - The string's own capacitance weights each unit by what lies downstream,
+       so binary weights bend and the MSB-first order is not monotonic.
+     - blocks trim
+     - Common-centroid order was built and simulated first. The channel
+       capacitance of closed switches and the poor gate drive of switches in the
+       middle of the string made its carry steps up to 10 %, so the string is
+       now LSB first with minimum switches (doc/failures.md). The largest step
+       is still above 2 %.
+     - steps bench, row trim_step (pending)
+   * - 3
+     - A trim ohm at the driver end weighs more delay than an ohm of R_c.
+     - risks trim at ss_cold
+     - R_u is set from the simulated period step, not from its resistance.
+     - steps bench at tt and ss_cold
+   * - 4
+     - A mid code aimed at 10 to 10.5 MHz leaves f(31) at ff_hot above 10 MHz.
+     - blocks trim at ff_hot
+     - Mid code aimed below 10 MHz at tt, with f(0) at ss_cold above 10.1 MHz
+       and f(31) at ff_hot below 9.9 MHz.
+     - trim bench end-code frequencies at ss_cold and ff_hot
+   * - 5
+     - R_on was budgeted cold only, and the nfet's mobility makes it 2.3 times
+       larger at 105 C.
+     - minor
+     - The drivers are sized at ss and 1.62 V at both ends (19 kohm n, 26 kohm
+       p at 105 C, against 325 kohm of R_c).
+     - drift bench, nine points at every corner
+   * - 6
+     - CI time: some 540 transients with picosecond steps.
+     - risks the 30-minute aim
+     - Points of 1.2 us, searches and sweeps inside one ngspice process.
+     - the time per bench in the CI log
+   * - 7
+     - A trim search that keeps a bit while still fast ends on the largest fast
+       code, so comparing c with c - 1 changes nothing.
+     - blocks logic
+     - Compare c with c + 1, with a 256-cycle window. The logic is not built yet.
+     - Icarus bench (not built, pending)
+   * - 8
+     - EN falling near the n2 threshold gives a partial CLK pulse.
+     - functional fault
+     - EN passes through a latch whose output gates the first stage and the
+       buffer.
+     - disable bench, rows disable_pulse and disable_toggles
+   * - 9
+     - Reference clock lost during the search leaves TRIM at a trial code.
+     - minor
+     - Result in its own register, trial codes only while busy, a timeout in
+       each clock domain. The logic is not built yet.
+     - Icarus bench (not built, pending)
+   * - 10
+     - A model law linear in the code misses the transistors by over 3 %.
+     - risks model
+     - Binary code value with a square term and fitted supply and temperature
+       factors. The model is not built yet.
+     - model bench (not built, pending)
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - EN falls about 0.1 ns before CLK crosses the latch threshold. The latch
+       closes only after CLK has risen, EN_L still falls and CLK is cut to a
+       few nanoseconds.
+     - functional fault
+     - The latch is open only while CLK is low and n1 is high (kit or2b_1 on
+       its gate), so it closes one stage delay before n2 rises.
+     - disable bench, stepped finely around both CLK edges
+   * - S2
+     - Nine wide switches a string, 27 in all, swing about 540 fF and need
+       some 10 uA.
+     - blocks idd
+     - Held for the planned sizes. The suggested single string was simulated
+       and rejected (see row 1). The strings now have five minimum switches
+       each, 15 in all, and the supply current at mid code is under half the
+       limit. The price is a larger switch residual (row 2).
+     - current bench, row idd
+   * - S3
+     - A mismatch sample drawn anew at each reset would measure every trim
+       code on a different die.
+     - could pass a failing die
+     - The trim bench measures code 16 again after a reset and in its second
+       ngspice process, and fails if it moved by more than 0.01 %. The steps
+       bench does the same with code 0.
+     - trim bench on the 20 mismatch samples
+   * - S4
+     - No row holds the trim step to 2 %.
+     - misses a requirement
+     - A project row, trim_step, on the steps bench at every corner, 1.8 V and
+       27 C.
+     - steps bench, row trim_step
