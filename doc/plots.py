@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+"""Draws the datasheet curves from the bench logs of the last `signoff run`."""
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from tunrosc.measure import read_wrdata
+
+RUNS = Path("build/signoff/tunrosc/spec")
+CORNERS = {"tt": "tt, 1.8 V, 27 C", "ss_cold": "ss_cold (ss, R and C high)", "ff_hot": "ff_hot (ff, R and C low)"}
+FIGURES = Path(__file__).resolve().parent / "figures"
+
+
+def figures(bench, corner):
+    folders = sorted((RUNS / bench).glob(f"{corner}_temp_27_vdd_1.8")) or sorted((RUNS / bench).glob(corner))
+    if not folders:
+        raise SystemExit(f"no {bench} run at {corner} under {RUNS}")
+    text = (folders[0] / "command.log").read_text()
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+def frequency_against_code():
+    plt.figure(figsize=(5, 3.4))
+    for corner, label in CORNERS.items():
+        values = figures("steps", corner)
+        codes = range(32)
+        plt.plot(codes, [values[f"f_code{code}_mhz"] for code in codes], marker=".", label=label)
+    plt.axhline(10, color="gray", linewidth=0.8)
+    plt.xlabel("trim code")
+    plt.ylabel("frequency (MHz)")
+    plt.title("Frequency against code, schematic, steps bench", fontsize=9)
+    plt.legend(fontsize=7)
+    plt.grid(alpha=0.3)
+    plt.tight_layout()
+    plt.savefig(FIGURES / "frequency_code.png", dpi=110)
+
+
+def frequency_against_supply():
+    plt.figure(figsize=(5, 3.4))
+    for corner, label in CORNERS.items():
+        values = figures("drift", corner)
+        for temperature, style in ((-40, ":"), (27, "-"), (105, "--")):
+            tag = f"{'m' if temperature < 0 else ''}{abs(temperature)}c"
+            supplies = (1.62, 1.8, 1.98)
+            curve = [values[f"f_{supply:.2f}v_{tag}_mhz".replace('.', 'p')] for supply in supplies]
+            plt.plot(supplies, curve, style, marker="o", markersize=3,
+                     label=f"{corner} {temperature} C", color={"tt": "C0", "ss_cold": "C1", "ff_hot": "C2"}[corner])
+    plt.xlabel("VDD (V)")
+    plt.ylabel("frequency at the trimmed code (MHz)")
+    plt.title("Supply and temperature, schematic, drift bench", fontsize=9)
+    plt.legend(fontsize=6, ncol=3)
+    plt.grid(alpha=0.3)
+    plt.tight_layout()
+    plt.savefig(FIGURES / "frequency_supply.png", dpi=110)
+
+
+def startup():
+    folder = next(iter(sorted((RUNS / "startup").glob("tt_temp_-40_vdd_1.62"))), None)
+    if folder is None:
+        raise SystemExit("no startup run at tt, 1.62 V, -40 C")
+    time, (enable, clk) = read_wrdata(folder / "startup.txt", 2)
+    shown = time < 400e-9
+    plt.figure(figsize=(5, 2.6))
+    plt.plot(time[shown] * 1e9, enable[shown], label="EN")
+    plt.plot(time[shown] * 1e9, clk[shown], label="CLK")
+    plt.xlabel("time (ns)")
+    plt.ylabel("V")
+    plt.title("Start-up at tt, 1.62 V, -40 C, schematic, startup bench", fontsize=9)
+    plt.legend(fontsize=7)
+    plt.tight_layout()
+    plt.savefig(FIGURES / "startup.png", dpi=110)
+
+
+if __name__ == "__main__":
+    FIGURES.mkdir(exist_ok=True)
+    frequency_against_code()
+    frequency_against_supply()
+    startup()
