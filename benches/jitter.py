@@ -187,11 +187,6 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
 
-    # A command bench gets no .spiceinit, so we write the settings the plain
-    # decks run with: hsa mode for the kit models and a single thread.
-    (work / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
-
     # frozen stages
     log = ngspice(work, "jitter_noise", noise_deck(header, netlist, vdd))
     if re.search(r"Using KLU", log):

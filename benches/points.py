@@ -48,13 +48,6 @@ def corner():
     return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
 
 
-def spiceinit(folder):
-    # A command bench gets no .spiceinit, so we write the settings the plain
-    # decks run with: hsa mode for the kit models and a single thread.
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
-
-
 def bench_cells(folder):
     """Copies the kit cells that only the fixture uses into the run folder."""
     library = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -88,7 +81,6 @@ def run(points, name):
     lines += [".endc", ".end", ""]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines))
-    spiceinit(folder)
 
     log = folder / f"{name}.log"
     with open(log, "w") as output:
