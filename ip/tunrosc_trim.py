@@ -20,9 +20,11 @@ def junction(width):
 
 
 # Unit length of each bit, um. The switch residual and the channel capacitance of
-# closed switches make the bits weigh unequally, so each bit's units are set from a
-# 32-code sweep at tt to give equal period steps.
-BIT_LENGTHS = {0: 7.45, 1: 6.23, 2: 5.6, 3: 5.48, 4: 5.99}
+# closed switches make the bits weigh unequally, so each bit's units are set from
+# 32-code sweeps at tt, ss_cold and ff_hot to give equal period steps: a fit of the
+# period, quadratic in the weighted resistance, gives each bit's weight, and the
+# three corners' lengths are averaged.
+BIT_LENGTHS = {0: 6.2, 1: 5.54, 2: 5.25, 3: 5.34, 4: 5.99}
 
 
 def netlist(unit_length, switch_n, switch_p, order="lsb_first", bit_lengths=BIT_LENGTHS):

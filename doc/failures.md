@@ -60,3 +60,47 @@ The netlist that signoff hands a command bench holds the listed cells and the
 kit cells they use, but not sky130_fd_sc_hd__buf_1 and dfxbp_1, which only the
 fixture uses, so ngspice stopped with an unknown subcircuit. benches/points.py
 now copies those two cells from the kit's SPICE into the run folder.
+
+## Long-L driver pushed 8.4 % at ss
+
+With the long-L driver (0.42/1 um n, 1/1 um p), supply pushing at ss_cold
+(run at 1.8 V and 27 C as its row asks, code 2) was 8.37 %, against 8 %
+allowed: 9.41, 10.02 and 10.25 MHz at 1.62, 1.8 and 1.98 V. At ss the low
+codes leave the least trim resistance in each stage, so the driver's own
+delay, and its gate load on the sharpening inverter, weigh most, and both
+move with VDD. Attempts, each a 1.62 / 1.8 / 1.98 V sweep at ss and code 2:
+
+- driver W twice as wide: 6.73 %; four times: 5.93 %;
+- input inverter at other L and W: no better than the base;
+- trim switches twice as wide: 8.19 %;
+- compensation devices 1.5 times as large: 6.04 %, but 21 % lower frequency;
+- minimum-L driver (0.42/0.15 um n, 0.84/0.15 um p): 4.60 %.
+
+The driver is now minimum L, sized like the sharpening inverter. Its sharp
+input keeps its crowbar short, and its R_on at ss and 1.62 V is 2.6 to
+6.3 kohm. The faster stages raised the frequency, so each coupling resistor
+unit grew from 44.5 to 50 um, which puts code 16 at 9.57 MHz at tt.
+
+The new driver also changed the bit weights, and the largest step rose to
+2.29 % (ss_cold), 2.25 % (tt) and 2.17 % (ff_hot), over the 2 % row. A fit of
+the 32-code sweeps, with the period quadratic in the weighted trim resistance,
+showed the LSB unit now weighing 1.2 times the MSB unit. The bit lengths were
+refitted from those sweeps (0: 6.2, 1: 5.54, 2: 5.25, 3: 5.34, 4: 5.99 um),
+and the largest step fell to 1.83 % (ss_cold), 1.81 % (tt) and 1.77 % (ff_hot).
+A second refit that lengthened the LSB to 6.48 um raised it to 1.92 %, because
+the largest step is the first LSB step, where the period is shortest, so the
+first refit stands. The largest step is bounded below by the span: an even
+period step over 31 codes with f(0)/f(31) at 1.51 is already 1.65 %.
+
+## Load flip-flop flipped by the solver at ff_hot
+
+After the driver change, the disable bench counted 35 toggle errors of 160
+cycles at ff_hot, while the shortest CLK pulse was still 42.7 ns. In each
+failing cycle Q of the load flip-flop fell about 21 ns after EN rose, with CLK
+at 0 V and no edge anywhere in the circuit, and then rang by 10 mV from sample
+to sample. The ring is quiet for those 20 ns while n1 charges, and the solver
+takes its longest steps there. A static latch cannot flip with its clock held,
+so this is the trapezoid rule on the flip-flop's stiff internal nodes, not the
+circuit. The same sweep deck rerun with a 0.5 ns step cap, or with gear
+integration, gave no toggle error and a shortest pulse of 43.2 ns. The deck now
+integrates with gear and keeps its 1 ns cap.
