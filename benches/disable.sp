@@ -31,7 +31,9 @@ cclk_wire clk 0 10f
 * The default charge tolerance (10 fC) is larger than the charge on the clock and
 * latch nodes, so an edge there passes in one or two steps and the trapezoid rule
 * rings. A tighter chgtol and trtol shorten the step on every edge and nowhere else.
-.option chgtol=1e-15 trtol=1
+* At ff_hot the trapezoid rule also flipped the load flip-flop with CLK held low,
+* during the quiet 20 ns after an enable, so the deck integrates with gear.
+.option chgtol=1e-15 trtol=1 method=gear
 
 .control
 tran $step $stop 0 $max_step
