@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sim test check-netlists pytest signoff trim-sweep corner-crossings clean
+.PHONY: all netlists sim test check-netlists pytest signoff plots clean
 
 all: netlists
 
@@ -35,9 +35,9 @@ signoff:
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-# longer records, results in doc/records/
-trim-sweep:
-	signoff sim signoff/tunrosc.toml steps
+# datasheet curves from the last full sign-off run
+plots:
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

@@ -34,9 +34,10 @@ First round
      - Common-centroid order was built and simulated first. The channel
        capacitance of closed switches and the poor gate drive of switches in the
        middle of the string made its carry steps up to 10 %, so the string is
-       now LSB first with minimum switches (doc/failures.md). The largest step
-       is still above 2 %.
-     - steps bench, row trim_step (pending)
+       now LSB first with minimum switches, and each bit has its own unit
+       length, fitted from 32-code sweeps at the three corners
+       (doc/failures.md).
+     - steps bench, row trim_step at every corner
    * - 3
      - A trim ohm at the driver end weighs more delay than an ohm of R_c.
      - risks trim at ss_cold
@@ -52,8 +53,10 @@ First round
      - R_on was budgeted cold only, and the nfet's mobility makes it 2.3 times
        larger at 105 C.
      - minor
-     - The drivers are sized at ss and 1.62 V at both ends (19 kohm n, 26 kohm
-       p at 105 C, against 325 kohm of R_c).
+     - The drivers are sized at ss and 1.62 V at both ends. With minimum L
+       their R_on is 2.6 and 4.2 kohm (n, -40 and 105 C) and 6.3 and 5.9 kohm
+       (p), against 371 kohm of R_c (operating-point runs of the driver
+       devices alone).
      - drift bench, nine points at every corner
    * - 6
      - CI time: some 540 transients with picosecond steps.
@@ -126,5 +129,5 @@ Second round
      - No row holds the trim step to 2 %.
      - misses a requirement
      - A project row, trim_step, on the steps bench at every corner, 1.8 V and
-       27 C.
+       27 C. The full sign-off run gives 1.77 to 1.83 % on the schematic.
      - steps bench, row trim_step
