@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the
-requirements and the plan. A second round of cases came later from a reading of
-the plan and the specification. Each row below gives the failing case, its
-severity, what was done and the test or run that covers it. No limit was eased.
+The first round of findings came from a review of the plan, held before any
+design work on the requirements and the plan alone. A second round of cases came
+later from a reading of the plan and the specification. Each row below gives
+the failing case, its severity, what was done and the test or run that covers
+it. No limit was eased.
 
 First round
 -----------
