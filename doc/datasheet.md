@@ -10,7 +10,8 @@ than by the transistors.
 
 All figures below are from the schematic, simulated in ngspice 45 with junction
 areas and estimated wire loads, by the full sign-off run
-`signoff run signoff/tunrosc.toml` of this revision. The layout is not drawn
+`signoff run signoff/tunrosc.toml` of this revision, apart from the two disable
+rows, whose runs are named with the table. The layout is not drawn
 yet, so no figure comes from an extracted layout, and the Verilog-A model is not
 built yet, so none comes from the model.
 
