@@ -24,6 +24,7 @@ sim:
 test: check-netlists pytest signoff
 
 check-netlists:
+	mkdir -p build/check
 	$(PYTHON) ip/tunrosc_trim.py --output build/check/tunrosc_trim.spice
 	cmp ip/tunrosc_trim.spice build/check/tunrosc_trim.spice
 
