@@ -44,10 +44,9 @@ EN ->+---------------+ EN_L +-------------v---+    +------------+
 ## Results
 
 All figures are from the schematic, simulated in ngspice with junction areas
-and estimated wire loads. The layout is not drawn yet. All rows but the two
-disable rows come from the full sign-off run, `signoff run signoff/tunrosc.toml`;
-the disable rows come from `signoff sim signoff/tunrosc.toml disable --corner C`
-at tt, ss_cold and ff_hot. doc/datasheet.md has the curves and the trim table.
+and estimated wire loads, by the full sign-off run `signoff run
+signoff/tunrosc.toml` that `.ci/run` made in a clean clone of this revision. The
+layout is not drawn yet. doc/datasheet.md has the curves and the trim table.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
@@ -70,8 +69,8 @@ at tt, ss_cold and ff_hot. doc/datasheet.md has the curves and the trim table.
 | frequency sigma over mean on mismatch samples, mid code, before trim | at most 0.02 | 0.00412 | tt, sigma/mean of 20 samples |  | met on the schematic (stretch) |
 | rms period jitter, an estimate from .noise | at most 0.1 % | 0.02396 % | ff_hot | 0.0173 to 0.02396 | met on the schematic (stretch) |
 | largest frequency step over the 31 code changes, 1.8 V and 27 C | at most 2 % | 1.8315 % | ss_cold temp=27 vdd=1.8 | 1.7703 to 1.8315 | met on the schematic |
-| shortest CLK high pulse while EN falls at every phase of a period | at least 35 ns | 43.215 ns | ff_hot | 43.215 to 62.418 | met on the schematic, disable sims |
-| load flip-flop toggles that differ from the full CLK pulses, EN falling at every phase | at most 0 | 0 | every corner |  | met on the schematic, disable sims |
+| shortest CLK high pulse while EN falls at every phase of a period | at least 35 ns | 43.215 ns | ff_hot | 43.215 to 62.418 | met on the schematic |
+| load flip-flop toggles that differ from the full CLK pulses, EN falling at every phase | at most 0 | 0 | every corner |  | met on the schematic |
 
 ## Running it
 

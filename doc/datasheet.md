@@ -10,8 +10,7 @@ than by the transistors.
 
 All figures below are from the schematic, simulated in ngspice 45 with junction
 areas and estimated wire loads, by the full sign-off run
-`signoff run signoff/tunrosc.toml` of this revision, apart from the two disable
-rows, whose runs are named with the table. The layout is not drawn
+`signoff run signoff/tunrosc.toml` of this revision. The layout is not drawn
 yet, so no figure comes from an extracted layout, and the Verilog-A model is not
 built yet, so none comes from the model.
 
@@ -94,11 +93,9 @@ the range leave 3.9 % at ss_cold (f(0) above 10 MHz) and 3.2 % at ff_hot
 
 ## Electrical characteristics
 
-Every figure is from the schematic. All rows but the two disable rows come
-from the full sign-off run, `signoff run signoff/tunrosc.toml`, of this revision.
-The disable rows come from `signoff sim signoff/tunrosc.toml disable --corner C`
-at tt, ss_cold and ff_hot, run after the disable deck moved to gear integration
-(doc/failures.md). Where a row names temp and vdd, that is the point of the run,
+Every figure is from the schematic, by the full sign-off run
+`signoff run signoff/tunrosc.toml` that `.ci/run` made in a clean clone of this
+revision. Where a row names temp and vdd, that is the point of the run,
 and the row's bench sweeps around it as the row asks.
 
 | Row | Limit | Worst | Where | Range | Status |
@@ -122,8 +119,8 @@ and the row's bench sweeps around it as the row asks.
 | frequency sigma over mean on mismatch samples, mid code, before trim | at most 0.02 | 0.00412 | tt, sigma/mean of 20 samples |  | met on the schematic (stretch) |
 | rms period jitter, an estimate from .noise | at most 0.1 % | 0.02396 % | ff_hot | 0.0173 to 0.02396 | met on the schematic (stretch) |
 | largest frequency step over the 31 code changes, 1.8 V and 27 C | at most 2 % | 1.8315 % | ss_cold temp=27 vdd=1.8 | 1.7703 to 1.8315 | met on the schematic |
-| shortest CLK high pulse while EN falls at every phase of a period | at least 35 ns | 43.215 ns | ff_hot | 43.215 to 62.418 | met on the schematic, disable sims |
-| load flip-flop toggles that differ from the full CLK pulses, EN falling at every phase | at most 0 | 0 | every corner |  | met on the schematic, disable sims |
+| shortest CLK high pulse while EN falls at every phase of a period | at least 35 ns | 43.215 ns | ff_hot | 43.215 to 62.418 | met on the schematic |
+| load flip-flop toggles that differ from the full CLK pulses, EN falling at every phase | at most 0 | 0 | every corner |  | met on the schematic |
 
 Supply pushing and drift are taken at the code that trims each corner to
 10 MHz at 1.8 V and 27 C, with the trim then held over supply and temperature.
