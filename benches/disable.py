@@ -1,5 +1,3 @@
-import os
-import subprocess
 import sys
 from pathlib import Path
 from string import Template
@@ -8,11 +6,13 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import points
+from points import environment
 from tunrosc.measure import (MeasurementError, crossings, full_swing_edges, high_pulses,
                              read_wrdata)
 
 NS = 1e-9
-KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__dfxbp_1")
 VECTORS = ("clk", "q", "enable", "n1", "n2", "en_latched")
 
 # enable pattern
@@ -39,39 +39,6 @@ MAX_STEP = 1 * NS
 RAIL = 0.1
 
 
-def environment(name):
-    if not os.environ.get(name):
-        raise MeasurementError(f"{name} is not set")
-    return os.environ[name]
-
-
-def kit_library():
-    path = Path(environment("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    if not path.is_file():
-        raise MeasurementError(f"{path}: missing")
-    return path
-
-
-def write_kit_cells(folder, netlist):
-    # driver and load cells not in the netlist
-    present = Path(netlist).read_text().lower()
-    lines = kit_library().read_text().splitlines()
-    cells = []
-    for name in KIT_CELLS:
-        opening = f".subckt {name} "
-        if opening in present:
-            continue
-        first = next((index for index, line in enumerate(lines) if line.startswith(opening)), None)
-        if first is None:
-            raise MeasurementError(f"{name} is not in the kit library")
-        last = next(index for index in range(first, len(lines))
-                    if lines[index].lower().startswith(".ends"))
-        cells.append("\n".join(lines[first:last + 1]))
-    path = folder / "kit_cells.spice"
-    path.write_text("\n\n".join(cells) + "\n")
-    return path
-
-
 def pwl_lines(corners):
     words = [f"{time / NS:.4f}n {'{vdd}' if high else '0'}" for time, high in corners]
     return "\n".join("+ " + " ".join(words[index:index + 4]) for index in range(0, len(words), 4))
@@ -84,18 +51,7 @@ def simulate(name, corners, stop, settings):
         header=settings["header"], netlist=settings["netlist"], kit=settings["kit"],
         enable_pwl=pwl_lines(corners), step=f"{STEP / NS:g}n", stop=f"{stop / NS:.4f}n",
         max_step=f"{MAX_STEP / NS:g}n", output=f"{name}.txt")
-    (folder / f"{name}.sp").write_text(deck)
-
-    # run and read back
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    failed = [line for line in (folder / f"{name}.log").read_text(errors="replace").splitlines()
-              if "error" in line.lower()]
-    if result.returncode != 0 or failed:
-        raise MeasurementError(
-            f"ngspice failed ({failed[0].strip() if failed else f'exit {result.returncode}'}), "
-            f"see {name}.log")
+    points.ngspice(folder, name, deck)
     time, vectors = read_wrdata(folder / f"{name}.txt", len(VECTORS))
     if time[-1] < stop * (1 - 1e-6):
         raise MeasurementError(
@@ -249,7 +205,7 @@ def main():
         "folder": folder,
         "header": environment("SIGNOFF_HEADER"),
         "netlist": netlist,
-        "kit": str(write_kit_cells(folder, netlist)),
+        "kit": str(points.bench_cells(folder)),
         "vdd": float(environment("SIGNOFF_VDD")),
     }
     vdd = settings["vdd"]

@@ -2,13 +2,14 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from points import ngspice
 from tunrosc.measure import MeasurementError, crossings, frequency, read_wrdata
 
 BOLTZMANN = 1.380649e-23
@@ -34,20 +35,6 @@ def upstream(stage):
 
 def downstream(stage):
     return stage % 3 + 1
-
-
-def ngspice(work, name, text):
-    (work / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (work / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        fail(f"ngspice exited with {result.returncode}, see {name}.log")
-    for line in log.splitlines():
-        if re.match(r"\s*error", line, re.IGNORECASE) or "aborted" in line:
-            fail(f"{name}.log: {line.strip()}")
-    return log
 
 
 def read_printed(path):

@@ -42,16 +42,25 @@ cclk_wire clk 0 10f
 BENCH_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__dfxbp_1")
 SETTLE = 300e-9
 STOP = "1.2u"
+ERROR_LINE = re.compile(r"error|aborted", re.IGNORECASE)
 
 
 def corner():
-    return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    return float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP"))
+
+
+def environment(name):
+    if not os.environ.get(name):
+        raise MeasurementError(f"{name} is not set")
+    return os.environ[name]
 
 
 def bench_cells(folder):
     """Copies the kit cells that only the fixture uses into the run folder."""
-    library = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text().lower()
+    library = Path(environment("PDK_ROOT"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    if not library.is_file():
+        raise MeasurementError(f"{library}: missing")
+    netlist = Path(environment("SIGNOFF_NETLIST")).read_text().lower()
     text = library.read_text()
     found = []
     for cell in BENCH_CELLS:
@@ -66,12 +75,28 @@ def bench_cells(folder):
     return path
 
 
+def ngspice(folder, name, deck):
+    """Runs name.sp in folder; an exit code or an error line in the log raises."""
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise MeasurementError(f"ngspice exited with {result.returncode}, see {log}")
+    for line in text.splitlines():
+        if ERROR_LINE.search(line):
+            raise MeasurementError(f"{log}: {line.strip()}")
+    return text
+
+
 def run(points, name):
     """Frequency in Hz at each (code, vdd, temp) point, all in one ngspice process."""
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder = Path(environment("SIGNOFF_DIR"))
     lines = [f"* tunrosc {name}: frequency at {len(points)} points",
-             f".include {os.environ['SIGNOFF_HEADER']}",
-             f".include {os.environ['SIGNOFF_NETLIST']}", f".include {bench_cells(folder)}",
+             f".include {environment('SIGNOFF_HEADER')}",
+             f".include {environment('SIGNOFF_NETLIST')}", f".include {bench_cells(folder)}",
              FIXTURE, ".control"]
     for index, (code, vdd, temp) in enumerate(points):
         lines += [f"alterparam bit{bit}={value}" for bit, value in bits(code).items()]
@@ -79,16 +104,7 @@ def run(points, name):
         lines += [f"alterparam vdd={vdd}", "reset", f"option temp={temp}",
                   f"tran 0.1n {STOP}", f"wrdata {name}_{index}.txt v(clk)", "destroy all", ""]
     lines += [".endc", ".end", ""]
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines))
-
-    log = folder / f"{name}.log"
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or "rror" in text.replace("error_pct", ""):
-        raise MeasurementError(f"ngspice failed in {deck}, see {log}")
+    ngspice(folder, name, "\n".join(lines))
 
     frequencies = []
     for index, (code, vdd, temp) in enumerate(points):
