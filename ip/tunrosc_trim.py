@@ -1,15 +1,20 @@
 #!/usr/bin/env python3
-"""Types out ip/tunrosc_trim.spice, the 31-unit trim string of one ring stage."""
+"""Types out ip/tunrosc_trim.spice, the trim string of one ring stage."""
 import argparse
 from pathlib import Path
 
 # Segment order from the driver end. The common-centroid order keeps the channel
 # capacitance of closed switches behind open MSB units, which makes the carry steps
 # several LSB wide (doc/failures.md), so the string is built LSB first.
+# Bits 1 to 4 are an even number of units, so each folds out and back in the
+# drawn array and its two taps sit together at its switch; bit 0 is one unit with
+# a strap. Few units keep the count of resistor heads down: each head carries
+# about 0.6 fF to the substrate and 0.3 fF to its neighbours in the extracted
+# layout, and every head adds a fixed 0.68 kohm.
 ORDERS = {
     "centroid": [("4a", 8, 4), ("3a", 4, 3), ("2a", 2, 2), ("1a", 1, 1), ("0", 1, 0),
                  ("1b", 1, 1), ("2b", 2, 2), ("3b", 4, 3), ("4b", 8, 4)],
-    "lsb_first": [("0", 1, 0), ("1", 2, 1), ("2", 4, 2), ("3", 8, 3), ("4", 16, 4)],
+    "lsb_first": [("0", 1, 0), ("1", 2, 1), ("2", 2, 2), ("3", 2, 3), ("4", 4, 4)],
 }
 
 
@@ -19,17 +24,20 @@ def junction(width):
     return f"ad={area} as={area} pd={perimeter} ps={perimeter}"
 
 
-# Unit length of each bit, um. The switch residual and the channel capacitance of
-# closed switches make the bits weigh unequally, so each bit's units are set from
-# 32-code sweeps at tt, ss_cold and ff_hot to give equal period steps: a fit of the
-# period, quadratic in the weighted resistance, gives each bit's weight, and the
-# three corners' lengths are averaged.
-BIT_LENGTHS = {0: 6.2, 1: 5.54, 2: 5.25, 3: 5.34, 4: 5.99}
+# Unit length of each bit, um. Heads, switch residual and the capacitance of
+# closed switches and taps make the bits weigh unequally, so each bit's unit length
+# is set from 32-code sweeps of the extracted layout at tt, ss and ff (1.8 V, 27 C):
+# a least-squares fit of the period, linear in the five bits, gives each bit's
+# weight against an even step, and the three corners' corrected lengths are
+# averaged.
+BIT_LENGTHS = {0: 2.33, 1: 1.8, 2: 4.09, 3: 8.86, 4: 9.58}
 
 
 def netlist(unit_length, switch_n, switch_p, order="lsb_first", bit_lengths=BIT_LENGTHS):
+    units = sum(count for _, count, _ in ORDERS[order])
+
     def node(index):
-        return {0: "near", 31: "far"}.get(index, f"t{index}")
+        return {0: "near", units: "far"}.get(index, f"t{index}")
 
     lines = [
         "* tunrosc trim string",
@@ -44,7 +52,7 @@ def netlist(unit_length, switch_n, switch_p, order="lsb_first", bit_lengths=BIT_
         length = (bit_lengths or {}).get(bit, unit_length)
         for index in range(start, start + count):
             lines.append(f"xr{index + 1} {node(index)} {node(index + 1)} VSS "
-                         f"sky130_fd_pr__res_high_po w=0.35 l={length}")
+                         f"sky130_fd_pr__res_high_po_0p35 l={length}")
         end = start + count
         lines.append(f"xsw{name}_n {node(start)} TRIM{bit}_N {node(end)} VSS sky130_fd_pr__nfet_01v8 "
                      f"w={switch_n} l=0.15 nf=1 {junction(switch_n)}")
