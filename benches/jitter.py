@@ -11,8 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from points import ngspice
 from tunrosc.measure import MeasurementError, crossings, frequency, read_wrdata
+from tunrosc.noise import rms_noise, series_resistance, thermal_ratio
 
-BOLTZMANN = 1.380649e-23
 STAGES = (1, 2, 3)
 EDGES = [(stage, edge) for stage in STAGES for edge in ("rise", "fall")]
 SETTLE = 300e-9
@@ -37,34 +37,18 @@ def downstream(stage):
     return stage % 3 + 1
 
 
-def read_printed(path):
-    values = {}
+def read_printed(path, names):
     if not path.is_file():
         fail(f"{path.name} was not written")
+    values = {}
     for line in path.read_text().splitlines():
         match = re.match(r"\s*(\S+)\s*=\s*(\S+)", line)
         if match:
             values[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in values]
+    if missing:
+        fail(f"{path.name} lacks {', '.join(missing)}")
     return values
-
-
-def coupling_resistors(netlist, driver):
-    # coupling string names in the top cell
-    names = []
-    inside = False
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1] == "tunrosc"
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and re.fullmatch(rf"xrc{driver}_\d+", words[0]):
-            names.append(words[0])
-    if not names:
-        fail(f"no coupling resistors xrc{driver}_* in the tunrosc cell")
-    return names
 
 
 def preamble(title, header, netlist):
@@ -107,6 +91,7 @@ vreference reference 0 0 ac 1
                      f"vhold{stage} hold{stage} 0 0\n")
     lines.append("\n.control\n")
 
+    coarse = 0.002 * vdd
     for index, (stage, edge) in enumerate(EDGES, start=1):
         driver = upstream(stage)
         third = downstream(stage)
@@ -115,24 +100,34 @@ vreference reference 0 0 ac 1
 
         # The third input sits at the far rail, where its stage has no gain, so
         # the ring stays open for small signals once the holds open.
-        coupling = " + ".join(
-            f"onoise_r.xdut.{name}.{part}_thermal^2"
-            for name in coupling_resistors(netlist, driver)
-            for part in ("rbody", "rhead"))
         lines.append(f"""
 * stage {stage} {edge}
 alter vhold{driver} dc = {driver_input}
 alter vhold{third} dc = {vdd - driver_input}
-dc vhold{stage} {0.2 * vdd:.4f} {0.6 * vdd:.4f} {0.002 * vdd:.5f}
-meas dc trip find v({node}) when v(xdut.xstage{stage}.edge_b)=v({node})
-alter vhold{stage} dc = $&trip
+dc vhold{stage} {0.2 * vdd:.4f} {0.6 * vdd:.4f} {coarse:.5f}
+meas dc trip{index}_0 find v({node}) when v(xdut.n{stage})={vdd / 2}
+""")
+
+        # The three inverters of a stage have a gain of about 5000, so the output
+        # swings over some 0.3 mV of input. Two short sweeps narrow the crossing
+        # down, because one long fine sweep is slow under the hsa behaviour that
+        # signoff sets.
+        for level, (half, step) in enumerate(((coarse, coarse / 40), (coarse / 20, coarse / 800)), start=1):
+            lines.append(f"""let low = trip{index}_{level - 1} - {half:.6g}
+let high = trip{index}_{level - 1} + {half:.6g}
+dc vhold{stage} $&low $&high {step:.4g}
+meas dc trip{index}_{level} find v({node}) when v(xdut.n{stage})={vdd / 2}
+""")
+
+        # Plot numbers follow the analyses run so far, so the noise spectrum is
+        # reached as the plot before the integrated noise.
+        lines.append(f"""alter vhold{stage} dc = $&trip{index}_2
 op
 let line_current = lhold{stage}#branch
-print v({node}) v(xdut.xstage{stage}.edge_b) v(xdut.n{driver}) v(xdut.trim{driver}_out) v(xdut.en_latched) line_current > jitter_edge{index}_op.txt
+print v({node}) v(xdut.n{stage}) v(xdut.n{driver}) v(xdut.en_latched) line_current > jitter_edge{index}_op.txt
 noise v({node}) vreference dec 25 1k {TOP_FREQUENCY} 1
-setplot noise1
-let coupling = {coupling}
-wrdata jitter_edge{index}_noise.txt onoise_spectrum coupling
+setplot previous
+wrdata jitter_edge{index}_noise.txt onoise_spectrum
 destroy all
 """)
     lines.append(".endc\n.end\n")
@@ -141,30 +136,36 @@ destroy all
 
 def edge_noise(work, index, stage, edge, vdd, temperature):
     driver = upstream(stage)
-    point = read_printed(work / f"jitter_edge{index}_op.txt")
-    node = point[f"v(xdut.stage{stage}_in)"]
+    node_name = f"v(xdut.stage{stage}_in)"
+    output_name = f"v(xdut.n{stage})"
+    driver_name = f"v(xdut.n{driver})"
+    point = read_printed(work / f"jitter_edge{index}_op.txt",
+                         (node_name, output_name, driver_name, "v(xdut.en_latched)", "line_current"))
+    node = point[node_name]
     rail = vdd if edge == "rise" else 0.0
 
     # frozen state checks
-    if abs(point[f"v(xdut.xstage{stage}.edge_b)"] - node) > 0.005:
-        fail(f"stage {stage} {edge}: input is not held at the switching point")
-    if abs(point[f"v(xdut.n{driver})"] - rail) > 0.1 * vdd:
-        fail(f"stage {stage} {edge}: n{driver} is at {point[f'v(xdut.n{driver})']:.3f} V, not at its rail")
+    if abs(point[output_name] - vdd / 2) > 0.1 * vdd:
+        fail(f"stage {stage} {edge}: n{stage} is at {point[output_name]:.3f} V,"
+             f" so the input is not held at the switching point")
+    if abs(point[driver_name] - rail) > 0.1 * vdd:
+        fail(f"stage {stage} {edge}: n{driver} is at {point[driver_name]:.3f} V, not at its rail")
     if point["v(xdut.en_latched)"] < 0.9 * vdd:
         fail(f"stage {stage} {edge}: the enable latch is not set")
 
-    frequency_hz, (density, coupling) = read_wrdata(work / f"jitter_edge{index}_noise.txt", 2)
-    variance = np.trapezoid(density ** 2 * frequency_hz, np.log(frequency_hz))
+    frequency_hz, (density,) = read_wrdata(work / f"jitter_edge{index}_noise.txt", 1)
+    noise = rms_noise(frequency_hz, density)
 
-    # At the lowest frequency the node is open, so every series resistor shows
-    # its whole 4kTR there. A ratio far from one means the kit resistors are
-    # silent and the estimate is worthless.
-    resistance = (point[f"v(xdut.trim{driver}_out)"] - node) / point["line_current"]
-    expected = 4 * BOLTZMANN * (temperature + 273.15) * resistance
-    ratio = coupling[0] / expected
+    # At the lowest frequency the held node is open, so it shows the whole 4kTR
+    # of the trim string and coupling resistor in series, plus about 1 % from the
+    # driver channel. A ratio far from one means the kit resistors are silent and
+    # the estimate is worthless.
+    resistance = series_resistance(point[driver_name], node, point["line_current"])
+    ratio = thermal_ratio(density[0], resistance, temperature)
     if not 0.9 < ratio < 1.1:
-        fail(f"stage {stage} {edge}: coupling resistor noise is {ratio:.3f} of 4kTR")
-    return node, np.sqrt(variance), ratio
+        fail(f"stage {stage} {edge}: noise at {frequency_hz[0]:.0f} Hz is {ratio:.3f} of 4kTR"
+             f" of the {resistance / 1e3:.1f} kohm series resistance")
+    return node, noise, ratio, resistance
 
 
 def main():
@@ -189,10 +190,10 @@ def main():
 
     print("jitter: estimate from .noise of each stage frozen at its switching point,"
           " not a periodic noise analysis", file=sys.stderr)
-    print("stage  edge  trip_v  slope_v_per_us  noise_uv  sigma_ps  resistor_noise_ratio",
+    print("stage  edge  trip_v  slope_v_per_us  noise_uv  sigma_ps  series_kohm  thermal_ratio",
           file=sys.stderr)
     sigmas = []
-    for (stage, edge), (trip, noise, ratio) in zip(EDGES, frozen):
+    for (stage, edge), (trip, noise, ratio, resistance) in zip(EDGES, frozen):
         voltage = inputs[stage - 1]
         times = crossings(time, voltage, trip, edge)
         times = times[times >= SETTLE]
@@ -203,7 +204,7 @@ def main():
         sigma = noise / slope
         sigmas.append(sigma)
         print(f"{stage:5d}  {edge:4s}  {trip:6.3f}  {slope * 1e-6:14.2f}  {noise * 1e6:8.1f}"
-              f"  {sigma * 1e12:8.2f}  {ratio:20.4f}", file=sys.stderr)
+              f"  {sigma * 1e12:8.2f}  {resistance / 1e3:11.1f}  {ratio:13.4f}", file=sys.stderr)
 
     # The six crossings a period are taken as independent. Stages share no noise
     # source, but one node's noise stays correlated for about one RC (a third of

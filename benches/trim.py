@@ -4,35 +4,35 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import points
 from tunrosc.measure import MeasurementError
-from tunrosc.trim import CODES, best, bracket, predict
+from tunrosc.trim import CODES, best, bracket, candidates, predict
 
 REPEAT_TOLERANCE = 1e-4
+
+# candidate codes a pass, the last pass takes every code left between the bracketing pair
+PASSES = (2, 2, CODES)
 
 
 def search(vdd, temp, name="trim"):
     """Measured frequencies around the 10 MHz crossing, with their codes."""
-    # The first code is measured again at the end of the first process and in the
-    # second one. A mismatch sample drawn anew at a reset would move it.
+    # Code 16 is measured again at the end of the first process and at the start
+    # of every later one. A mismatch sample drawn anew at a reset would move it.
     first = points.run([(code, vdd, temp) for code in (16, 0, CODES - 1, 16)], f"{name}_ends")
     if abs(first[3] / first[0] - 1) > REPEAT_TOLERANCE:
         raise MeasurementError(f"code 16 moved from {first[0]:.6g} to {first[3]:.6g} Hz across reset")
     measured = {16: first[0], 0: first[1], CODES - 1: first[2]}
+    if bracket(measured) is not None:
+        return measured
+    print(f"{name}: code {predict(measured)} predicted from codes 0, 16 and 31", file=sys.stderr)
 
-    guess = predict(measured)
-    candidates = range(guess - 2, guess + 3)
-    for attempt in range(3):
-        codes = [code for code in candidates if 0 <= code < CODES and code not in measured]
+    for attempt, count in enumerate(PASSES):
+        codes = candidates(measured, count)
         again = points.run([(16, vdd, temp)] + [(code, vdd, temp) for code in codes], f"{name}_{attempt}")
         if abs(again[0] / measured[16] - 1) > REPEAT_TOLERANCE:
             raise MeasurementError(f"code 16 moved from {measured[16]:.6g} to {again[0]:.6g} Hz between runs")
         measured.update(zip(codes, again[1:]))
-
-        found = bracket(measured)
-        if found is not None:
+        if bracket(measured) is not None:
             return measured
-        low = max(code for code in measured if measured[code] >= 10e6)
-        candidates = range(low + 1, low + 5)
-    raise MeasurementError(f"10 MHz not bracketed after three passes: {sorted(measured)}")
+    raise MeasurementError(f"10 MHz not bracketed after {len(PASSES)} passes: {sorted(measured)}")
 
 
 def body():

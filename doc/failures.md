@@ -104,3 +104,27 @@ so this is the trapezoid rule on the flip-flop's stiff internal nodes, not the
 circuit. The same sweep deck rerun with a 0.5 ns step cap, or with gear
 integration, gave no toggle error and a shortest pulse of 43.2 ns. The deck now
 integrates with gear and keeps its 1 ns cap.
+
+## Jitter noise deck lost its spectrum plot
+
+An extracted netlist keeps no inner stage nets, so the jitter bench now finds
+each switching point where the stage's own output (n1 to n3) crosses VDD/2 in
+a DC sweep of its held input. The three inverters of a stage have a gain of
+about 5000, so a sweep in 3.6 mV steps finds the crossing and narrower sweeps
+interpolate it. With more than one sweep in the deck, ngspice stopped with
+"no such plot named noise1", because plot names count the analyses already
+run and the spectrum had become noise2. The deck now reaches the spectrum with
+`setplot previous` after each noise analysis, since it is the plot made just
+before the integrated noise.
+
+The first working deck took 83 CPU-seconds at tt against 28 before. Its
+second sweep had 800 points in 18 uV steps, and under the hsa behaviour that
+signoff sets in its start-up file each DC point costs several times what it
+costs without it. Two sweeps of 81 points each (90 uV, then 4.5 uV steps)
+give the same operating points and bring the bench back to 34 CPU-seconds.
+
+The resistor check now compares the whole output noise at 1 kHz with 4kTR of
+the trim string and coupling resistor in series, which reads 1.013 to 1.035
+over tt, ss_cold and ff_hot. Run once against a copy of the kit's resistor
+models with noisy=0 on the res_high_po body and head, it read 0.043 and
+failed as intended.
