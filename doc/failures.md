@@ -115,7 +115,9 @@ interpolate it. With more than one sweep in the deck, ngspice stopped with
 "no such plot named noise1", because plot names count the analyses already
 run and the spectrum had become noise2. The deck now reaches the spectrum with
 `setplot previous` after each noise analysis, since it is the plot made just
-before the integrated noise.
+before the integrated noise. On a flattened copy of the schematic netlist (own
+subcircuits expanded, devices renumbered, only the ports and labelled nets
+named) the bench gives the same figures at tt as on the schematic.
 
 The first working deck took 83 CPU-seconds at tt against 28 before. Its
 second sweep had 800 points in 18 uV steps, and under the hsa behaviour that
