@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sim test check-netlists pytest signoff plots clean
+.PHONY: all netlists sim test check-netlists pytest signoff plots crossings clean
 
 all: netlists
 
@@ -39,6 +39,10 @@ signoff:
 # datasheet curves from the last full sign-off run
 plots:
 	$(PYTHON) doc/plots.py
+
+# corner crossings, run once outside CI
+crossings:
+	$(PYTHON) benches/crossings.py $(CROSSINGS_FLAGS)
 
 clean:
 	rm -rf build
