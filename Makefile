@@ -4,9 +4,9 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sim test check-netlists pytest signoff plots crossings clean
+.PHONY: all netlists layout layout-report sim test check-netlists pytest signoff plots crossings clean
 
-all: netlists
+all: netlists layout
 
 # generated netlists
 netlists: ip/tunrosc_trim.spice
@@ -14,14 +14,36 @@ netlists: ip/tunrosc_trim.spice
 ip/tunrosc_trim.spice: ip/tunrosc_trim.py
 	$(PYTHON) ip/tunrosc_trim.py
 
+# layout, drawn by Magic from the kit's device generators
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_SOURCES := layout/tunrosc.tcl $(wildcard ip/*.spice)
+
+layout: build/layout/tunrosc.gds
+
+# Magic in batch mode exits 0 after a script error, so the log is read as well.
+build/layout/tunrosc.gds: $(LAYOUT_SOURCES)
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/tunrosc.tcl </dev/null >build/layout/magic.log 2>&1
+	@if [ ! -s $@ ] || grep -q "^Error" build/layout/magic.log; then \
+		grep -m 5 "rror" build/layout/magic.log; echo "layout: Magic did not write $@" >&2; exit 1; fi
+
+# layout picture and ring-node capacitance table for the datasheet
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout-report: layout
+	signoff extract signoff/tunrosc_layout.toml tunrosc
+	$(PYTHON) doc/layout.py caps build/extracted/tunrosc.spice
+	$(KLAYOUT_PYTHON) doc/layout.py png build/layout/tunrosc.gds doc/figures/layout.png
+
 # the whole oscillator at the typical corner
-sim:
+sim: layout
 	signoff sim signoff/tunrosc.toml function --corner tt
 	signoff sim signoff/tunrosc.toml current --corner tt
 	signoff sim signoff/tunrosc.toml duty --corner tt
 
 # tests and sign-off
-test: check-netlists pytest signoff
+test: check-netlists pytest layout signoff
 
 check-netlists:
 	mkdir -p build/check
@@ -31,7 +53,7 @@ check-netlists:
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: layout
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; exit $$status

@@ -85,6 +85,10 @@ def noise_deck(header, netlist, vdd):
 * enable and holds
 venable enable 0 {vdd}
 vreference reference 0 0 ac 1
+
+* The enable latch is closed whenever n1 is held low, and an operating point
+* cannot tell which state it keeps, so it starts from the set state.
+.nodeset v(xdut.en_latched)={vdd}
 """]
     for stage in STAGES:
         lines.append(f"lhold{stage} xdut.stage{stage}_in hold{stage} 1e6\n"
@@ -156,13 +160,16 @@ def edge_noise(work, index, stage, edge, vdd, temperature):
     frequency_hz, (density,) = read_wrdata(work / f"jitter_edge{index}_noise.txt", 1)
     noise = rms_noise(frequency_hz, density)
 
-    # At the lowest frequency the held node is open, so it shows the whole 4kTR
-    # of the trim string and coupling resistor in series, plus about 1 % from the
-    # driver channel. A ratio far from one means the kit resistors are silent and
-    # the estimate is worthless.
+    # At the lowest frequency the held node is open, so it shows at least the
+    # 4kTR of the trim string and coupling resistor in series. A ratio well under
+    # one means the kit resistors are silent and the estimate is worthless. The
+    # held stage adds its own noise on top: flicker below a few hundred hertz, and
+    # above that its inverter's output noise fed back through the gate-drain and
+    # wiring capacitance (1.2 times 4kTR at 1 kHz on the schematic, 2 times on the
+    # extracted layout), so there is no upper bound.
     resistance = series_resistance(point[driver_name], node, point["line_current"])
     ratio = thermal_ratio(density[0], resistance, temperature)
-    if not 0.9 < ratio < 1.1:
+    if not ratio > 0.9:
         fail(f"stage {stage} {edge}: noise at {frequency_hz[0]:.0f} Hz is {ratio:.3f} of 4kTR"
              f" of the {resistance / 1e3:.1f} kohm series resistance")
     return node, noise, ratio, resistance

@@ -3,7 +3,9 @@ Design review
 
 The first round of findings came from a review of the plan, held before any
 design work on the requirements and the plan alone. A second round of cases came
-later from a reading of the plan and the specification. Each row below gives
+later from a reading of the plan and the specification, and a third from a
+reading of the plan for the layout, the model and the logic once the schematic
+met its transistor rows. Each row below gives
 the failing case, its severity, what was done and the test or run that covers
 it. No limit was eased.
 
@@ -56,13 +58,16 @@ First round
      - minor
      - The drivers are sized at ss and 1.62 V at both ends. With minimum L
        their R_on is 2.6 and 4.2 kohm (n, -40 and 105 C) and 6.3 and 5.9 kohm
-       (p), against 371 kohm of R_c (operating-point runs of the driver
-       devices alone).
-     - drift bench, nine points at every corner
+       (p), against 371 kohm of R_c on the first schematic and 71 kohm after
+       the layout's re-centring pass, so at most 9 % of R_c (operating-point
+       runs of the driver devices alone).
+     - drift bench, eleven points at every corner
    * - 6
      - CI time: some 540 transients with picosecond steps.
      - risks the 30-minute aim
-     - Points of 1.2 us, searches and sweeps inside one ngspice process.
+     - Points of 700 ns with 150 ns to settle, searches and sweeps inside one
+       ngspice process, and a trim search that measures two codes around a
+       predicted crossing before it widens.
      - the time per bench in the CI log
    * - 7
      - A trim search that keeps a bit while still fast ends on the largest fast
@@ -132,3 +137,80 @@ Second round
      - A project row, trim_step, on the steps bench at every corner, 1.8 V and
        27 C. The full sign-off run gives 1.77 to 1.83 % on the schematic.
      - steps bench, row trim_step
+
+Third round
+-----------
+
+Rows L1, L4 and L5 concern the Verilog-A model and the trim-search logic, which
+are not built yet; their rows stay in signoff/pending until they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - A model law with a supply factor fitted at 27 C times a temperature
+       factor fitted at 1.8 V misses the ss_cold point at 1.62 V and -40 C by
+       about 6 %, because the ring's supply slope changes sign with
+       temperature.
+     - blocks model
+     - Not built yet. The plan's law has squared and supply-times-temperature
+       terms, fitted over the whole supply and temperature box.
+     - model bench (pending)
+   * - L2
+     - Each fF at a stage input adds about 1.3 % to the period. 10 fF of layout
+       capacitance a node takes f(code 0) at ss_cold below 10 MHz and mid code
+       at tt out of the pretrim row; long wires from a far tap raise the LSB
+       step.
+     - blocks trim, pretrim and trim_step
+     - Each bit folds out and back so its taps and switch sit together, and the
+       arrays stand side by side so each string's far tap meets its coupling
+       resistor. The budgets of 2 fF over the estimate at a stage input and
+       1 fF on a tap were missed (12 to 13 fF and 9 to 16 fF, doc/failures.md).
+       The re-centring pass cut R_c units from 50 to 8.75 um and refitted the
+       bit lengths from the extracted netlist, and the compensation capacitors
+       grew to hold supply pushing.
+     - node capacitance table in the datasheet; trim, pretrim, trim_step and
+       supply_pushing on the extracted netlist
+   * - L3
+     - With the layout key set, a fault patch to ip/ alone changes nothing that
+       is simulated; unlabelled inner nets lose their names; a fault that stops
+       the ring is a crash, not a catch.
+     - blocks the planted faults
+     - The circuit fault (the latch gate without n1) patches ip/tunrosc.spice
+       and layout/tunrosc.tcl alike and is built with make layout. The layout
+       labels every probed net in the top cell. The layout fault crosses one
+       trim unit onto another string's tap.
+     - [[fault]] entries latch_gate_without_n1 (row disable_pulse) and
+       trim_tap_crossed (lvs)
+   * - L4
+     - The logic bench cannot read the model bench's fits from another run
+       folder, so it would crash.
+     - blocks logic
+     - Not built yet. The behavioural oscillator will read parameter sets kept
+       in tests/cases.
+     - logic bench (pending)
+   * - L5
+     - The reference clock stops mid-search and TRIM stays on the trial code,
+       because busy and the trial select live in the reference domain.
+     - functional fault in use
+     - Not built yet. The oscillator-domain timeout will clear them.
+     - logic bench (pending)
+
+Smaller points from the same reading:
+
+- The jitter bench reads only ports and labelled top-cell nets. On the
+  extracted netlist it needed a nodeset for the enable latch and lost the upper
+  bound of its resistor-noise check (doc/failures.md).
+- The supply current is judged on the extracted layout by signoff/tunrosc.toml
+  and on the schematic by signoff/tunrosc_schematic.toml, which holds one row
+  at tt.
+- A kit tap cell (sky130_fd_sc_hd__tapvpwrvgnd_1) sits beside the latch and its
+  gate.
+- .ci/run prints each bench's run time, their sum, and the CPU time of the
+  whole make test.

@@ -34,7 +34,7 @@ def frequency_against_code():
     plt.axhline(10, color="gray", linewidth=0.8)
     plt.xlabel("trim code")
     plt.ylabel("frequency (MHz)")
-    plt.title("Frequency against code, schematic, steps bench", fontsize=9)
+    plt.title("Frequency against code, extracted layout, steps bench", fontsize=9)
     plt.legend(fontsize=7)
     plt.grid(alpha=0.3)
     plt.tight_layout()
@@ -47,13 +47,13 @@ def frequency_against_supply():
         values = figures("drift", corner)
         for temperature, style in ((-40, ":"), (27, "-"), (105, "--")):
             tag = f"{'m' if temperature < 0 else ''}{abs(temperature)}c"
-            supplies = (1.62, 1.8, 1.98)
+            supplies = (1.62, 1.71, 1.8, 1.89, 1.98) if temperature == 27 else (1.62, 1.8, 1.98)
             curve = [values[f"f_{supply:.2f}v_{tag}_mhz".replace('.', 'p')] for supply in supplies]
             plt.plot(supplies, curve, style, marker="o", markersize=3,
                      label=f"{corner} {temperature} C", color={"tt": "C0", "ss_cold": "C1", "ff_hot": "C2"}[corner])
     plt.xlabel("VDD (V)")
     plt.ylabel("frequency at the trimmed code (MHz)")
-    plt.title("Supply and temperature, schematic, drift bench", fontsize=9)
+    plt.title("Supply and temperature, extracted layout, drift bench", fontsize=9)
     plt.legend(fontsize=6, ncol=3)
     plt.grid(alpha=0.3)
     plt.tight_layout()
@@ -71,7 +71,7 @@ def startup():
     plt.plot(time[shown] * 1e9, clk[shown], label="CLK")
     plt.xlabel("time (ns)")
     plt.ylabel("V")
-    plt.title("Start-up at tt, 1.62 V, -40 C, schematic, startup bench", fontsize=9)
+    plt.title("Start-up at tt, 1.62 V, -40 C, extracted layout, startup bench", fontsize=9)
     plt.legend(fontsize=7)
     plt.tight_layout()
     plt.savefig(FIGURES / "startup.png", dpi=110)

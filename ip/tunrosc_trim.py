@@ -30,7 +30,7 @@ def junction(width):
 # a least-squares fit of the period, linear in the five bits, gives each bit's
 # weight against an even step, and the three corners' corrected lengths are
 # averaged.
-BIT_LENGTHS = {0: 2.33, 1: 1.8, 2: 4.09, 3: 8.86, 4: 9.58}
+BIT_LENGTHS = {0: 2.08, 1: 1.62, 2: 3.64, 3: 7.83, 4: 8.31}
 
 
 def netlist(unit_length, switch_n, switch_p, order="lsb_first", bit_lengths=BIT_LENGTHS):

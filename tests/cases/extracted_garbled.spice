@@ -1,0 +1,4 @@
+* a capacitor whose value is not a number
+.subckt small A VSS
+C0 A VSS onef
+.ends small

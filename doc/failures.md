@@ -130,3 +130,129 @@ the trim string and coupling resistor in series, which reads 1.013 to 1.035
 over tt, ss_cold and ff_hot. Run once against a copy of the kit's resistor
 models with noisy=0 on the res_high_po body and head, it read 0.043 and
 failed as intended.
+
+## First drawn layout ran at half the frequency
+
+The first layout that passed DRC and LVS ran at 5.0 MHz at tt and code 16,
+where the schematic gave 9.95 MHz. The same extracted netlist with every
+capacitor removed gave 9.95 MHz again, so the wiring alone did it. In Magic's
+extraction each res_high_po head carries about 0.6 fF to the substrate and
+0.3 fF to the head beside it (two bare units extracted on their own), and that
+layout routed every joint between units through a routing channel, so each of
+the 31 joints of a trim string and the 7 of a coupling resistor carried 2 to
+3 fF. Removing the capacitance of one class of nets at a time showed where the
+period went: coupling-resistor joints 22 ns, stage inputs 23 ns, the stage's
+own inverter outputs 15 ns, trim-string ends 8 to 13 ns, taps 7 ns.
+
+What was changed, in order:
+
+- joints drawn as second-metal bars right at the heads, a level for each string
+  and direction, and the arrays placed side by side so that a trim string's far
+  tap sits beside its coupling resistor's near end;
+- the trim strings cut from 31 units to 11 (bits of 1, 2, 2, 2 and 4 units), so
+  fewer heads;
+- the drains of the inverters inside each stage taken sideways into the gate
+  channel, where the next gate is, instead of through both outer channels and
+  a riser (6 to 7 fF on each such node before, 3 to 4.6 fF after);
+- a re-centring pass: R_c units from 50 to 8.75 um and the bit lengths refitted
+  from 32-code sweeps of the extracted netlist at tt, ss and ff.
+
+The extracted stage inputs still carry 14 to 15 fF against the 2 fF estimate
+the schematic had, and the trim taps 9 to 16 fF, well past the 2 fF and 1 fF
+budgets of the layout plan. The datasheet has the table. The ring meets its
+frequency and step rows with them because the resistors were re-centred around
+the capacitance that is there.
+
+## Supply pushing of 8.6 to 12 % at ss after extraction
+
+With the layout's capacitance and R_c cut to bring the frequency back, the
+frequency at ss rose 8.6 to 12 % over 1.62 to 1.98 V (5-point sweeps at code
+16, 27 C, run by hand on the extracted netlist). Dropping the capacitance of
+the stage-internal nets (edge_b, edge, the NAND stack) alone took ss to 6.1 %,
+so most of it was the extra load on the inverters inside each stage, whose
+delay falls steeply with VDD at ss. The rest was the linear wiring capacitance
+diluting the MOS capacitors that compensate that delay.
+
+The drain jogs above cut the internal nets' capacitance, and the compensation
+capacitors grew to an nfet of 2/2 um and two pfets of 4/2 um. The drift bench
+at ss_cold then read 10.2 % at code 3, the code that corner trims to. In a copy
+of that netlist with the capacitance of edge_b (the input inverter's output)
+alone removed it read 6.0 %, so the input inverter's load is what the supply
+slope follows at ss. Attempts, each a 5-point sweep at 27 C on the extracted
+netlist at the code each corner trims to:
+
+- input inverter twice as wide (0.84/0.25 um): 10.2 %, no change;
+- pfet caps of 2 x 5 and 2 x 6 um, R scaled to hold the frequency: 9.3 and 8.6 %;
+- pfet caps of 2 x 8/2 um with no nfet cap: 6.8 % at ss and 6.2 % at ff;
+- the same gate area drawn as two pfets of 4/4 um, which keep the pfet row low,
+  with R and the bits re-centred: 7.9 % at ss (code 3), 2.0 % at tt (code 14)
+  and 5.9 % at ff (code 26);
+- more gate (4/5 um) with R re-centred once more: 8.7 % at ss, because the
+  lower R leaves the inverters a larger share of the period.
+
+The design keeps the two 4/4 um pfets and no nfet cap. The nfet cap, which
+helps at ff, slowed the low-supply end at ss more than it helped.
+
+## Short trim units made uneven bit weights
+
+Scaling every trim unit down by the same factor as R_c made the bits weigh
+0.66, 1.46, 3.64, 8.1 and 17.1 least-significant steps (linear fit of the 32
+periods at tt), and the largest step 4.4 %. Each unit has a fixed head of
+about 0.68 kohm, which was a small share of a 6 um unit and is a large one of
+a 1 to 3 um unit. Two refits of the unit lengths from 32-code sweeps, the
+second with a secant step between the two runs, brought the weights to within
+2 % of binary and the largest step to 1.66 to 1.80 % over tt, ss and ff.
+
+## Magic script traps
+
+- A helper procedure named `snap` replaced Magic's own command of that name,
+  which the device generators call, and every generated device came out empty.
+  DRC found nothing wrong with the empty cells; LVS counted 13 nfets and no pfet
+  where the schematic has 50 and 37. The procedure is now `on_grid`.
+- `save build/layout/tunrosc.mag` renames the cell to that path, and LVS then
+  found no cell tunrosc in the GDS. The script now writes the GDS first and
+  saves from inside the output folder.
+- A unit length read from the netlist as "15" made `$length / 2` an integer
+  division, which put the coupling units 0.5 um low and their poly within
+  0.32 um of the guard ring (poly.9). Lengths are now read as doubles.
+- A track in the gate channel of the lower strip ran across the standard cells
+  and met the second-metal stub of a latch pin (met2.2, and EN shorted to
+  TRIM2 in LVS). Risers into the lower strip now stay right of the cells, so no
+  track of that channel reaches them.
+
+## Jitter bench on the extracted netlist
+
+Two checks of the jitter bench failed once it ran on the drawn layout. The
+enable latch is closed whenever stage 1's input is held high, and the
+operating point left it at 0.79 V, between its states. A `.nodeset` now starts
+it from the set state. The resistor check read 1.96 times 4kTR at 1 kHz, and
+1.18 on the schematic with the larger compensation capacitors. The spectrum of
+the held node shows why: flicker noise below a few hundred hertz (16 times 4kTR
+at 10 Hz) and, above that, the held stage's inverter noise fed back through its
+gate-drain and wiring capacitance, rising to 25 times 4kTR at 40 kHz. No
+frequency shows the resistors alone, so the check keeps its lower bound of
+0.9, which a silent resistor model fails (0.043), and has no upper bound.
+
+## Supply current of 16.3 uA on the extracted layout
+
+The current bench at tt read 16.33 uA on the drawn layout, against 15 uA
+allowed and 5.75 uA on the first schematic. Runs by hand at code 16 and tt
+(1 us transients, the supply current averaged over whole CLK periods):
+
+- as drawn, with two 4/4 um pfet caps a stage: 16.3 uA at 9.76 MHz;
+- the same netlist with every extracted capacitor removed: 12.6 uA at
+  15.3 MHz, about 8 uA at 10 MHz, so the wiring's charge is about half of the
+  current;
+- only the capacitance of n1 to n3 removed: 14.4 uA at 10.2 MHz. The three
+  driver outputs run from the drivers, beside the coupling array, across the
+  whole trim array to its near ends at the far side, and carry 36 to 48 fF
+  each;
+- compensation caps of 4/3 um with R 20 % longer: 15.5 uA at 10.1 MHz;
+- compensation caps of 4/2 um with R 45 % longer: 15.0 uA at 10.7 MHz.
+
+None of the three design variants comes under 15 uA, and the two with smaller
+caps push the frequency at ss further past 8 % (see above), so the layout keeps
+the 4/4 um caps and the row stands in signoff/pending with its figure. Most of
+the excess is the charge of the wiring each period, and the largest single
+share is the driver outputs' long run to the trim strings. A floorplan with the
+trim strings' near ends beside the drivers would remove most of that share.
