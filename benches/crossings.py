@@ -139,7 +139,15 @@ def netlist(stdout):
     if match is None:
         return "not reported"
     said = match.group(1)
-    return "schematic" if said.startswith("Schematic of ") else said
+    if not said.startswith("Schematic of "):
+        return said
+
+    # signoff names the cells it took from a schematic; tunrosc missing there
+    # means the oscillator was its extracted layout
+    cells = [name.strip() for name in said[len("Schematic of "):].split(",")]
+    if "tunrosc" in cells:
+        return "schematic"
+    return f"extracted layout ({', '.join(cells)} from the kit's SPICE)"
 
 
 def outcome(returncode, stdout, stderr, bench, corner, log_text):

@@ -36,6 +36,9 @@ cclk_wire clk 0 10f
 .option chgtol=1e-15 trtol=1 method=gear
 
 .control
+* After a breakpoint the step can fall below what 10 printed digits resolve,
+* and the waveform reader refuses a repeated time with two values.
+set numdgt=15
 tran $step $stop 0 $max_step
 wrdata $output v(clk) v(q) v(enable) v(xdut.n1) v(xdut.n2) v(xdut.en_latched)
 .endc

@@ -87,8 +87,10 @@ venable enable 0 {vdd}
 vreference reference 0 0 ac 1
 
 * The enable latch is closed whenever n1 is held low, and an operating point
-* cannot tell which state it keeps, so it starts from the set state.
-.nodeset v(xdut.en_latched)={vdd}
+* cannot tell which state it keeps, so the solution starts from the latch set and
+* CLK high; a guess of the latched enable alone still fell into the reset state
+* at ff_hot.
+.nodeset v(xdut.en_latched)={vdd} v(clk)={vdd}
 """]
     for stage in STAGES:
         lines.append(f"lhold{stage} xdut.stage{stage}_in hold{stage} 1e6\n"

@@ -171,7 +171,8 @@ are not built yet; their rows stay in signoff/pending until they are.
      - Each bit folds out and back so its taps and switch sit together, and the
        arrays stand side by side so each string's far tap meets its coupling
        resistor. The budgets of 2 fF over the estimate at a stage input and
-       1 fF on a tap were missed (12 to 13 fF and 9 to 16 fF, doc/failures.md).
+       1 fF on a tap were missed: 12.6 to 13.2 fF over the estimate at the stage
+       inputs and 8.9 to 15.1 fF on the taps (doc/failures.md).
        The re-centring pass cut R_c units from 50 to 8.75 um and refitted the
        bit lengths from the extracted netlist, and the compensation capacitors
        grew to hold supply pushing.

@@ -103,6 +103,7 @@ def test_garbled_summary_fails():
 
 def test_netlist_is_read_from_signoff():
     assert crossings.netlist(case("crossings_trim.stdout")) == "schematic"
+    assert crossings.netlist(case("crossings_extracted.stdout")).startswith("extracted layout")
     assert crossings.netlist("trim sf_cold: code=6\n") == "not reported"
 
 

@@ -8,11 +8,11 @@ switches at a fixed share of VDD, so the time to reach it hardly depends on the
 supply, and the ring's frequency is set by R_c and the input capacitance rather
 than by the transistors.
 
-All figures below are from the schematic, simulated in ngspice 45 with junction
-areas and estimated wire loads, by the full sign-off run
-`signoff run signoff/tunrosc.toml` of this revision. The layout is not drawn
-yet, so no figure comes from an extracted layout, and the Verilog-A model is not
-built yet, so none comes from the model.
+All figures below are from the extracted layout, simulated in ngspice 45 by the
+full sign-off run `signoff run signoff/tunrosc.toml` that `.ci/run` made in a
+clean clone of this revision, unless a figure says otherwise. The supply current
+on the schematic comes from `signoff run signoff/tunrosc_schematic.toml` in the
+same run. The Verilog-A model is not built yet, so no figure comes from it.
 
 ## Block diagram
 
@@ -46,18 +46,21 @@ EN ->+---------------+ EN_L +-------------v---+    +------------+
 
 ## Operation
 
-Each ring stage has four parts. A pair of MOS capacitors (1.5/2 um nfet and
-pfet) loads the stage input. A short input inverter (0.42/0.25 um) turns the
-slow RC ramp into an edge, a sharpening inverter makes the edge fast, and a
-minimum-length driver (0.42/0.15 um n, 0.84/0.15 um p) drives the trim string
-and R_c into the next stage. The first stage is a NAND whose second input is the
-latched enable, so a low EN parks n1 high and every node after it at a defined
-level.
+Each ring stage has four parts. Two pfet MOS capacitors (4/4 um each) load the
+stage input. A short input inverter (0.42/0.25 um) turns the slow RC ramp into
+an edge, a sharpening inverter makes the edge fast, and a minimum-length driver
+(0.42/0.15 um n, 0.84/0.15 um p) drives the trim string and R_c into the next
+stage. R_c is eight res_high_po units of 8.75 um, about 71 kohm. The first stage
+is a NAND whose second input is the latched enable, so a low EN parks n1 high
+and every node after it at a defined level.
 
 The inverters' own delay still falls as VDD rises. The MOS capacitors
 compensate it. Their gate capacitance rises once the swing passes the threshold
 voltage, so the RC part of the delay grows with VDD, and the two trends cancel
-to within a few percent over 1.62 to 1.98 V.
+to within 2.0 % at tt, 5.8 % at ff_hot and 7.9 % at ss_cold over 1.62 to
+1.98 V at 27 C. The drawn layout adds about as
+much wiring capacitance as the stage inputs carry by themselves, which dilutes
+the compensation, so the capacitors hold 32 um2 of gate a stage.
 
 EN passes through the kit's sky130_fd_sc_hd__dlxtn_1 latch, which is open only
 while CLK is low and n1 is high. The latch closes one stage delay before n2
@@ -68,59 +71,70 @@ inverter after the buffer drives CLK.
 
 ## Trim
 
-Each stage has a string of 31 res_high_po units between its driver and R_c,
-in five bits of 1, 2, 4, 8 and 16 units. Each bit is shorted by a minimum
+Each stage has a string of 11 res_high_po units between its driver and R_c, in
+five bits of 1, 2, 2, 2 and 4 units. Each bit is shorted by a minimum
 transmission gate (0.42/0.15 um) when its TRIM bit is low, so code 0 is the
 fastest. All three strings share TRIM[4:0]. The string is placed LSB first from
 the driver, so the closed switches sit where their channel capacitance loads
-nothing. Each bit has its own unit length (6.2, 5.54, 5.25, 5.34 and 5.99 um
-for bits 0 to 4), fitted from 32-code sweeps to give even period steps.
+nothing. Each bit has its own unit length (2.08, 1.62, 3.64, 7.83 and 8.31 um
+for bits 0 to 4). Every unit carries a contact head of about 0.68 kohm, so the
+lengths are fitted from 32-code sweeps of the extracted layout at tt, ss and ff
+to give even period steps.
 
-The steps and trim benches of the full sign-off run give, at 1.8 V and 27 C:
+The steps and trim benches of the full sign-off run give, at 1.8 V and 27 C on
+the extracted layout:
 
 | Corner | f(code 0) | f(code 16) | f(code 31) | f(0)/f(31) | Largest step | Code nearest 10 MHz | Its error |
 |---|---|---|---|---|---|---|---|
-| tt | 12.22 MHz | 9.59 MHz | 8.07 MHz | 1.514 | 1.81 % | 13 | 0.22 % |
-| ss_cold | 10.39 MHz | 8.17 MHz | 6.88 MHz | 1.510 | 1.83 % | 2 | 0.24 % |
-| ff_hot | 14.59 MHz | 11.47 MHz | 9.68 MHz | 1.508 | 1.77 % | 28 | 0.29 % |
+| tt | 12.18 MHz | 9.76 MHz | 8.33 MHz | 1.462 | 1.63 % | 14 | 0.13 % |
+| ss_cold | 10.51 MHz | 8.59 MHz | 7.43 MHz | 1.413 | 1.50 % | 3 | 0.67 % |
+| ff_hot | 14.13 MHz | 11.18 MHz | 9.45 MHz | 1.495 | 1.72 % | 26 | 0.51 % |
 
-On the 20 fixed-seed mismatch samples at tt the trim bench chose code 12 six
-times and code 13 fourteen times, and the largest error was 0.50 %. The ends of
-the range leave 3.9 % at ss_cold (f(0) above 10 MHz) and 3.2 % at ff_hot
-(f(31) below 10 MHz) for the spread that the three corners do not cover.
+On the 20 fixed-seed mismatch samples at tt the trim bench chose code 13 three
+times, code 14 fourteen times and code 15 three times, and the largest error
+was 0.57 %. The ends of the range leave 5.1 % at ss_cold (f(0) above 10 MHz)
+and 5.5 % at ff_hot (f(31) below 10 MHz) for the spread that the three corners
+do not cover. doc/crossings.md has the crossings of process, resistors, supply
+and temperature that no corner holds.
 
 ![Frequency against trim code](figures/frequency_code.png)
 
 ## Electrical characteristics
 
-Every figure is from the schematic, by the full sign-off run
-`signoff run signoff/tunrosc.toml` that `.ci/run` made in a clean clone of this
-revision. Where a row names temp and vdd, that is the point of the run,
-and the row's bench sweeps around it as the row asks.
+Every figure is from the extracted layout unless its status says otherwise. Where
+a row names temp and vdd, that is the point of the run, and the row's bench
+sweeps around it as the row asks.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
-| clock divided by the load flip-flop, typical corner | at least 1.98, at most 2.02 | 2 | tt |  | met on the schematic |
-| clock divided by the load flip-flop, over supply and temperature | at least 1.98, at most 2.02 | 2.0001 | ss_cold temp=105 vdd=1.62 | 1.9999 to 2.0001 | met on the schematic |
-| frequency error at mid code before trim | at most 10 % | 4.1231 % | tt |  | met on the schematic |
-| error of the best trim code from 10 MHz, 1.8 V and 27 C | at most 1 % | 0.2914 % | ff_hot temp=27 vdd=1.8 | 0.2209 to 0.2914 | met on the schematic |
-| error of the best trim code on mismatch samples, 1.8 V and 27 C | at most 1 % | 0.5028 % | tt temp=27 vdd=1.8 sample 19 | 0.0016 to 0.5028 | met on the schematic |
-| peak-to-peak frequency change over 1.62 to 1.98 V at 27 C, trim fixed | at most 8 % | 3.8094 % | ss_cold temp=27 vdd=1.8 | 1.2573 to 3.8094 | met on the schematic |
-| largest departure from the trimmed frequency over supply and temperature, trim fixed | at most 20 % | 8.5141 % | ss_cold temp=27 vdd=1.8 | 6.3213 to 8.5141 | met on the schematic |
-| supply current with buffer and load, mid code | at most 15 uA | 5.7528 uA | tt |  | met on the schematic |
-| enable to first full-swing clock edge | at most 1000 ns | 29.338 ns | ss_cold temp=-40 vdd=1.62 | 20.767 to 29.338 | met on the schematic |
-| time from the last full-swing clock edge to the end of a 4 us run | at most 400 ns | 56.832 ns | ss_cold temp=105 vdd=1.62 | 5.185 to 56.832 | met on the schematic |
-| buffered duty cycle | at least 40, at most 60 % | 45.468 % | ff_hot temp=-40 vdd=1.98 | 45.468 to 49.156 | met on the schematic |
+| clock divided by the load flip-flop, typical corner | at least 1.98, at most 2.02 | 2.0001 | tt |  | met, extracted layout |
+| clock divided by the load flip-flop, over supply and temperature | at least 1.98, at most 2.02 | 1.9998 | tt temp=-40 vdd=1.62 | 1.9998 to 2.0001 | met, extracted layout |
+| frequency error at mid code before trim | at most 10 % | 2.3865 % | tt |  | met, extracted layout |
+| error of the best trim code from 10 MHz, 1.8 V and 27 C | at most 1 % | 0.666 % | ss_cold temp=27 vdd=1.8 | 0.1295 to 0.666 | met, extracted layout |
+| error of the best trim code on mismatch samples, 1.8 V and 27 C | at most 1 % | 0.5652 % | tt temp=27 vdd=1.8 sample 1 | 0.037 to 0.5652 | met, extracted layout |
+| peak-to-peak frequency change over 1.62 to 1.98 V at 27 C, trim fixed | at most 8 % | 7.8697 % | ss_cold temp=27 vdd=1.8 | 2.0071 to 7.8697 | met, extracted layout |
+| largest departure from the trimmed frequency over supply and temperature, trim fixed | at most 20 % | 10.833 % | ff_hot temp=27 vdd=1.8 | 8.2259 to 10.833 | met, extracted layout |
+| supply current with buffer and load, mid code | at most 15 uA | 16.333 uA | tt |  | missed, extracted layout; in signoff/pending |
+| supply current with buffer and load, mid code, schematic | at most 15 uA | 12.512 uA | tt |  | met, schematic |
+| enable to first full-swing clock edge | at most 1000 ns | 25.165 ns | ss_cold temp=-40 vdd=1.62 | 17.337 to 25.165 | met, extracted layout |
+| time from the last full-swing clock edge to the end of a 4 us run | at most 400 ns | 53.228 ns | ss_cold temp=105 vdd=1.98 | 2.336 to 53.228 | met, extracted layout |
+| buffered duty cycle | at least 40, at most 60 % | 52.977 % | ss_cold temp=105 vdd=1.62 | 47.7 to 52.977 | met, extracted layout |
 | Verilog-A model frequency against the transistors | at most 3 % |  |  |  | not built yet, in signoff/pending |
 | failed checks of the trim logic bench and reset test | at most 0 |  |  |  | not built yet, in signoff/pending |
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 ns |  |  |  | not built yet, in signoff/pending |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 ns |  |  |  | not built yet, in signoff/pending |
 | routing and antenna violations after detailed routing | at most 0 |  |  |  | not built yet, in signoff/pending |
-| frequency sigma over mean on mismatch samples, mid code, before trim | at most 0.02 | 0.00412 | tt, sigma/mean of 20 samples |  | met on the schematic (stretch) |
-| rms period jitter, an estimate from .noise | at most 0.1 % | 0.02396 % | ff_hot | 0.0173 to 0.02396 | met on the schematic (stretch) |
-| largest frequency step over the 31 code changes, 1.8 V and 27 C | at most 2 % | 1.8315 % | ss_cold temp=27 vdd=1.8 | 1.7703 to 1.8315 | met on the schematic |
-| shortest CLK high pulse while EN falls at every phase of a period | at least 35 ns | 43.215 ns | ff_hot | 43.215 to 62.418 | met on the schematic |
-| load flip-flop toggles that differ from the full CLK pulses, EN falling at every phase | at most 0 | 0 | every corner |  | met on the schematic |
+| frequency sigma over mean on mismatch samples, mid code, before trim | at most 0.02 | 0.0055855 | tt, sigma/mean of 20 samples |  | met, extracted layout (stretch) |
+| rms period jitter, an estimate from .noise | at most 0.1 % | 0.03912 % | ss_cold | 0.03404 to 0.03912 | met, extracted layout (stretch) |
+| largest frequency step over the 31 code changes, 1.8 V and 27 C | at most 2 % | 1.7168 % | ff_hot temp=27 vdd=1.8 | 1.496 to 1.7168 | met, extracted layout |
+| shortest CLK high pulse while EN falls at every phase of a period | at least 35 ns | 48.194 ns | ff_hot | 48.194 to 63.748 | met, extracted layout |
+| load flip-flop toggles that differ from the full CLK pulses, EN falling at every phase | at most 0 | 0 | tt |  | met, extracted layout |
+| clock divided by the load flip-flop, extracted layout of the whole oscillator, at each corner | at least 1.98, at most 2.02 | 1.9999 | tt | 1.9999 to 2 | met, extracted layout |
+
+signoff prints "on the schematic" beside the rows of the plain decks because
+the decks' own driver and load cells (sky130_fd_sc_hd__buf_1 and dfxbp_1) are
+simulated from the kit's SPICE. The oscillator in those runs is the extracted
+netlist of its layout, as in every other row of this configuration.
 
 Supply pushing and drift are taken at the code that trims each corner to
 10 MHz at 1.8 V and 27 C, with the trim then held over supply and temperature.
@@ -145,18 +159,80 @@ the three short inverters described above, at minimum W, with MOS capacitors
 for compensation, and set the frequency with R_c instead of L.
 
 Resistor. The source uses unsalicided N+ poly. We use the kit's res_high_po at
-0.35 um width (317 ohm per square), which gives R_c of about 371 kohm in eight
-50 um units. Its process spread is covered by the trim range.
+0.35 um width (317 ohm per square), which gives R_c of about 71 kohm in eight
+8.75 um units on the drawn layout (371 kohm in eight 50 um units on the first
+schematic, before the layout's wiring capacitance was known). Its process
+spread is covered by the trim range.
 
 Substrate capacitance. The kit's res_high_po model lumps the resistor's
 substrate capacitance at its two ends. A single long resistor would put all of
 it on the driver and the next input, so each R_c is split into eight series
-units to make the line look distributed. That capacitance is part of the stage
+units to make the line look distributed. In the extracted layout each unit's
+contact heads add about 0.6 fF to the substrate and 0.3 fF to the next unit's
+head, so the units are no more than the line needs. That capacitance is part of the stage
 delay, and the high and low capacitance corners (ss_cold and ff_hot) move the
 frequency with it.
 
+## Layout
+
+The whole oscillator is drawn by layout/tunrosc.tcl in Magic from the kit's
+device generators and the kit's or2b_1, dlxtn_1 and tap cells (`make layout`,
+which writes build/layout/tunrosc.gds). It is 157.5 by 77.3 um, 12,175 um2 of
+bounding box, which is within the 22,500 um2 of a 150 by 150 um block but
+7.5 um wider than 150 um. Magic's and KLayout's DRC find no error and netgen
+matches it to the schematic (`signoff run signoff/tunrosc_layout.toml`).
+
+The trim array (left) and the coupling array (right) stand on one line at the
+top. The three stages' units are interleaved unit by unit in each array, with a
+dummy at each end tied to the guard ring around the array. Each bit of a trim
+string folds out and back, so its two taps and its switch sit together, and
+bit 4's far tap sits beside its coupling resistor's near end. Below the arrays
+are the tap channel and the row of transmission gates, and below them the
+transistor strip: the latch, its gate and tap cell, the bit inverters, the
+buffer and sharpener, and the three stages with their capacitors under the
+coupling array's far ends. Each device terminal drops a straight first-metal
+stub into a routing channel, where each net has a second-metal track, and nets
+that live in several channels cross the rows on a third-metal riser.
+
+![Layout](figures/layout.png)
+
+Capacitance of the ring nodes in the extracted netlist (`make layout-report`,
+sum of every extracted capacitor on the net), against the wire loads the
+schematic carried before the layout was drawn and the plan's budget over them:
+
+| Net | Kind | Extracted (fF) | Schematic estimate (fF) | Over the estimate (fF) | Budget (fF) |
+|---|---|---|---|---|---|
+| stage1_in | stage input | 15.2 | 2 | 13.2 | 2 |
+| stage2_in | stage input | 14.6 | 2 | 12.6 | 2 |
+| stage3_in | stage input | 14.8 | 2 | 12.8 | 2 |
+| n1 | driver output | 46.9 | 3 | 43.9 |  |
+| n2 | driver output | 32.8 | 4 | 28.8 |  |
+| n3 | driver output | 38.0 | 3 | 35.0 |  |
+| clk_b | buffer output | 5.2 | 1 | 4.2 |  |
+| en_latched | latched enable | 21.1 | 3 | 18.1 |  |
+| xtrim1_t1 | trim tap | 10.6 | 0 | 10.6 | 1 |
+| xtrim1_t3 | trim tap | 12.5 | 0 | 12.5 | 1 |
+| xtrim1_t5 | trim tap | 12.6 | 0 | 12.6 | 1 |
+| xtrim1_t7 | trim tap | 14.6 | 0 | 14.6 | 1 |
+| trim1_out | trim tap | 10.5 | 0 | 10.5 | 1 |
+| xtrim2_t1 | trim tap | 11.7 | 0 | 11.7 | 1 |
+| xtrim2_t3 | trim tap | 9.8 | 0 | 9.8 | 1 |
+| xtrim2_t5 | trim tap | 12.6 | 0 | 12.6 | 1 |
+| xtrim2_t7 | trim tap | 15.1 | 0 | 15.1 | 1 |
+| trim2_out | trim tap | 10.5 | 0 | 10.5 | 1 |
+| xtrim3_t1 | trim tap | 12.5 | 0 | 12.5 | 1 |
+| xtrim3_t3 | trim tap | 11.2 | 0 | 11.2 | 1 |
+| xtrim3_t5 | trim tap | 10.1 | 0 | 10.1 | 1 |
+| xtrim3_t7 | trim tap | 14.3 | 0 | 14.3 | 1 |
+| trim3_out | trim tap | 8.9 | 0 | 8.9 | 1 |
+
+The stage inputs and the taps are far over the plan's budgets. The resistors
+were re-centred around this capacitance (doc/failures.md), which is why the
+rows still hold, but the charge of this wiring is about half of the supply
+current, and the supply current row is missed.
+
 ## Not built yet
 
-The Verilog-A model, the production trim search logic and its flow, the layout
-with its extracted re-simulation, the planted faults and the once-only runs at
-the corner crossings are not built yet. Each stands in signoff/pending.
+The Verilog-A model and the production trim search logic with its flow are not
+built yet, nor the planted faults that come with them. Each stands in
+signoff/pending.

@@ -157,8 +157,8 @@ What was changed, in order:
 - a re-centring pass: R_c units from 50 to 8.75 um and the bit lengths refitted
   from 32-code sweeps of the extracted netlist at tt, ss and ff.
 
-The extracted stage inputs still carry 14 to 15 fF against the 2 fF estimate
-the schematic had, and the trim taps 9 to 16 fF, well past the 2 fF and 1 fF
+The extracted stage inputs still carry 14.6 to 15.2 fF against the 2 fF
+estimate the schematic had, and the trim taps 8.9 to 15.1 fF, well past the 2 fF and 1 fF
 budgets of the layout plan. The datasheet has the table. The ring meets its
 frequency and step rows with them because the resistors were re-centred around
 the capacitance that is there.
@@ -205,7 +205,7 @@ second with a secant step between the two runs, brought the weights to within
 
 ## Magic script traps
 
-- A helper procedure named `snap` replaced Magic's own command of that name,
+- A procedure of the script named `snap` replaced Magic's own command of that name,
   which the device generators call, and every generated device came out empty.
   DRC found nothing wrong with the empty cells; LVS counted 13 nfets and no pfet
   where the schematic has 50 and 37. The procedure is now `on_grid`.
@@ -224,8 +224,9 @@ second with a secant step between the two runs, brought the weights to within
 
 Two checks of the jitter bench failed once it ran on the drawn layout. The
 enable latch is closed whenever stage 1's input is held high, and the
-operating point left it at 0.79 V, between its states. A `.nodeset` now starts
-it from the set state. The resistor check read 1.96 times 4kTR at 1 kHz, and
+operating point left it at 0.79 V, between its states. A `.nodeset` of the
+latched enable and of CLK now starts it from the set state; the latched enable
+alone still fell into the reset state at ff_hot. The resistor check read 1.96 times 4kTR at 1 kHz, and
 1.18 on the schematic with the larger compensation capacitors. The spectrum of
 the held node shows why: flicker noise below a few hundred hertz (16 times 4kTR
 at 10 Hz) and, above that, the held stage's inverter noise fed back through its
