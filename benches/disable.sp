@@ -24,8 +24,12 @@ xtrim0_drv code_low 0 0 vdrv vdrv trim0 sky130_fd_sc_hd__buf_1
 xdut vdd 0 enable trim4 trim3 trim2 trim1 trim0 clk tunrosc
 
 * toggle flip-flop load and clock wire
+* The flip-flop has no reset, and its operating point came out at Q = 0.42 V at
+* one corner crossing, so the first clock edge made no clean toggle. It starts
+* from Q low.
 xload clk q_n 0 0 vdd vdd q q_n sky130_fd_sc_hd__dfxbp_1
 cclk_wire clk 0 10f
+.nodeset v(q)=0 v(q_n)={vdd}
 
 * step control
 * The default charge tolerance (10 fC) is larger than the charge on the clock and

@@ -257,3 +257,14 @@ the 4/4 um caps and the row stands in signoff/pending with its figure. Most of
 the excess is the charge of the wiring each period, and the largest single
 share is the driver outputs' long run to the trim strings. A floorplan with the
 trim strings' near ends beside the drivers would remove most of that share.
+
+## Planted fault refused by the waveform reader
+
+In the first clean-clone run the latch fault gave runt CLK pulses of 1.7 ns at
+ss_cold and 0.4 ns at ff_hot, but its tt run stopped in the disable bench:
+the waveform held three rows with the same printed time and different values.
+Right after the runt's breakpoint ngspice took steps shorter than the ten
+digits that wrdata prints resolve, and the reader refuses a repeated time with
+two values, as it must for a garbled file. The disable deck now sets numdgt to
+15, and the same fault at tt then gave a 0.27 ns pulse and three toggle
+errors.
