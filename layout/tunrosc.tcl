@@ -405,7 +405,6 @@ pin tb VSS $coupling_ring_x array_bottom -3.1
 set or2b_x $cell_left
 set dlxtn_x [expr {$cell_left + 2.76}]
 set tap_x [expr {$dlxtn_x + 5.52}]
-set cells_left $or2b_x
 set cells_right [expr {$tap_x + 0.46}]
 set cell_pins [list \
     [list CLK [expr {$or2b_x + 1.0}] 2.17 1] \
@@ -539,7 +538,6 @@ set ys(array_bottom) [expr {$level + $margin}]
 set longest $coupling_length
 foreach {bit count first length} $bits { set longest [expr {max($longest, $length)}] }
 set level [expr {$ys(array_bottom) + $longest + $margin}]
-set ys(riser) 0
 
 proc track_y {channel net} {
     global tracks ys pitch

@@ -73,7 +73,7 @@ capacitances.
 | frequency sigma over mean on mismatch samples, mid code, before trim | at most 0.02 | 0.0055855 | tt, sigma/mean of 20 samples |  | met, extracted layout (stretch) |
 | rms period jitter, an estimate from .noise | at most 0.1 % | 0.03912 % | ss_cold | 0.03404 to 0.03912 | met, extracted layout (stretch) |
 | largest frequency step over the 31 code changes, 1.8 V and 27 C | at most 2 % | 1.7168 % | ff_hot temp=27 vdd=1.8 | 1.496 to 1.7168 | met, extracted layout |
-| shortest CLK high pulse while EN falls at every phase of a period | at least 35 ns | 48.194 ns | ff_hot | 48.194 to 63.748 | met, extracted layout |
+| shortest CLK high pulse while EN falls at every phase of a period | at least 35 ns | 48.194 ns | ff_hot | 48.194 to 63.749 | met, extracted layout |
 | load flip-flop toggles that differ from the full CLK pulses, EN falling at every phase | at most 0 | 0 | tt |  | met, extracted layout |
 | clock divided by the load flip-flop, extracted layout of the whole oscillator, at each corner | at least 1.98, at most 2.02 | 1.9999 | tt | 1.9999 to 2 | met, extracted layout |
 
@@ -95,7 +95,7 @@ the oscillator with Magic into build/layout/tunrosc.gds, and every sign-off row
 of the oscillator is judged on its extracted netlist. Only a run whose last line is SIGNOFF PASS
 is signed off. Until every part is built the run ends SIGNOFF OPEN, and
 signoff/pending lists what is still open, each with its reason. `make test`
-takes 27 minutes on 8 cores.
+takes about 22 minutes on 8 cores and about 6,500 CPU-seconds.
 
 The datasheet curves in doc/figures/ are drawn from the last full sign-off run
 with `make plots`, which also needs matplotlib.

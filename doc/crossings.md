@@ -71,6 +71,18 @@ A figure is judged against the specification's limit for its row, and the trim e
 
 - ss_lowrc_cold/disable failed to run: shortest_pulse_ns=52.064, toggle_errors=1, disable_cycles=163
 
+  The run completed, and signoff sim exited non-zero because toggle_errors missed
+  its limit of 0. The one error was cycle 0, the first enable after the operating
+  point: CLK made two full rises and the load flip-flop changed once. The
+  operating point had left the flip-flop, which has no reset, at Q = 0.42 V, so
+  its first clock edge made no clean toggle; no CLK pulse was short (52.06 ns at
+  the least). The disable deck now starts the flip-flop from Q low with a
+  `.nodeset`, and the same command run again with the output folder
+  build/crossings/runs/ss_lowrc_cold/disable_again (2026-12-25 17:56 to 18:05 UTC,
+  extracted layout) gave shortest_pulse_ns = 52.0679, toggle_errors = 0 and
+  disable_cycles = 163. The other nineteen runs were not repeated after that
+  change to the deck.
+
 ## Crossings
 
 Every bench runs at the crossing's own supply and temperature. That includes the trim bench, whose sign-off row sits at 1.8 V and 27 C, so its end codes here show the trim range at the crossing itself.
@@ -84,7 +96,7 @@ Every bench runs at the crossing's own supply and temperature. That includes the
 
 ## Runs
 
-`make crossings` runs `python3 benches/crossings.py`, which made the figures above between 2026-12-25 17:08 UTC and 2026-12-25 17:53 UTC with 41.6 min of CPU time. The script copies signoff/tunrosc.toml to build/crossings/crossings.toml with the crossings in place of the locked corners, then runs one `signoff sim` at a time, each in its own folder under build/crossings/runs/CROSSING/BENCH. The netlist simulated was the extracted layout wherever signoff/tunrosc.toml lists one. Once a layout is listed, `make crossings CROSSINGS_FLAGS=--schematic` forces the schematic.
+`make crossings` runs `python3 benches/crossings.py`, which made the figures above between 2026-12-25 17:08 UTC and 2026-12-25 17:53 UTC with 41.6 min of CPU time. The script copies signoff/tunrosc.toml to build/crossings/crossings.toml with the crossings in place of the locked corners, then runs one `signoff sim` at a time, each in its own folder under build/crossings/runs/CROSSING/BENCH. The netlist simulated was the extracted layout wherever signoff/tunrosc.toml lists one. The Netlist column below was read from each run's cells.spice, whose tunrosc is the netlist that Magic extracted; the script's own reading of signoff's output line took such runs for the schematic, and was corrected after this run. Once a layout is listed, `make crossings CROSSINGS_FLAGS=--schematic` forces the schematic.
 
 | Run | Command | Started | CPU (s) | Netlist |
 |---|---|---|---|---|

@@ -268,3 +268,12 @@ digits that wrdata prints resolve, and the reader refuses a repeated time with
 two values, as it must for a garbled file. The disable deck now sets numdgt to
 15, and the same fault at tt then gave a 0.27 ns pulse and three toggle
 errors.
+
+## Load flip-flop started half-way
+
+At the ss crossing with low resistors and capacitors (1.62 V, -40 C) the
+disable bench counted one toggle error, on the first cycle after the operating
+point: CLK made two full rises and the load flip-flop changed once. The
+operating point had left the flip-flop, which has no reset, at Q = 0.42 V. The
+disable deck now starts it from Q low with a `.nodeset`, and the same run gave
+no error.
