@@ -4,9 +4,9 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout layout-report sim test check-netlists pytest signoff plots crossings clean
+.PHONY: all netlists layout model layout-report sim test check-netlists pytest signoff plots crossings clean
 
-all: netlists layout
+all: netlists layout model
 
 # generated netlists
 netlists: ip/tunrosc_trim.spice
@@ -28,6 +28,13 @@ build/layout/tunrosc.gds: $(LAYOUT_SOURCES)
 	@if [ ! -s $@ ] || grep -q "^Error" build/layout/magic.log; then \
 		grep -m 5 "rror" build/layout/magic.log; echo "layout: Magic did not write $@" >&2; exit 1; fi
 
+# Verilog-A model
+model: build/model/tunrosc.osdi
+
+build/model/tunrosc.osdi: model/tunrosc.va
+	mkdir -p build/model
+	openvaf model/tunrosc.va -o $@
+
 # layout picture and ring-node capacitance table for the datasheet
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
@@ -43,7 +50,7 @@ sim: layout
 	signoff sim signoff/tunrosc.toml duty --corner tt
 
 # tests and sign-off
-test: check-netlists pytest layout signoff
+test: check-netlists pytest layout model signoff
 
 check-netlists:
 	mkdir -p build/check
@@ -53,7 +60,7 @@ check-netlists:
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: layout
+signoff: layout model
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; exit $$status

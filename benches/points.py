@@ -10,6 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tunrosc.measure import MeasurementError, frequency, read_wrdata
 from tunrosc.trim import bits
 
+TRANSISTORS = "xdut vdd 0 enable trim4 trim3 trim2 trim1 trim0 clk tunrosc"
+
 FIXTURE = """\
 .param bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
 
@@ -32,7 +34,7 @@ xtrim1_drv code1 0 0 vdrv vdrv trim1 sky130_fd_sc_hd__buf_1
 xtrim0_drv code0 0 0 vdrv vdrv trim0 sky130_fd_sc_hd__buf_1
 
 * oscillator
-xdut vdd 0 enable trim4 trim3 trim2 trim1 trim0 clk tunrosc
+{dut}
 
 * toggle flip-flop load and clock wire
 xload clk q_n 0 0 vdd vdd q q_n sky130_fd_sc_hd__dfxbp_1
@@ -95,18 +97,19 @@ def ngspice(folder, name, deck):
     return text
 
 
-def run(points, name):
+def run(points, name, dut=TRANSISTORS, max_step=""):
     """Frequency in Hz at each (code, vdd, temp) point, all in one ngspice process."""
     folder = Path(environment("SIGNOFF_DIR"))
     lines = [f"* tunrosc {name}: frequency at {len(points)} points",
              f".include {environment('SIGNOFF_HEADER')}",
              f".include {environment('SIGNOFF_NETLIST')}", f".include {bench_cells(folder)}",
-             FIXTURE, ".control"]
+             FIXTURE.replace("{dut}", dut), ".control"]
     for index, (code, vdd, temp) in enumerate(points):
         lines += [f"alterparam bit{bit}={value}" for bit, value in bits(code).items()]
         # reset brings back the header's .temp, so the temperature is set after it
         lines += [f"alterparam vdd={vdd}", "reset", f"option temp={temp}",
-                  f"tran 0.1n {STOP}", f"wrdata {name}_{index}.txt v(clk)", "destroy all", ""]
+                  f"tran 0.1n {STOP} 0 {max_step}".rstrip(), f"wrdata {name}_{index}.txt v(clk)",
+                  "destroy all", ""]
     lines += [".endc", ".end", ""]
     ngspice(folder, name, "\n".join(lines))
 
