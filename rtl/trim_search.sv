@@ -6,6 +6,8 @@
 // A timeout in either clock domain ends the search with an error and puts the
 // stored result back on TRIM, even when the other clock has stopped.
 
+`timescale 1ns / 1ps
+
 module trim_search #(
     parameter int WINDOW = 256,           // oscillator cycles a window
     parameter int TARGET = 4000,          // reference cycles in a window at 10 MHz
