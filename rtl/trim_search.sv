@@ -1,10 +1,9 @@
-// Production trim search of tunrosc against the reference clock.
-// Each trial code is held on TRIM while the oscillator domain makes a window of
-// WINDOW oscillator cycles, and the reference cycles inside it are counted. A
-// binary search from the MSB ends on the largest code that is still fast, then
-// that code and the next are compared and the one nearer the target is stored.
-// A timeout in either clock domain ends the search with an error and puts the
-// stored result back on TRIM, even when the other clock has stopped.
+// The production trim search of tunrosc holds each trial code on TRIM while the
+// oscillator domain makes a window of WINDOW cycles, and counts the reference cycles
+// in it. A binary search from the MSB ends on the largest code that is still fast,
+// then that code and the next are compared and the one nearer the target is stored.
+// A timeout in either clock domain ends the search with an error and puts the stored
+// result back on TRIM, even when the other clock has stopped.
 
 `timescale 1ns / 1ps
 
@@ -50,23 +49,22 @@ module trim_search #(
     logic [COUNT_WIDTH-1:0]   count_low;
     logic [COUNT_WIDTH-1:0]   count_high;
     logic                     have_low;
-    logic [COUNT_WIDTH-1:0]   distance_low;
-    logic [COUNT_WIDTH-1:0]   distance_high;
     logic [2*COUNT_WIDTH-1:0] weighted_low;
     logic [2*COUNT_WIDTH-1:0] weighted_high;
+    logic [COUNT_WIDTH:0]     sum_low, sum_high;
     logic [STEP_WIDTH-1:0]    steps;
     logic                     window_meta, window_sync, window_seen;
     logic                     stall_meta, stall_seen;
     logic                     search_clear_n;
     logic [1:0]               search_sync;
-    logic                     search_run_n;
+    logic                     search_reset_n;
     logic                     done_flag, error_flag;
 
     // oscillator domain
     phase_t                   phase;
     logic                     osc_clear_n;
     logic [1:0]               osc_sync;
-    logic                     osc_run_n;
+    logic                     osc_reset_n;
     logic                     request_meta, request_sync, request_served;
     logic [WINDOW_WIDTH-1:0]  cycles;
     logic [IDLE_WIDTH-1:0]    idle_cycles;
@@ -80,11 +78,14 @@ module trim_search #(
     assign done  = done_flag | stall;
     assign error = error_flag | stall;
 
+    assign sum_low  = weighted_low[2*COUNT_WIDTH-1:COUNT_WIDTH] + (weighted_low[0] ? count_high : '0);
+    assign sum_high = weighted_high[2*COUNT_WIDTH-1:COUNT_WIDTH] + (weighted_high[0] ? count_low : '0);
+
     assign fast          = count < COUNT_WIDTH'(TARGET);
     assign window_end    = window_seen && !window_sync;
     assign trial_timeout = state == MEASURE && timer == COUNT_WIDTH'(TIMEOUT - 1);
     assign accept_load   = load && !busy;
-    assign accept_start  = start && !load && state == IDLE && search_run_n && !stall_seen;
+    assign accept_start  = start && !load && state == IDLE && search_reset_n && !stall_seen;
 
     // reset of the search registers
     // A stall seen in the oscillator domain clears the search at once, because the
@@ -96,7 +97,7 @@ module trim_search #(
         if (!search_clear_n) search_sync <= 2'b00;
         else search_sync <= {search_sync[0], 1'b1};
     end
-    assign search_run_n = search_sync[1];
+    assign search_reset_n = search_sync[1];
 
     // stall handshake, reference side
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -132,8 +133,8 @@ module trim_search #(
     end
 
     // search sequence
-    always_ff @(posedge ref_clk or negedge search_run_n) begin
-        if (!search_run_n) begin
+    always_ff @(posedge ref_clk or negedge search_reset_n) begin
+        if (!search_reset_n) begin
             state <= IDLE;
             busy <= 1'b0;
             select <= 1'b0;
@@ -147,8 +148,6 @@ module trim_search #(
             count_low <= '0;
             count_high <= '0;
             have_low <= 1'b0;
-            distance_low <= '0;
-            distance_high <= '0;
             weighted_low <= '0;
             weighted_high <= '0;
             steps <= '0;
@@ -231,25 +230,20 @@ module trim_search #(
                 end
 
                 PREPARE: begin
-                    distance_low <= count_low < COUNT_WIDTH'(TARGET)
-                        ? COUNT_WIDTH'(TARGET) - count_low : count_low - COUNT_WIDTH'(TARGET);
-                    distance_high <= count_high < COUNT_WIDTH'(TARGET)
-                        ? COUNT_WIDTH'(TARGET) - count_high : count_high - COUNT_WIDTH'(TARGET);
-                    weighted_low <= '0;
-                    weighted_high <= '0;
+                    weighted_low <= {{COUNT_WIDTH{1'b0}}, count_low < COUNT_WIDTH'(TARGET)
+                        ? COUNT_WIDTH'(TARGET) - count_low : count_low - COUNT_WIDTH'(TARGET)};
+                    weighted_high <= {{COUNT_WIDTH{1'b0}}, count_high < COUNT_WIDTH'(TARGET)
+                        ? COUNT_WIDTH'(TARGET) - count_high : count_high - COUNT_WIDTH'(TARGET)};
                     steps <= STEP_WIDTH'(COUNT_WIDTH);
                     state <= COMPARE;
                 end
 
-                // Each code's relative error is its distance from the target over its
-                // own count. They are compared cross-multiplied, one bit a cycle from the MSB.
+                // Each code's relative error is its distance from the target over its own
+                // count, so the distances are compared cross-multiplied by the counts. The
+                // products are formed LSB first, one bit a cycle, to keep the adders short.
                 COMPARE: begin
-                    weighted_low <= (weighted_low << 1)
-                        + (distance_low[COUNT_WIDTH-1] ? {{COUNT_WIDTH{1'b0}}, count_high} : '0);
-                    weighted_high <= (weighted_high << 1)
-                        + (distance_high[COUNT_WIDTH-1] ? {{COUNT_WIDTH{1'b0}}, count_low} : '0);
-                    distance_low <= distance_low << 1;
-                    distance_high <= distance_high << 1;
+                    weighted_low <= {sum_low, weighted_low[COUNT_WIDTH-1:1]};
+                    weighted_high <= {sum_high, weighted_high[COUNT_WIDTH-1:1]};
                     steps <= steps - 1'b1;
                     if (steps == 1) state <= CHOOSE;
                 end
@@ -277,11 +271,11 @@ module trim_search #(
         if (!osc_clear_n) osc_sync <= 2'b00;
         else osc_sync <= {osc_sync[0], 1'b1};
     end
-    assign osc_run_n = osc_sync[1];
+    assign osc_reset_n = osc_sync[1];
 
     // window of the oscillator domain
-    always_ff @(posedge osc_clk or negedge osc_run_n) begin
-        if (!osc_run_n) begin
+    always_ff @(posedge osc_clk or negedge osc_reset_n) begin
+        if (!osc_reset_n) begin
             request_meta <= 1'b0;
             request_sync <= 1'b0;
             request_served <= 1'b0;
@@ -336,7 +330,7 @@ module trim_search #(
             ack_meta <= stall_seen;
             ack_sync <= ack_meta;
             if (ack_sync) stall <= 1'b0;
-            else if (osc_run_n && phase == WAIT && idle_cycles == IDLE_WIDTH'(IDLE_TIMEOUT - 1))
+            else if (osc_reset_n && phase == WAIT && idle_cycles == IDLE_WIDTH'(IDLE_TIMEOUT - 1))
                 stall <= 1'b1;
         end
     end

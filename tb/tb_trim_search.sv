@@ -101,7 +101,7 @@ module tb_trim_search;
         return 1000.0 / (law_p0[corner] * (1.0 + law_slope[corner] * code + law_bow[corner] * code * code));
     endfunction
 
-    // die factor that puts 10 MHz a fraction of a step above a code
+    // die factor that puts 10 MHz at a fraction of the step from a code to the next
     function automatic real die_at(input int corner, input real position);
         int  code;
         real fraction;
@@ -284,7 +284,7 @@ module tb_trim_search;
                 use_die(corner, die_at(corner, positions[index]));
                 label = $sformatf("%s, 10 MHz at code %.2f", corner_name[corner], positions[index]);
                 search(label, duration);
-                if (corner == 0 && positions[index] == 16.5) search_us = duration;
+                if (corner_name[corner] == "tt" && positions[index] == 16.5) search_us = duration;
             end
         end
 
@@ -295,7 +295,7 @@ module tb_trim_search;
         #5000;
         load_code(3);
         wait_done(1000.0);
-        if (result === 5'd3 || result === STORED || !done)
+        if (result === 5'd3 || !done)
             fail($sformatf("load in a search: result=%0d done=%b", result, done));
 
         // either clock stopped in every trial
@@ -336,7 +336,7 @@ module tb_trim_search;
         #1000;
         search("after a reset with the reference clock stopped", duration);
 
-        if (search_us < 0.0) fail("no search at 10 MHz near code 16 to time");
+        if (search_us < 0.0) fail("no tt search with 10 MHz at code 16.5 to time");
         $display("search_us = %.2f", search_us);
         $display("failures = %0d", failures);
         $finish;

@@ -277,3 +277,35 @@ point: CLK made two full rises and the load flip-flop changed once. The
 operating point had left the flip-flop, which has no reset, at Q = 0.42 V. The
 disable deck now starts it from Q low with a `.nodeset`, and the same run gave
 no error.
+
+## Trim search testbench saw unknown outputs everywhere
+
+In Icarus 13, $isunknown of a concatenation returns 1 even when every bit is
+0 or 1, so the first run of the logic bench reported an unknown output at
+nearly every check. The testbench now gathers the outputs into one 13-bit
+vector and tests that.
+
+## Reset at time zero never reached the trim search
+
+The first testbench declared rst_n with an initial value of 0. Icarus makes no
+falling edge from that, so no flip-flop with an asynchronous reset was reset
+and every output read x in the reset test with both clocks absent. The
+testbench now starts rst_n high and lowers it at 10 ns, as a reset pin falls
+after power-up.
+
+## Start lost right after reset
+
+A search started on the first reference edge after rst_n rose never ended,
+because the search logic's reset synchroniser holds it for two more reference
+edges and the start pulse was ignored. The design is right to do so. The
+testbench now waits 100 ns after a reset, and doc/trim_search.md says from
+which edge a start is taken.
+
+## Trim search comparison too slow for the reference clock
+
+The first comparison of c and c + 1 formed both cross products MSB first in
+28-bit accumulators. A trial placement with Yosys and OpenROAD at
+ss_100C_1v60, ahead of the project's flow, gave a 6.8 ns path through the
+28-bit adder against the 6.4 ns period. The products are now formed LSB first,
+so the adder is only as wide as a count (15 bits), and the worst path in the
+same check fell to about 5.3 ns.

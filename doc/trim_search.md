@@ -1,0 +1,96 @@
+# Trim search
+
+The trim search (rtl/trim_search.sv) finds the TRIM code that brings tunrosc nearest 10 MHz against a 156.25 MHz reference clock. For each trial code it lets the oscillator make a window of 256 of its own cycles and counts the reference cycles inside that window. At exactly 10 MHz the window holds 4000 reference cycles, so one count is 0.025 % of frequency. A higher code lowers the frequency, so a count below 4000 means the oscillator is still fast at that code.
+
+The block runs on two clocks that have no phase relation: the reference clock and CLK of tunrosc. The window is made in the oscillator domain and its level crosses into the reference domain through two flip-flops, where the counting and the search happen.
+
+## Ports
+
+| Port | Direction | Width | Clock | Description |
+|---|---|---|---|---|
+| ref_clk | in | 1 | | reference clock, 156.25 MHz |
+| rst_n | in | 1 | async | reset, active low |
+| start | in | 1 | ref_clk | starts a search when the block is idle |
+| load | in | 1 | ref_clk | writes code_in to the result when the block is idle |
+| code_in | in | 5 | ref_clk | code written by load |
+| osc_clk | in | 1 | | CLK of tunrosc |
+| trim | out | 5 | | to TRIM4..TRIM0 |
+| result | out | 5 | ref_clk | stored code |
+| busy | out | 1 | ref_clk | a search is running |
+| done | out | 1 | see below | a search has ended, held until the next start or load |
+| error | out | 1 | see below | a timeout ended the search and the result was kept |
+
+## Parameters
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| WINDOW | 256 | oscillator cycles in a window |
+| TARGET | 4000 | reference cycles in a window at 10 MHz (WINDOW x 156.25 / 10) |
+| SETTLE | 4 | oscillator cycles between seeing a new trial and opening its window |
+| TIMEOUT | 16000 | reference cycles a trial may take before the oscillator is taken as stopped |
+| IDLE_TIMEOUT | 64 | oscillator cycles without a new trial before the reference clock is taken as stopped |
+| RESET_CODE | 16 | result after reset |
+
+## Operation
+
+While the block is idle, trim follows result. A load writes code_in to result, and trim takes the new code on the next reference edge. The reset code is 16, the middle of the range.
+
+A start pulse raises busy and begins a search. From then until the search ends, trim carries the trial code and result is left alone. The search first tries each bit from the MSB down, keeping a bit while the count stays below TARGET. It ends on the largest code c that is still fast. Then c and c + 1 are compared and the one nearer 10 MHz is written to result. The comparison is made in frequency, so each count's distance from TARGET is weighed against that count (the two distances are cross-multiplied by the other code's count). When code 31 is still fast, there is nothing above it and 31 is kept. When code 1 is slow, code 0 is measured as well and 0 and 1 are compared.
+
+For example, a tt part whose 10 MHz lies halfway between codes 15 and 16 tries codes 16 (slow), 8, 12, 14 and 15 (all fast), so c is 15. Code 16 is measured again in a sixth trial and the nearer of 15 and 16 is stored. When bit 0 was dropped, its trial already measured c + 1 and the search needs only five trials.
+
+At the end busy falls, done rises and trim returns to result, which now holds the new code. Start and load are ignored while busy is high, and a load in the same cycle as a start wins. Start is level-sensitive, so a start held high begins a new search as soon as one ends.
+
+## Timing
+
+Every trial begins with a new code on trim. The oscillator domain sees the new trial two or three cycles later, waits SETTLE cycles so the ring runs at the new code, and then holds the window open for 256 cycles. The reference domain sees the window close two or three reference cycles later and starts the next trial on the following edge. The first trial takes two more oscillator cycles, because the oscillator-domain logic leaves reset when busy rises.
+
+| Step | Oscillator cycles | Reference cycles |
+|---|---|---|
+| a trial | about 263 | about 4 |
+| comparison of c and c + 1 | | 17 |
+| a search (5 or 6 trials) | 1315 to 1580 | about 40 |
+
+At 10 MHz a trial takes about 26.4 us, so a search takes 132 to 159 us. The trials run at the trial codes, so a search on a real part takes somewhat longer when most trial codes are slow. The logic bench times a tt part with 10 MHz halfway between codes 16 and 17 at 135.6 us (five trials).
+
+## Errors
+
+A search ends with error in two cases. Both leave result unchanged, clear busy, put trim back on result and raise done and error.
+
+- The oscillator has stopped or runs below about 2.6 MHz. A trial that lasts TIMEOUT reference cycles (102.4 us) ends the search in the reference domain.
+- The reference clock has stopped. The oscillator domain sees no new trial for IDLE_TIMEOUT cycles after a window (6.4 us at 10 MHz) and raises its stall flag. This takes at most one window plus 64 cycles, about 33 us at 10 MHz.
+
+The stall flag clears busy and the trial select asynchronously, because a stopped reference clock cannot clear them. The same flag drives done and error directly, so both read 1 while the reference clock is absent. When the reference clock comes back, the reference domain takes over the error through a two-flip-flop handshake, the stall flag falls, and the search logic leaves its reset two reference edges later. Start is ignored until then. If the oscillator stops as well while the flag is up, the flag stays up until the oscillator runs again or the block is reset.
+
+Error and done stay high until the next start or load.
+
+## Reset
+
+Reset is asynchronous and needs neither clock. It gives the following state, which holds with either clock absent.
+
+| Output | Value |
+|---|---|
+| trim | 16 |
+| result | 16 |
+| busy | 0 |
+| done | 0 |
+| error | 0 |
+
+The search logic leaves reset two reference edges after rst_n rises, so a start is taken from the third reference edge on. A load is taken on the first edge. The oscillator-domain logic is held in reset whenever busy is low, so it draws no switching power between searches.
+
+## Clocks and constraints
+
+The two clocks are asynchronous groups. Every signal that crosses between them goes through two flip-flops, whose first stages are named with _meta: window_meta, stall_meta, request_meta and ack_meta. Two reset synchronisers (search_sync and osc_sync) clear at once and release on their own clock. The search one is cleared by rst_n or the stall flag, the oscillator one by rst_n or busy low. The done and error outputs take the stall flag from the oscillator domain, and trim is a multiplexer between the trial and result registers, so none of these three is a register output of one clock.
+
+## Verification
+
+The logic bench (benches/logic.py, run by hand with `make logic`) compiles tb/ and the RTL with Icarus and runs the testbench. It prints the testbench's failure count, the timed search and the CPU time of Icarus. A behavioural oscillator (tb/osc_model.sv) follows P(c) = P0 (1 + a c + b c^2) times a die factor, with the corner parameters read from tests/cases/oscillator_law.txt. The present parameter sets are provisional. They were fitted through the steps bench's frequencies at codes 0, 16 and 31 and will be replaced by a recorded run of the model bench.
+
+The testbench checks the following, and prints a line for each failure:
+
+- every search ends on the code nearest 10 MHz, or on one within 2 counts of it, at each corner for dies fast at every code, slow at every code, with 10 MHz at 0.1, 0.5 and 0.9 of the steps after codes 0, 16 and 30, and at a few points between;
+- either clock stopped in each of the six trials of a search raises error, clears busy, puts trim back on the stored code, leaves no unknown output, and the next search works;
+- reset with both clocks absent, with either one absent, and in a search gives the reset state with no x or z on any output;
+- load writes result and trim follows it, load is ignored in a search, and load clears an error.
+
+The fault tests/faults/search_picks_c_minus_1.patch makes the last step store c - 1 where c + 1 is nearer. It gives 32 failures, where the design gives none.
