@@ -78,8 +78,10 @@ module trim_search #(
     assign done  = done_flag | stall;
     assign error = error_flag | stall;
 
-    assign sum_low  = weighted_low[2*COUNT_WIDTH-1:COUNT_WIDTH] + (weighted_low[0] ? count_high : '0);
-    assign sum_high = weighted_high[2*COUNT_WIDTH-1:COUNT_WIDTH] + (weighted_high[0] ? count_low : '0);
+    assign sum_low  = {1'b0, weighted_low[2*COUNT_WIDTH-1:COUNT_WIDTH]}
+                    + {1'b0, weighted_low[0] ? count_high : COUNT_WIDTH'(0)};
+    assign sum_high = {1'b0, weighted_high[2*COUNT_WIDTH-1:COUNT_WIDTH]}
+                    + {1'b0, weighted_high[0] ? count_low : COUNT_WIDTH'(0)};
 
     assign fast          = count < COUNT_WIDTH'(TARGET);
     assign window_end    = window_seen && !window_sync;
@@ -330,7 +332,7 @@ module trim_search #(
             ack_meta <= stall_seen;
             ack_sync <= ack_meta;
             if (ack_sync) stall <= 1'b0;
-            else if (osc_reset_n && phase == WAIT && idle_cycles == IDLE_WIDTH'(IDLE_TIMEOUT - 1))
+            else if (phase == WAIT && idle_cycles == IDLE_WIDTH'(IDLE_TIMEOUT - 1))
                 stall <= 1'b1;
         end
     end

@@ -64,6 +64,8 @@ The stall flag clears busy and the trial select asynchronously, because a stoppe
 
 Error and done stay high until the next start or load.
 
+Note that a pause of either clock shorter than its timeout is not caught. It only spoils the count of the trial it falls in, so a search that overlaps a reference clock relock should be run again.
+
 ## Reset
 
 Reset is asynchronous and needs neither clock. It gives the following state, which holds with either clock absent.
