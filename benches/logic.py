@@ -1,4 +1,4 @@
-# Trim search in Icarus: compiles the testbench and the RTL, runs it, prints its failure count
+# Trim search testbench in Icarus, judged by its own failure count
 
 import os
 import resource

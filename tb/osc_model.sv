@@ -1,4 +1,4 @@
-// Behavioural tunrosc: CLK at the law's period for the code on TRIM
+// Behavioural tunrosc at 1.8 V and 27 C
 `timescale 1ns / 1ps
 
 module osc_model (

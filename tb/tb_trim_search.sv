@@ -1,4 +1,4 @@
-// Trim search on a behavioural oscillator: nearest code, clock stops, reset, load
+// Trim search against a behavioural oscillator
 `timescale 1ns / 1ps
 
 module tb_trim_search;
