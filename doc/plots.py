@@ -77,8 +77,35 @@ def startup():
     plt.savefig(FIGURES / "startup.png", dpi=110)
 
 
+def model_against_transistors():
+    point = re.compile(r"^\* code +(\d+) (\S+) V +(\S+) C: transistors (\S+) MHz, model (\S+) MHz", re.M)
+    plt.figure(figsize=(5, 3.2))
+    for corner, label in CORNERS.items():
+        folder = RUNS / "model" / corner
+        if not folder.is_dir():
+            raise SystemExit(f"no model run at {corner} under {RUNS}")
+        rows = point.findall((folder / "command.log").read_text())
+        if len(rows) != 17:
+            raise SystemExit(f"{len(rows)} model points at {corner}, 17 expected")
+        errors = [100 * (float(model) / float(transistors) - 1) for *_, transistors, model in rows]
+        frequencies = [float(transistors) for *_, transistors, _ in rows]
+        color = {"tt": "C0", "ss_cold": "C1", "ff_hot": "C2"}[corner]
+        plt.plot(frequencies[:13], errors[:13], "o", color=color, markersize=4, label=f"{label}, fitted")
+        plt.plot(frequencies[13:], errors[13:], "x", color=color, markersize=6, label=f"{corner}, check")
+    for bound in (-3, 3):
+        plt.axhline(bound, color="gray", linewidth=0.8)
+    plt.xlabel("transistor frequency (MHz)")
+    plt.ylabel("model error (%)")
+    plt.title("Verilog-A model against the extracted layout, model bench", fontsize=9)
+    plt.legend(fontsize=6, ncol=2)
+    plt.grid(alpha=0.3)
+    plt.tight_layout()
+    plt.savefig(FIGURES / "model.png", dpi=110)
+
+
 if __name__ == "__main__":
     FIGURES.mkdir(exist_ok=True)
     frequency_against_code()
     frequency_against_supply()
     startup()
+    model_against_transistors()

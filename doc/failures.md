@@ -309,3 +309,30 @@ ss_100C_1v60, ahead of the project's flow, gave a 6.8 ns path through the
 28-bit adder against the 6.4 ns period. The products are now formed LSB first,
 so the adder is only as wide as a count (15 bits), and the worst path in the
 same check fell to about 5.3 ns.
+
+## Separable period law missed the check points by 3.8 %
+
+The first model bench fitted the planned law, P0 (1 + a c + b c^2) times a
+quadratic in supply and temperature with a supply-times-temperature term, to
+codes 0, 8, 16, 24 and 31 at 1.8 V and 27 C and to code 16 at the nine supply
+and temperature points. At tt the check points missed by 3.75 % (code 4 at
+1.62 V and -40 C, model high) and -3.2 % (code 4 at 1.98 V and 105 C). The
+trim does not scale the whole period. The ring's MOS delay, which the trim does
+not touch, is a larger share at a low supply, so f(0)/f(31) runs from 1.39 at
+1.62 V to 1.53 at 1.98 V.
+
+Before changing the bench we ran codes 0, 4, 8, 16, 24, 27 and 31 at all nine
+supply and temperature points at each corner, 63 points a corner, by hand
+(benches/points.py, outside CI). Fitted to all 63 points, the planned law left
+3.2 to 3.7 % at its worst. Adding a code-times-supply factor (1 + cv c dV)
+brought that to 1.3 %, while a code-times-temperature term and a full
+biquadratic in supply and temperature gained little for the points they cost.
+The fit points now hold codes 0, 16 and 31 at 1.8 V and 27 C, code 16 at the
+other eight points, and code 0 at 1.62 V and -40 C and code 31 at 1.98 V and
+105 C, which pin cv. That is 13 fit points and 4 check points, as before. On
+the 63 points of the hand sweep this law, fitted to the 13, stays within 2.1 %,
+and the model bench reads 1.58 % (tt), 1.57 % (ss_cold) and 1.33 % (ff_hot).
+
+What is left is mostly the supply and temperature surface itself: its curvature
+in supply changes sign between -40 and 105 C, and a quadratic leaves about 1 %
+at the nine points.
