@@ -73,8 +73,11 @@ First round
      - A trim search that keeps a bit while still fast ends on the largest fast
        code, so comparing c with c - 1 changes nothing.
      - blocks logic
-     - Compare c with c + 1, with a 256-cycle window. The logic is not built yet.
-     - Icarus bench (not built, pending)
+     - Compare c with c + 1, with a 256-cycle window (about 4000 reference
+       counts at 10 MHz).
+     - logic bench, which places 10 MHz at 0.1, 0.5 and 0.9 of a step near
+       codes 0, 16 and 31 and requires the nearest code, and the fault
+       search_picks_c_minus_1
    * - 8
      - EN falling near the n2 threshold gives a partial CLK pulse.
      - functional fault
@@ -85,14 +88,15 @@ First round
      - Reference clock lost during the search leaves TRIM at a trial code.
      - minor
      - Result in its own register, trial codes only while busy, a timeout in
-       each clock domain. The logic is not built yet.
-     - Icarus bench (not built, pending)
+       each clock domain.
+     - logic bench, which stops each clock in every trial, and its reset test
+       with either clock absent
    * - 10
      - A model law linear in the code misses the transistors by over 3 %.
      - risks model
      - Binary code value with a square term and fitted supply and temperature
-       factors. The model is not built yet.
-     - model bench (not built, pending)
+       factors, and a code-times-supply factor (third round, L1).
+     - model bench, row model at every corner
 
 Second round
 ------------
@@ -141,9 +145,6 @@ Second round
 Third round
 -----------
 
-Rows L1, L4 and L5 concern the Verilog-A model and the trim-search logic, which
-are not built yet; their rows stay in signoff/pending until they are.
-
 .. list-table::
    :header-rows: 1
    :widths: 5 35 12 28 20
@@ -159,9 +160,12 @@ are not built yet; their rows stay in signoff/pending until they are.
        about 6 %, because the ring's supply slope changes sign with
        temperature.
      - blocks model
-     - Not built yet. The plan's law has squared and supply-times-temperature
-       terms, fitted over the whole supply and temperature box.
-     - model bench (pending)
+     - The law has squared and supply-times-temperature terms, fitted over the
+       whole supply and temperature box. Built so, it still missed its check
+       points by 3.8 %, because the trim spans less of the period at a low
+       supply. A code-times-supply factor and two fit points at the box's far
+       corners (codes 0 and 31) were added (doc/failures.md).
+     - model bench, row model at every corner
    * - L2
      - Each fF at a stage input adds about 1.3 % to the period. 10 fF of layout
        capacitance a node takes f(code 0) at ss_cold below 10 MHz and mid code
@@ -183,25 +187,33 @@ are not built yet; their rows stay in signoff/pending until they are.
        is simulated; unlabelled inner nets lose their names; a fault that stops
        the ring is a crash, not a catch.
      - blocks the planted faults
-     - The circuit fault (the latch gate without n1) patches ip/tunrosc.spice
-       and layout/tunrosc.tcl alike and is built with make layout. The layout
+     - Both circuit faults (the latch gate without n1, and the bit-2 switch of
+       the first string with its gates swapped) patch ip/tunrosc.spice and
+       layout/tunrosc.tcl alike and are built with make layout. The layout
        labels every probed net in the top cell. The layout fault crosses one
-       trim unit onto another string's tap.
-     - [[fault]] entries latch_gate_without_n1 (row disable_pulse) and
-       trim_tap_crossed (lvs)
+       trim unit onto another string's tap. The bit-2 fault moves the model's
+       error at tt from 1.6 % to 6.0 % (code 4 at 1.98 V and 105 C), by hand
+       with signoff sim in a patched copy.
+     - [[fault]] entries latch_gate_without_n1 (row disable_pulse),
+       trim_bit2_gates_swapped (row model) and trim_tap_crossed (lvs)
    * - L4
      - The logic bench cannot read the model bench's fits from another run
        folder, so it would crash.
      - blocks logic
-     - Not built yet. The behavioural oscillator will read parameter sets kept
-       in tests/cases.
-     - logic bench (pending)
+     - The behavioural oscillator (tb/osc_model.sv) reads P0, a and b for each
+       corner from tests/cases/oscillator_law.txt, copied from the model
+       bench's runs and labelled so, and multiplies them by die factors past
+       both ends of the trim range.
+     - logic bench, row logic, and the fault search_picks_c_minus_1
    * - L5
      - The reference clock stops mid-search and TRIM stays on the trial code,
        because busy and the trial select live in the reference domain.
      - functional fault in use
-     - Not built yet. The oscillator-domain timeout will clear them.
-     - logic bench (pending)
+     - When the oscillator domain sees no new trial for 64 of its cycles it
+       clears busy and the trial select asynchronously, so TRIM goes back to
+       the stored result, and the release is synchronised to the reference
+       clock. The SDC declares the two clocks asynchronous.
+     - logic bench, which stops each clock in every trial of a search
 
 Smaller points from the same reading:
 

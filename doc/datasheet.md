@@ -12,7 +12,9 @@ All figures below are from the extracted layout, simulated in ngspice 45 by the
 full sign-off run `signoff run signoff/tunrosc.toml` that `.ci/run` made in a
 clean clone of this revision, unless a figure says otherwise. The supply current
 on the schematic comes from `signoff run signoff/tunrosc_schematic.toml` in the
-same run. The Verilog-A model is not built yet, so no figure comes from it.
+same run. The figures of the Verilog-A model are marked as such, and the trim
+search logic's figures come from its Icarus bench and its OpenROAD flow in the
+same run.
 
 ## Block diagram
 
@@ -98,6 +100,60 @@ do not cover. doc/crossings.md has the crossings of process, resistors, supply
 and temperature that no corner holds.
 
 ![Frequency against trim code](figures/frequency_code.png)
+
+## Standby
+
+With EN low the ring parks with n1 high, CLK low and no DC path, so what is
+left is leakage. The standby bench runs the ring for 380 ns at mid code, lowers
+EN, and averages the supply current from 500 ns to 1 us after that, with the
+load flip-flop on the same supply.
+
+| Corner | Standby current | CLK while parked |
+|---|---|---|
+| tt | STANDBY_TT | PARK_TT |
+| ss_cold | STANDBY_SS | PARK_SS |
+| ff_hot | STANDBY_FF | PARK_FF |
+
+The project's own row holds the standby current to at most 1 uA at every
+corner.
+
+## Behavioural model
+
+model/tunrosc.va is a Verilog-A model with the ports of tunrosc, compiled by
+OpenVAF (`make model` writes build/model/tunrosc.osdi, which ngspice loads with
+`osdi`). It integrates the phase on an internal node and shapes CLK as
+VDD/2 (1 + tanh(8 sin(2 pi phase))), with no events, so it runs in any
+transient. EN and the TRIM bits are read with smooth thresholds at VDD/2. With
+EN low the phase runs on to just past the next falling edge and stops there, so
+a pulse in progress is finished and CLK parks low, as the enable latch does in
+the circuit. Its period is
+
+P = p0 (1 + a c + b c^2) (1 + v1 dV + v2 dV^2 + t1 dT + t2 dT^2 + x dV dT) (1 + cv c dV)
+
+with c the code, dV = VDD - 1.8 V and dT = T - 27 C. The last factor is needed
+because the trim scales only the resistive part of each stage delay. At a low
+supply the MOS part is larger, so the trim spans less of the period
+(f(0)/f(31) is 1.39 at 1.62 V and 1.53 at 1.98 V at tt). Without it the check
+points missed by 3.8 % (doc/failures.md).
+
+The model bench fits the law at each corner to 13 transistor points of the
+extracted layout (codes 0, 16 and 31 at 1.8 V and 27 C, code 16 at the other
+eight points of 1.62, 1.8 and 1.98 V by -40, 27 and 105 C, code 0 at 1.62 V and
+-40 C and code 31 at 1.98 V and 105 C), by least squares on the log of the
+period. It then simulates the model at those 13 points and at 4 check points
+that were not fitted (codes 4 and 27 at 1.62 V and -40 C and at 1.98 V and
+105 C), and reports the largest |f_model / f_transistors - 1| over all 17.
+
+MODEL_TABLE
+
+The model's defaults are the tt set. A run should cap the time step at about a
+fiftieth of the period (2 ns), because the phase node is linear in time and the
+solver would otherwise step across a CLK edge. The model draws irun
+(16.3 uA, the extracted layout at tt) from VDD while EN is high and istop
+(1.4 nA) while it is low, and the charge of its CLK load comes from VSS rather
+than VDD.
+
+![Model against the extracted layout](figures/model.png)
 
 ## Electrical characteristics
 
