@@ -131,23 +131,18 @@ def period_average(time, signal, clock, threshold, start=0.0):
 
 
 def full_swing_edges(time, voltage, vdd, low=0.1, high=0.9):
-    time, voltage = _waveform(time, voltage)
-    vdd = _scalar(vdd, "vdd")
-    low = _scalar(low, "low")
-    high = _scalar(high, "high")
-    if vdd <= 0:
-        raise MeasurementError(f"vdd must be positive, got {vdd!r}")
-    if not low < 0.5 < high:
-        raise MeasurementError(
-            f"low and high must lie either side of 0.5, got {low!r} and {high!r}")
+    time, voltage, vdd, low, high = _swing_args(time, voltage, vdd, low, high)
+    return _swings(time, voltage, vdd, low, high)[0]
 
+
+def _swings(time, voltage, vdd, low, high):
     # sample bands, low is -1 and high is +1
     band = np.zeros(len(voltage), dtype=int)
     band[voltage < low * vdd] = -1
     band[voltage > high * vdd] = 1
     outside = np.flatnonzero(band)
     if len(outside) < 2:
-        return np.empty(0)
+        return np.empty(0), np.empty(0, dtype=bool)
     swing = np.flatnonzero(band[outside[1:]] != band[outside[:-1]])
     leave = outside[swing]
     arrive = outside[swing + 1]
@@ -160,7 +155,150 @@ def full_swing_edges(time, voltage, vdd, low=0.1, high=0.9):
         mids = rises if band[origin] < 0 else falls
         index = np.searchsorted(mids, time[target], side="right") - 1
         edges.append(mids[index])
-    return np.array(edges)
+    return np.array(edges), band[leave] < 0
+
+
+def _swing_args(time, voltage, vdd, low, high):
+    time, voltage = _waveform(time, voltage)
+    vdd = _scalar(vdd, "vdd")
+    low = _scalar(low, "low")
+    high = _scalar(high, "high")
+    if vdd <= 0:
+        raise MeasurementError(f"vdd must be positive, got {vdd!r}")
+    if not low < 0.5 < high:
+        raise MeasurementError(
+            f"low and high must lie either side of 0.5, got {low!r} and {high!r}")
+    return time, voltage, vdd, low, high
+
+
+def shortest_pulse(time, voltage, vdd, start=0.0, low=0.1, high=0.9):
+    """Shortest high or low pulse between full-swing edges that begins at or after start.
+
+    Returns the width, the time of the edge that begins the pulse, and "high" or "low".
+    """
+    time, voltage, vdd, low, high = _swing_args(time, voltage, vdd, low, high)
+    start = _scalar(start, "start")
+    edges, rising = _swings(time, voltage, vdd, low, high)
+    widths = np.diff(edges)
+    kept = np.flatnonzero(edges[:-1] >= start)
+    if not len(kept):
+        raise MeasurementError(
+            f"no pulse between full-swing edges at or after {start:g} s")
+    index = kept[np.argmin(widths[kept])]
+    return float(widths[index]), float(edges[index]), "high" if rising[index] else "low"
+
+
+def toggle_errors(time, clock, q, vdd, start=0.0, low=0.1, high=0.9):
+    """Stretches between full clock falls where Q does not change once per full clock rise.
+
+    Each stretch holds one full rise at most. Q must cross mid-rail and swing fully
+    exactly as often as the clock rises in it.
+    """
+    time, clock, vdd, low, high = _swing_args(time, clock, vdd, low, high)
+    _, q = _waveform(time, q)
+    start = _scalar(start, "start")
+    edges, rising = _swings(time, clock, vdd, low, high)
+    falls = edges[~rising]
+    falls = falls[falls >= start]
+    if len(falls) < 2:
+        raise MeasurementError(
+            f"{len(falls)} full clock falls at or after {start:g} s, at least 2 are needed")
+    rises = edges[rising]
+    q_rises, q_falls = _crossings(time, q, 0.5 * vdd)
+    changes = np.sort(np.concatenate([q_rises, q_falls]))
+    q_swings = _swings(time, q, vdd, low, high)[0]
+
+    def count(times, begin, end):
+        return int(np.sum((times >= begin) & (times < end)))
+
+    errors = 0
+    for begin, end in zip(falls[:-1], falls[1:]):
+        expected = count(rises, begin, end)
+        if count(changes, begin, end) != expected or count(q_swings, begin, end) != expected:
+            errors += 1
+    return errors
+
+
+# code changes and phases
+
+def code_changes(time, bits, vdd, window):
+    """Code changes of a bus, given its bits most significant first.
+
+    Mid-rail crossings of the bits that follow each other within window form one
+    change. Returns (time, code before, code after, bits changed) for each change,
+    its time the mean of its crossings.
+    """
+    if len(bits) < 1:
+        raise MeasurementError("no bits given")
+    vdd = _scalar(vdd, "vdd")
+    window = _scalar(window, "window")
+    if window <= 0:
+        raise MeasurementError(f"window must be positive, got {window!r}")
+    waves = [_waveform(time, bit)[1] for bit in bits]
+    time = _waveform(time, waves[0])[0]
+    crossing_times = []
+    crossing_bits = []
+    for index, wave in enumerate(waves):
+        rises, falls = _crossings(time, wave, 0.5 * vdd)
+        for moment in np.concatenate([rises, falls]):
+            crossing_times.append(moment)
+            crossing_bits.append(index)
+    order = np.argsort(crossing_times)
+    crossing_times = np.asarray(crossing_times)[order]
+    crossing_bits = np.asarray(crossing_bits, dtype=int)[order]
+
+    def code_at(moment):
+        code = 0
+        for wave in waves:
+            code = 2 * code + int(np.interp(moment, time, wave) > 0.5 * vdd)
+        return code
+
+    changes = []
+    begin = 0
+    while begin < len(crossing_times):
+        end = begin + 1
+        while end < len(crossing_times) and crossing_times[end] - crossing_times[end - 1] < window:
+            end += 1
+        group = crossing_bits[begin:end]
+        if len(set(group.tolist())) != len(group):
+            raise MeasurementError(
+                f"a bit crosses mid-rail twice within {window:g} s at {crossing_times[begin]:g} s")
+        first, last = crossing_times[begin], crossing_times[end - 1]
+        if first - window < time[0] or last + window > time[-1]:
+            raise MeasurementError(f"the code change at {first:g} s is cut by the record")
+        changes.append((float(np.mean(crossing_times[begin:end])), code_at(first - window),
+                        code_at(last + window), len(group)))
+        begin = end
+    return changes
+
+
+def phases_after(moments, rises):
+    """Time from the latest rise before each moment."""
+    moments = _array(moments, "moments")
+    rises = _array(rises, "rises")
+    if not len(rises) or np.any(np.diff(rises) <= 0):
+        raise MeasurementError("rises must be a non-empty increasing sequence")
+    index = np.searchsorted(rises, moments, side="right") - 1
+    if np.any(index < 0):
+        raise MeasurementError(
+            f"a moment at {moments[np.argmin(index)]:g} s comes before the first rise")
+    return moments - rises[index]
+
+
+def largest_gap(phases, period):
+    """Largest gap between phases on a circle of one period, and the phase it follows."""
+    phases = _array(phases, "phases")
+    period = _scalar(period, "period")
+    if period <= 0:
+        raise MeasurementError(f"period must be positive, got {period!r}")
+    if not len(phases):
+        raise MeasurementError("no phases given")
+    if not np.all(np.isfinite(phases)) or np.any((phases < 0) | (phases >= period)):
+        raise MeasurementError(f"phases must lie in [0, {period:g})")
+    ordered = np.sort(phases)
+    gaps = np.diff(np.concatenate([ordered, [ordered[0] + period]]))
+    index = int(np.argmax(gaps))
+    return float(gaps[index]), float(ordered[index])
 
 
 def high_pulses(time, voltage, threshold):

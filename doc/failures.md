@@ -277,3 +277,58 @@ point: CLK made two full rises and the load flip-flop changed once. The
 operating point had left the flip-flop, which has no reset, at Q = 0.42 V. The
 disable deck now starts it from Q low with a `.nodeset`, and the same run gave
 no error.
+
+## Fixed flip schedules left phase gaps
+
+The code-change bench first flipped TRIM at a fixed interval and let the phase
+walk through the period. In a run of 20 flips between codes 0 and 31 at tt,
+each flip moved the next CLK rise by -2.5 to +2.6 ns from what the two steady
+periods predict. A walk of 2 ns a flip can therefore lock at one phase, and in
+a model of the ring a golden-ratio step needed about 90 flips a pair to bring the largest gap under
+2.5 ns, which is more than the CPU budget allows. The deck now follows the ring
+in ngspice's control language. The transient pauses at each CLK rise it needs,
+and the next flip is placed at a chosen phase after that rise, so the error of
+one flip does not carry into the next.
+
+## Control-loop traps in ngspice
+
+Two mistakes in the control block kept the flips from walking. A vector named
+vdd was hidden by the node voltage vdd of the transient plot once `tran` had
+run, so every bit level became a whole waveform, `alter` stopped with "too many
+args" and TRIM never changed after the first flip. The `%` operator gives the
+integer remainder, so a phase taken modulo 1 was always 0. The supply is now
+called supply, and the phase is wrapped by subtraction.
+
+## Flip phases shifted by the pin delay
+
+With a fixed 1 ns lead the largest phase gap at ss_cold was 2.78 ns, against
+2.5 ns allowed, while the spacing aimed for was 2 ns. The delay from a source
+step to the TRIM pins was 1.1 to 1.7 ns and differed between the two directions
+of a flip, and the pause at a CLK rise came up to 0.4 ns past mid-rail. The two
+directions of a pair were therefore shifted against each other. The loop now
+interpolates each rise, measures each flip's delay at the five pins and uses it
+as the lead of the next flip in the same direction, and repeats the first two
+flips of a pair at the end. The largest gap is now 2.11 to 2.17 ns.
+
+## Load flip-flop toggled twice in the code-change bench
+
+With gear and the default charge tolerance the bench counted 46 toggle errors
+at ff_hot and 2 at tt. Across one CLK edge, passed in four steps of 0.2 to
+0.5 ns, Q read 1.98, 0.02 and then 1.89 V. A 2 us run at ff_hot with the code
+held at 0 gave 13 errors with the default tolerance and none at 1 fC. The deck
+now uses chgtol=1e-15 as the disable deck does, with KLU, which brings the cost
+to 1.2 to 1.4 times that of the default tolerance.
+
+## Calibration hold counted a rise before the pins changed
+
+The first flip of a pair led by 1 ns reached the TRIM pins 0.4 ns after a CLK
+rise that the control loop had already counted as the first of its hold, and
+the bench then found no steady period at code 16. The loop now waits until the
+flip has reached the pins before it counts rises.
+
+## CPU time of a deck run by hand
+
+A deck run by hand outside signoff used 80 CPU-seconds in 41 s of wall time,
+because ngspice then runs without signoff's start-up file, with several threads
+and without the hsa behaviour. Runs by hand now set SPICE_USERINIT_DIR to the
+spice folder that signoff writes under build/signoff.
