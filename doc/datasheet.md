@@ -155,6 +155,62 @@ than VDD.
 
 ![Model against the extracted layout](figures/model.png)
 
+## Production trim search
+
+rtl/trim_search.sv finds the code nearest 10 MHz against the 156.25 MHz
+reference clock while that clock is present. For each trial code the oscillator
+domain makes a window of 256 CLK cycles, and the reference domain counts its
+own cycles inside it (4000 at exactly 10 MHz, 0.025 % a count). A binary search
+from the MSB keeps a bit while the count is below 4000, so it ends on the
+largest code c that is still fast, and then c and c + 1 are compared in
+frequency and the nearer is stored. doc/trim_search.md has the full
+description.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| ref_clk | in | 1 | reference clock, 156.25 MHz |
+| rst_n | in | 1 | asynchronous reset, active low |
+| start | in | 1 | starts a search (ref_clk domain) |
+| load | in | 1 | writes code_in to the result (ref_clk domain) |
+| code_in | in | 5 | code written by load |
+| osc_clk | in | 1 | CLK of tunrosc |
+| trim | out | 5 | to TRIM4 to TRIM0 |
+| result | out | 5 | stored code, 16 after reset |
+| busy | out | 1 | a search is running |
+| done | out | 1 | a search has ended, held until the next start or load |
+| error | out | 1 | a timeout ended the search and the stored code was kept |
+
+TRIM carries trial codes only while busy is high and the stored result
+otherwise. A search takes five or six trials of about 263 CLK cycles, 132 to
+159 us at 10 MHz (the logic bench times 135.6 us on a tt part). If the
+oscillator stops, a trial that lasts 16,000 reference cycles ends the search.
+If the reference clock stops, the oscillator domain sees no new trial for 64 of
+its cycles and clears busy and the trial select without a reference edge, so
+TRIM goes back to the stored code within about 33 us. Both cases raise done and
+error and leave the stored code unchanged.
+
+The logic bench (Icarus, `make logic`) runs 45 searches over the three
+corners' laws from tests/cases/oscillator_law.txt, which are copied from the
+model bench, with dies fast or slow at every code and 10 MHz placed at 0.1,
+0.5 and 0.9 of a step near codes 0, 16 and 31. It also stops each clock in
+every trial of a search and runs a reset test that fails on any unknown
+output. It reports LOGIC_FAILURES failures in the sign-off run.
+
+FLOW_SECTION
+## Trim changes while running
+
+The search changes TRIM while CLK clocks its own counter, so a code change must
+never give a short CLK pulse. The code-change bench keeps EN high and flips all
+five TRIM bits through buffer cells, between codes 15 and 16 and between 0 and
+31. It follows the ring edge by edge and places each flip at a chosen phase
+after the last CLK rise, so the flips cover the whole period with gaps of at
+most 2.2 ns. It records the shortest CLK high or low pulse between full-swing
+edges after the first period, and checks that the load flip-flop toggles
+exactly once on every full CLK rise. The project's own rows hold the pulse to
+at least 35 ns, as for a disable, and the toggle errors to 0.
+
+CODECHANGE_TABLE
+
 ## Electrical characteristics
 
 Every figure is from the extracted layout unless its status says otherwise. Where

@@ -86,7 +86,7 @@ The two clocks are asynchronous groups. Every signal that crosses between them g
 
 ## Verification
 
-The logic bench (benches/logic.py, run by hand with `make logic`) compiles tb/ and the RTL with Icarus and runs the testbench. It prints the testbench's failure count, the timed search and the CPU time of Icarus. A behavioural oscillator (tb/osc_model.sv) follows P(c) = P0 (1 + a c + b c^2) times a die factor, with the corner parameters read from tests/cases/oscillator_law.txt. The present parameter sets are provisional. They were fitted through the steps bench's frequencies at codes 0, 16 and 31 and will be replaced by a recorded run of the model bench.
+The logic bench (benches/logic.py, run by hand with `make logic`) compiles tb/ and the RTL with Icarus and runs the testbench. It prints the testbench's failure count, the timed search and the CPU time of Icarus. A behavioural oscillator (tb/osc_model.sv) follows P(c) = P0 (1 + a c + b c^2) times a die factor, with the corner parameters read from tests/cases/oscillator_law.txt. Those were copied from the model bench's runs on the extracted layout (the file's first line names them). The bench cannot read the model bench's run folders itself, because a sign-off run empties them and runs the logic bench on its own.
 
 The testbench checks the following, and prints a line for each failure:
 
