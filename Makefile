@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout layout-report sim test check-netlists pytest signoff plots crossings clean
+.PHONY: all netlists layout layout-report sim flow test check-netlists pytest signoff plots crossings clean
 
 all: netlists layout
 
@@ -41,6 +41,10 @@ sim: layout
 	signoff sim signoff/tunrosc.toml function --corner tt
 	signoff sim signoff/tunrosc.toml current --corner tt
 	signoff sim signoff/tunrosc.toml duty --corner tt
+
+# trim search through the OpenROAD flow
+flow:
+	bash flow/run.sh
 
 # tests and sign-off
 test: check-netlists pytest layout signoff

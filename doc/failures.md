@@ -277,3 +277,13 @@ point: CLK made two full rises and the load flip-flop changed once. The
 operating point had left the flip-flop, which has no reset, at Q = 0.42 V. The
 disable deck now starts it from Q low with a `.nodeset`, and the same run gave
 no error.
+
+## Trim search adders short at the cold slow corner
+
+The first flow run on the LSB-first trim search (commit 0211397) missed setup
+by 1.55 ns at ss_n40C_1v60, through a 15-bit product adder. The kit's adder map
+had built it as a ripple of half and full adder cells. The earlier check of the
+same logic had used ss_100C_1v60, and at 1.6 V these cells are slower cold
+than hot. flow/config.mk now leaves adder mapping to ABC and lets repair_timing
+swap in parallel-prefix adders (SWAP_ARITH_OPERATORS in hierarchical mode), and
+the same RTL met setup with 0.162 ns to spare.
