@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout model layout-report sim logic test check-netlists pytest signoff plots crossings clean
+.PHONY: all netlists layout model layout-report sim logic flow test check-netlists pytest signoff plots crossings clean
 
 all: netlists layout model
 
@@ -52,6 +52,10 @@ sim: layout
 # trim search in Icarus
 logic:
 	$(PYTHON) benches/logic.py
+
+# trim search through the OpenROAD flow
+flow:
+	bash flow/run.sh
 
 # tests and sign-off
 test: check-netlists pytest layout model signoff

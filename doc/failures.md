@@ -391,3 +391,13 @@ A deck run by hand outside signoff used 80 CPU-seconds in 41 s of wall time,
 because ngspice then runs without signoff's start-up file, with several threads
 and without the hsa behaviour. Runs by hand now set SPICE_USERINIT_DIR to the
 spice folder that signoff writes under build/signoff.
+
+## Trim search adders short at the cold slow corner
+
+The first flow run on the LSB-first trim search (commit 0211397) missed setup
+by 1.55 ns at ss_n40C_1v60, through a 15-bit product adder. The kit's adder map
+had built it as a ripple of half and full adder cells. The earlier check of the
+same logic had used ss_100C_1v60, and at 1.6 V these cells are slower cold
+than hot. flow/config.mk now leaves adder mapping to ABC and lets repair_timing
+swap in parallel-prefix adders (SWAP_ARITH_OPERATORS in hierarchical mode), and
+the same RTL met setup with 0.162 ns to spare.
