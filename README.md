@@ -88,9 +88,11 @@ The tests, the netlist check and sign-off of every configuration in signoff/:
 
     make test
 
-Both need ngspice 45, Magic 8.3, netgen, KLayout, Python 3.11 with numpy and
-pytest, the sky130A PDK under $PDK_ROOT and `signoff`, the project's sign-off
-tool, which judges every specification row at every corner. `make layout` draws
+Both need ngspice 45, Magic 8.3, netgen, KLayout, OpenVAF, Icarus Verilog 13,
+Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME,
+Python 3.11 with numpy and pytest, the sky130A PDK under $PDK_ROOT and
+`signoff`, the project's sign-off tool, which judges every specification row at
+every corner. `make layout` draws
 the oscillator with Magic into build/layout/tunrosc.gds, and every sign-off row
 of the oscillator is judged on its extracted netlist. Only a run whose last line is SIGNOFF PASS
 is signed off. Until every part is built the run ends SIGNOFF OPEN, and
@@ -106,8 +108,12 @@ with `make plots`, which also needs matplotlib.
 |---|---|
 | ip/ | one SPICE subcircuit a block; ip/tunrosc_trim.spice is written by ip/tunrosc_trim.py |
 | benches/ | ngspice decks and the command benches for searches and sweeps |
-| tunrosc/ | measurement and trim-code code, with its tests in tests/ |
+| tunrosc/ | measurement, trim-code and model-fit code, with its tests in tests/ |
 | tests/faults/ | planted faults, each a patch that the sign-off run applies to a copy |
 | layout/ | the Magic script that draws the whole oscillator |
+| model/ | the Verilog-A model, compiled by `make model` |
+| rtl/ | the production trim search in SystemVerilog |
+| tb/ | its Icarus testbench and behavioural oscillator |
+| flow/ | the OpenROAD flow script and constraints of the trim search |
 | signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review table, design failure notes and the corner crossings |

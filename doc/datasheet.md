@@ -196,7 +196,12 @@ model bench, with dies fast or slow at every code and 10 MHz placed at 0.1,
 every trial of a search and runs a reset test that fails on any unknown
 output. It reports LOGIC_FAILURES failures in the sign-off run.
 
-FLOW_SECTION
+The logic goes through the stock OpenROAD flow for sky130hd by one script
+(flow/run.sh, `make flow`), timed at the slow (ss_n40C_1v60) and fast
+(ff_n40C_1v95) Liberty corners with a 5 % derate, with the two clocks declared
+asynchronous. doc/flow.md has the constraints and why.
+
+FLOW_TABLE
 ## Trim changes while running
 
 The search changes TRIM while CLK clocks its own counter, so a code change must
