@@ -44,7 +44,7 @@ layout-report: layout
 	$(KLAYOUT_PYTHON) doc/layout.py png build/layout/tunrosc.gds doc/figures/layout.png
 
 # the whole oscillator at the typical corner
-sim: layout
+sim: layout model
 	signoff sim signoff/tunrosc.toml function --corner tt
 	signoff sim signoff/tunrosc.toml current --corner tt
 	signoff sim signoff/tunrosc.toml duty --corner tt

@@ -26,7 +26,7 @@ CROSSINGS = (
     {"name": "sf_cold", "process": "sf", "rc": None, "vdd": 1.62, "temp": -40},
     {"name": "fs_hot", "process": "fs", "rc": None, "vdd": 1.98, "temp": 105},
 )
-BENCHES = ("function", "startup", "duty", "trim", "disable")
+BENCHES = ("function", "startup", "duty", "trim", "disable", "codechange", "model")
 
 # limits as (least, greatest), both inclusive
 LIMITS = {
@@ -39,6 +39,9 @@ LIMITS = {
     "trim.f_code31_mhz": (None, 9.9),
     "disable.shortest_pulse_ns": (35, None),
     "disable.toggle_errors": (None, 0),
+    "codechange.shortest_pulse_ns": (35, None),
+    "codechange.toggle_errors": (None, 0),
+    "model.error_pct": (None, 3),
 }
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")

@@ -106,13 +106,14 @@ and temperature that no corner holds.
 With EN low the ring parks with n1 high, CLK low and no DC path, so what is
 left is leakage. The standby bench runs the ring for 380 ns at mid code, lowers
 EN, and averages the supply current from 500 ns to 1 us after that, with the
-load flip-flop on the same supply.
+load flip-flop on the same supply. The figures are from the extracted layout in
+the full sign-off run. At ff_hot the leakage of the 105 C fast corner dominates.
 
 | Corner | Standby current | CLK while parked |
 |---|---|---|
-| tt | STANDBY_TT | PARK_TT |
-| ss_cold | STANDBY_SS | PARK_SS |
-| ff_hot | STANDBY_FF | PARK_FF |
+| tt | 1.4 nA | 0.6 uV |
+| ss_cold | 0.33 nA | below 0.01 uV |
+| ff_hot | 311 nA | 0.17 mV |
 
 The project's own row holds the standby current to at most 1 uA at every
 corner.
@@ -144,7 +145,30 @@ period. It then simulates the model at those 13 points and at 4 check points
 that were not fitted (codes 4 and 27 at 1.62 V and -40 C and at 1.98 V and
 105 C), and reports the largest |f_model / f_transistors - 1| over all 17.
 
-MODEL_TABLE
+The fitted parameters and the model's agreement, from the model bench in the
+full sign-off run on the extracted layout (each corner's set is also written to
+model_parameters.spice in its run folder):
+
+| Parameter | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| p0 | 82.639 | 95.625 | 71.246 | ns |
+| a | 0.015494 | 0.014504 | 0.016323 | 1/code |
+| b | -3.8236e-5 | -5.1041e-5 | -3.2614e-5 | 1/code^2 |
+| v1 | -0.17784 | -0.28885 | -0.085931 | 1/V |
+| v2 | 0.62003 | 0.71324 | 0.48605 | 1/V^2 |
+| t1 | 5.6019e-4 | 4.2084e-4 | 6.8581e-4 | 1/K |
+| t2 | 3.5172e-6 | 3.7642e-6 | 2.9242e-6 | 1/K^2 |
+| x | 2.0971e-3 | 2.5191e-3 | 1.5121e-3 | 1/(V K) |
+| cv | 8.1069e-3 | 8.4220e-3 | 7.9208e-3 | 1/(code V) |
+| largest error, all 17 points | 1.58 % | 1.57 % | 1.33 % | |
+| largest error, 13 fit points | 1.20 % | 0.93 % | 1.23 % | |
+| worst point | code 4, 1.98 V, 105 C | code 4, 1.98 V, 105 C | code 4, 1.98 V, 105 C | |
+
+A corner's set is used as a model card, for example at tt:
+
+    .model tunrosc_tt tunrosc p0=82.639n a=0.015494 b=-3.8236e-5 v1=-0.17784
+    + v2=0.62003 t1=5.6019e-4 t2=3.5172e-6 x=2.0971e-3 cv=8.1069e-3
+    ntunrosc vdd vss en trim4 trim3 trim2 trim1 trim0 clk tunrosc_tt
 
 The model's defaults are the tt set. A run should cap the time step at about a
 fiftieth of the period (2 ns), because the phase node is linear in time and the
@@ -194,14 +218,26 @@ corners' laws from tests/cases/oscillator_law.txt, which are copied from the
 model bench, with dies fast or slow at every code and 10 MHz placed at 0.1,
 0.5 and 0.9 of a step near codes 0, 16 and 31. It also stops each clock in
 every trial of a search and runs a reset test that fails on any unknown
-output. It reports LOGIC_FAILURES failures in the sign-off run.
+output. It reported 0 failures in the full sign-off run, with 5 s of Icarus CPU time.
 
 The logic goes through the stock OpenROAD flow for sky130hd by one script
 (flow/run.sh, `make flow`), timed at the slow (ss_n40C_1v60) and fast
 (ff_n40C_1v95) Liberty corners with a 5 % derate, with the two clocks declared
 asynchronous. doc/flow.md has the constraints and why.
 
-FLOW_TABLE
+In the full sign-off run (`flow` bench, rtl/trim_search.sv of this revision):
+
+| Figure | Value |
+|---|---|
+| worst setup slack, slow and fast corners | 0.162 ns |
+| worst hold slack, slow and fast corners | 0.100 ns |
+| routing DRC and antenna violations | 0 |
+| logic cells | 1852 |
+| die | 182.82 by 182.82 um |
+| run time | 313 s, one thread |
+
+The setup slack is thin. The worst path is a subtraction in the comparison of
+c and c + 1 at the slow corner, and the hold slack is the flow's hold margin.
 ## Trim changes while running
 
 The search changes TRIM while CLK clocks its own counter, so a code change must
@@ -214,7 +250,18 @@ edges after the first period, and checks that the load flip-flop toggles
 exactly once on every full CLK rise. The project's own rows hold the pulse to
 at least 35 ns, as for a disable, and the toggle errors to 0.
 
-CODECHANGE_TABLE
+In the full sign-off run on the extracted layout:
+
+| Corner | Shortest pulse | Toggle errors | Flips | Largest phase gap |
+|---|---|---|---|---|
+| tt | 38.7 ns (low, after a 31 to 0 flip at phase 0.45) | 0 | 116 | 2.17 ns |
+| ss_cold | 49.0 ns (low, after a 31 to 0 flip at phase 0.46) | 0 | 139 | 2.16 ns |
+| ff_hot | 37.1 ns (high, after a 31 to 0 flip at phase 0.82) | 0 | 114 | 2.11 ns |
+
+At tt and ff_hot the shortest pulse is about 0.7 ns shorter than a half period
+at code 0 (a 2 us run with the code held at 0, by hand with the same solver
+settings), so the margin to 35 ns at ff_hot is mostly that of the code-0 half
+period itself.
 
 ## Electrical characteristics
 
@@ -232,21 +279,59 @@ sweeps around it as the row asks.
 | peak-to-peak frequency change over 1.62 to 1.98 V at 27 C, trim fixed | at most 8 % | 7.8697 % | ss_cold temp=27 vdd=1.8 | 2.0071 to 7.8697 | met, extracted layout |
 | largest departure from the trimmed frequency over supply and temperature, trim fixed | at most 20 % | 10.833 % | ff_hot temp=27 vdd=1.8 | 8.2259 to 10.833 | met, extracted layout |
 | supply current with buffer and load, mid code | at most 15 uA | 16.333 uA | tt |  | missed, extracted layout; in signoff/pending |
-| supply current with buffer and load, mid code, schematic | at most 15 uA | 12.512 uA | tt |  | met, schematic |
 | enable to first full-swing clock edge | at most 1000 ns | 25.165 ns | ss_cold temp=-40 vdd=1.62 | 17.337 to 25.165 | met, extracted layout |
 | time from the last full-swing clock edge to the end of a 4 us run | at most 400 ns | 53.228 ns | ss_cold temp=105 vdd=1.98 | 2.336 to 53.228 | met, extracted layout |
 | buffered duty cycle | at least 40, at most 60 % | 52.977 % | ss_cold temp=105 vdd=1.62 | 47.7 to 52.977 | met, extracted layout |
-| Verilog-A model frequency against the transistors | at most 3 % |  |  |  | not built yet, in signoff/pending |
-| failed checks of the trim logic bench and reset test | at most 0 |  |  |  | not built yet, in signoff/pending |
-| worst setup slack at the slow and fast corners, 5% derate | at least 0 ns |  |  |  | not built yet, in signoff/pending |
-| worst hold slack at the slow and fast corners, 5% derate | at least 0 ns |  |  |  | not built yet, in signoff/pending |
-| routing and antenna violations after detailed routing | at most 0 |  |  |  | not built yet, in signoff/pending |
+| Verilog-A model frequency against the transistors | at most 3 % | 1.5779 % | tt | 1.3297 to 1.5779 | met, model against the extracted layout |
+| failed checks of the trim logic bench and reset test | at most 0 | 0 | one run, no corner |  | met, Icarus |
+| worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | 0.162 ns | one run, no corner |  | met, OpenROAD flow |
+| worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.1 ns | one run, no corner |  | met, OpenROAD flow |
+| routing and antenna violations after detailed routing | at most 0 | 0 | one run, no corner |  | met, OpenROAD flow |
 | frequency sigma over mean on mismatch samples, mid code, before trim | at most 0.02 | 0.0055855 | tt, sigma/mean of 20 samples |  | met, extracted layout (stretch) |
 | rms period jitter, an estimate from .noise | at most 0.1 % | 0.03912 % | ss_cold | 0.03404 to 0.03912 | met, extracted layout (stretch) |
 | largest frequency step over the 31 code changes, 1.8 V and 27 C | at most 2 % | 1.7168 % | ff_hot temp=27 vdd=1.8 | 1.496 to 1.7168 | met, extracted layout |
 | shortest CLK high pulse while EN falls at every phase of a period | at least 35 ns | 48.194 ns | ff_hot | 48.194 to 63.749 | met, extracted layout |
+| supply current with EN low, ring parked after running, mid code | at most 1 uA | 0.3114 uA | ff_hot | 0.00033037 to 0.3114 | met, extracted layout |
 | load flip-flop toggles that differ from the full CLK pulses, EN falling at every phase | at most 0 | 0 | tt |  | met, extracted layout |
+| shortest CLK pulse while all five TRIM bits flip at every phase of a period | at least 35 ns | 37.112 ns | ff_hot | 37.112 to 49 | met, extracted layout |
+| load flip-flop toggles that differ from the full CLK rises while all five TRIM bits flip | at most 0 | 0 | tt |  | met, extracted layout |
+| supply current with buffer and load, mid code, schematic | at most 15 uA | 12.512 uA | tt |  | met, schematic |
 | clock divided by the load flip-flop, extracted layout of the whole oscillator, at each corner | at least 1.98, at most 2.02 | 1.9999 | tt | 1.9999 to 2 | met, extracted layout |
+
+The same rows by corner, each cell the least to the greatest value that the
+run printed at that corner (over supply and temperature points or mismatch
+samples where the row has them). The logic and flow rows run once, with no
+corner, and are listed under tt. Made by `python3 doc/tables.py` from the run's
+values.csv files.
+
+| Row | Unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| function_tt |  | 2.0001 |  |  |
+| function |  | 1.9998 to 2 | 2 to 2 | 1.9999 to 2.0001 |
+| pretrim | % | 2.3865 |  |  |
+| trim | % | 0.1295 | 0.666 | 0.5137 |
+| trim_mismatch | % | 0.037 to 0.5652 |  |  |
+| supply_pushing | % | 2.0071 | 7.8697 | 5.7737 |
+| drift | % | 8.2259 | 9.4206 | 10.833 |
+| idd | uA | 16.333 |  |  |
+| startup | ns | 18.878 to 22.07 | 20.65 to 25.165 | 17.337 to 20.137 |
+| keeps_running | ns | 2.336 to 47.613 | 29.649 to 53.228 | 9.742 to 46.253 |
+| duty | % | 48.411 to 52.321 | 49.145 to 52.977 | 47.7 to 51.826 |
+| model | % | 1.5779 | 1.5659 | 1.3297 |
+| logic |  | 0 |  |  |
+| flow_setup | ns | 0.162 |  |  |
+| flow_hold | ns | 0.1 |  |  |
+| flow_violations |  | 0 |  |  |
+| sigma_untrimmed |  | 0.0055855 |  |  |
+| jitter | % | 0.03404 | 0.03912 | 0.03803 |
+| trim_step | % | 1.6285 | 1.496 | 1.7168 |
+| disable_pulse | ns | 51.792 | 63.749 | 48.194 |
+| standby | uA | 0.0014234 | 0.00033037 | 0.3114 |
+| disable_toggles |  | 0 | 0 | 0 |
+| code_change_pulse | ns | 38.716 | 49 | 37.112 |
+| code_change_toggles |  | 0 | 0 | 0 |
+| function_layout |  | 1.9999 | 1.9999 | 2 |
+| idd_schematic | uA | 12.512 |  |  |
 
 signoff prints "on the schematic" beside the rows of the plain decks because
 the decks' own driver and load cells (sky130_fd_sc_hd__buf_1 and dfxbp_1) are
@@ -348,8 +433,11 @@ were re-centred around this capacitance (doc/failures.md), which is why the
 rows still hold, but the charge of this wiring is about half of the supply
 current, and the supply current row is missed.
 
-## Not built yet
+## Open items
 
-The Verilog-A model and the production trim search logic with its flow are not
-built yet, nor the planted faults that come with them. Each stands in
-signoff/pending.
+The supply current on the extracted layout, 16.33 uA at tt against 15 uA,
+stands in signoff/pending with its figure. About half of it is the charge of the
+layout's wiring each period, and the largest single share is the run of the
+drivers' outputs to the far side of the trim array. Three recorded attempts on
+the capacitors and R_c did not bring it under 15 uA without breaking supply
+pushing at ss_cold (doc/failures.md). The schematic draws 12.51 uA.
