@@ -21,7 +21,12 @@ START = 20 * NS
 EDGE_RUN = 800 * NS
 COARSE = 2.5 * NS
 FINE = 0.1 * NS
-WINDOW = 2 * NS
+
+# The fine steps cover 1 ns either side of each edge, which holds the latch's
+# setup and hold with room to spare. Windows of 2 ns cost 60 more cycles a
+# corner, about 500 CPU-seconds over the three corners, and in every recorded
+# run the shortest pulse was the ring's own high phase.
+WINDOW = 1 * NS
 CHECK = 200 * NS
 
 # The parked ring needs about 250 ns after its last n1 rise, which can come 70 ns
