@@ -78,7 +78,7 @@ capacitances.
 | frequency sigma over mean on mismatch samples, mid code, before trim | at most 0.02 | 0.0055855 | tt, sigma/mean of 20 samples |  | met, extracted layout (stretch) |
 | rms period jitter, an estimate from .noise | at most 0.1 % | 0.03912 % | ss_cold | 0.03404 to 0.03912 | met, extracted layout (stretch) |
 | largest frequency step over the 31 code changes, 1.8 V and 27 C | at most 2 % | 1.7168 % | ff_hot temp=27 vdd=1.8 | 1.496 to 1.7168 | met, extracted layout |
-| shortest CLK high pulse while EN falls at every phase of a period | at least 35 ns | 48.194 ns | ff_hot | 48.194 to 63.749 | met, extracted layout |
+| shortest CLK high pulse while EN falls at every phase of a period | at least 35 ns | 48.193 ns | ff_hot | 48.193 to 63.75 | met, extracted layout |
 | supply current with EN low, ring parked after running, mid code | at most 1 uA | 0.3114 uA | ff_hot | 0.00033037 to 0.3114 | met, extracted layout |
 | load flip-flop toggles that differ from the full CLK pulses, EN falling at every phase | at most 0 | 0 | tt |  | met, extracted layout |
 | shortest CLK pulse while all five TRIM bits flip at every phase of a period | at least 35 ns | 37.112 ns | ff_hot | 37.112 to 49 | met, extracted layout |
@@ -106,7 +106,7 @@ build/layout/tunrosc.gds, and every sign-off row of the oscillator is judged on
 its extracted netlist. Only a run whose last line is SIGNOFF PASS is signed off.
 signoff/pending lists what is still open, each with its reason, and while a row
 stands there the run ends SIGNOFF OPEN. Today that is the supply current on the
-extracted layout. `make test` takes about 27 minutes on 8 cores and about 7,800
+extracted layout. `make test` takes about 20 minutes on 8 cores and about 6,800
 CPU-seconds, of which the OpenROAD flow of the trim search takes about 300.
 
 The datasheet curves in doc/figures/ are drawn from the last full sign-off run
