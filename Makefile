@@ -44,10 +44,14 @@ layout-report: layout
 	$(KLAYOUT_PYTHON) doc/layout.py png build/layout/tunrosc.gds doc/figures/layout.png
 
 # the whole oscillator at the typical corner
+# signoff sim exits non-zero on a missed row as well as on a failed run, so every
+# bench runs and the target fails at the end, naming them.
 sim: layout model
-	signoff sim signoff/tunrosc.toml function --corner tt
-	signoff sim signoff/tunrosc.toml current --corner tt
-	signoff sim signoff/tunrosc.toml duty --corner tt
+	@failed=""; for bench in function current duty; do \
+		echo "signoff sim signoff/tunrosc.toml $$bench --corner tt"; \
+		signoff sim signoff/tunrosc.toml $$bench --corner tt || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "sim: a row missed or a run failed in:$$failed" >&2; exit 1; fi
 
 # trim search in Icarus
 logic:

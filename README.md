@@ -93,6 +93,9 @@ current and duty cycle:
 
     make sim
 
+It runs all three benches and exits non-zero if any row they judge is missed,
+which today is the supply current on the extracted layout.
+
 The tests, the netlist check and sign-off of every configuration in signoff/:
 
     make test
