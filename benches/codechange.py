@@ -182,8 +182,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, OSError) as error:
-        print(f"codechange: {error}", file=sys.stderr)
-        sys.exit(1)
+    points.main(main)

@@ -8,6 +8,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import points
 from tunrosc.logic import read_log
 from tunrosc.measure import MeasurementError
 
@@ -47,8 +49,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, OSError) as error:
-        print(f"logic: {error}", file=sys.stderr)
-        sys.exit(1)
+    points.main(main)

@@ -14,7 +14,19 @@ from tunrosc.measure import read_wrdata
 
 RUNS = Path("build/signoff/tunrosc/spec")
 CORNERS = {"tt": "tt, 1.8 V, 27 C", "ss_cold": "ss_cold (ss, R and C high)", "ff_hot": "ff_hot (ff, R and C low)"}
+COLORS = {"tt": "C0", "ss_cold": "C1", "ff_hot": "C2"}
 FIGURES = Path(__file__).resolve().parent / "figures"
+
+
+def finish(name, xlabel, ylabel, title, legend=None, grid=True):
+    plt.xlabel(xlabel)
+    plt.ylabel(ylabel)
+    plt.title(title, fontsize=9)
+    plt.legend(**(legend or {"fontsize": 7}))
+    if grid:
+        plt.grid(alpha=0.3)
+    plt.tight_layout()
+    plt.savefig(FIGURES / name, dpi=110)
 
 
 def figures(bench, corner):
@@ -32,13 +44,8 @@ def frequency_against_code():
         codes = range(32)
         plt.plot(codes, [values[f"f_code{code}_mhz"] for code in codes], marker=".", label=label)
     plt.axhline(10, color="gray", linewidth=0.8)
-    plt.xlabel("trim code")
-    plt.ylabel("frequency (MHz)")
-    plt.title("Frequency against code, extracted layout, steps bench", fontsize=9)
-    plt.legend(fontsize=7)
-    plt.grid(alpha=0.3)
-    plt.tight_layout()
-    plt.savefig(FIGURES / "frequency_code.png", dpi=110)
+    finish("frequency_code.png", "trim code", "frequency (MHz)",
+           "Frequency against code, extracted layout, steps bench")
 
 
 def frequency_against_supply():
@@ -50,14 +57,9 @@ def frequency_against_supply():
             supplies = (1.62, 1.71, 1.8, 1.89, 1.98) if temperature == 27 else (1.62, 1.8, 1.98)
             curve = [values[f"f_{supply:.2f}v_{tag}_mhz".replace('.', 'p')] for supply in supplies]
             plt.plot(supplies, curve, style, marker="o", markersize=3,
-                     label=f"{corner} {temperature} C", color={"tt": "C0", "ss_cold": "C1", "ff_hot": "C2"}[corner])
-    plt.xlabel("VDD (V)")
-    plt.ylabel("frequency at the trimmed code (MHz)")
-    plt.title("Supply and temperature, extracted layout, drift bench", fontsize=9)
-    plt.legend(fontsize=6, ncol=3)
-    plt.grid(alpha=0.3)
-    plt.tight_layout()
-    plt.savefig(FIGURES / "frequency_supply.png", dpi=110)
+                     label=f"{corner} {temperature} C", color=COLORS[corner])
+    finish("frequency_supply.png", "VDD (V)", "frequency at the trimmed code (MHz)",
+           "Supply and temperature, extracted layout, drift bench", {"fontsize": 6, "ncol": 3})
 
 
 def startup():
@@ -69,12 +71,8 @@ def startup():
     plt.figure(figsize=(5, 2.6))
     plt.plot(time[shown] * 1e9, enable[shown], label="EN")
     plt.plot(time[shown] * 1e9, clk[shown], label="CLK")
-    plt.xlabel("time (ns)")
-    plt.ylabel("V")
-    plt.title("Start-up at tt, 1.62 V, -40 C, extracted layout, startup bench", fontsize=9)
-    plt.legend(fontsize=7)
-    plt.tight_layout()
-    plt.savefig(FIGURES / "startup.png", dpi=110)
+    finish("startup.png", "time (ns)", "V",
+           "Start-up at tt, 1.62 V, -40 C, extracted layout, startup bench", grid=False)
 
 
 def model_against_transistors():
@@ -89,18 +87,13 @@ def model_against_transistors():
             raise SystemExit(f"{len(rows)} model points at {corner}, 17 expected")
         errors = [100 * (float(model) / float(transistors) - 1) for *_, transistors, model in rows]
         frequencies = [float(transistors) for *_, transistors, _ in rows]
-        color = {"tt": "C0", "ss_cold": "C1", "ff_hot": "C2"}[corner]
+        color = COLORS[corner]
         plt.plot(frequencies[:13], errors[:13], "o", color=color, markersize=4, label=f"{label}, fitted")
         plt.plot(frequencies[13:], errors[13:], "x", color=color, markersize=6, label=f"{corner}, check")
     for bound in (-3, 3):
         plt.axhline(bound, color="gray", linewidth=0.8)
-    plt.xlabel("transistor frequency (MHz)")
-    plt.ylabel("model error (%)")
-    plt.title("Verilog-A model against the extracted layout, model bench", fontsize=9)
-    plt.legend(fontsize=6, ncol=2)
-    plt.grid(alpha=0.3)
-    plt.tight_layout()
-    plt.savefig(FIGURES / "model.png", dpi=110)
+    finish("model.png", "transistor frequency (MHz)", "model error (%)",
+           "Verilog-A model against the extracted layout, model bench", {"fontsize": 6, "ncol": 2})
 
 
 if __name__ == "__main__":

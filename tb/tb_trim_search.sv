@@ -121,6 +121,13 @@ module tb_trim_search;
     endfunction
 
     // stimulus
+    task automatic pulse_reset(input string when);
+        rst_n = 1'b0;
+        #200;
+        check_reset_state(when);
+        rst_n = 1'b1;
+    endtask
+
     task automatic pulse_start();
         @(negedge ref_clk) start = 1'b1;
         @(negedge ref_clk) start = 1'b0;
@@ -222,38 +229,26 @@ module tb_trim_search;
         read_law();
 
         // reset with both clocks absent
-        #10 rst_n = 1'b0;
-        #100;
-        check_reset_state("reset, both clocks absent");
-        rst_n = 1'b1;
+        #10 pulse_reset("reset, both clocks absent");
         #200;
         check_reset_state("after reset, both clocks absent");
 
         // reset with only the oscillator running
         osc_enable = 1'b1;
-        #1000 rst_n = 1'b0;
-        #200;
-        check_reset_state("reset, reference clock absent");
-        rst_n = 1'b1;
+        #1000 pulse_reset("reset, reference clock absent");
         #2000;
         check_reset_state("after reset, reference clock absent");
 
         // reset with only the reference clock running, idle and in a search
         osc_enable = 1'b0;
         ref_enable = 1'b1;
-        #1000 rst_n = 1'b0;
-        #200;
-        check_reset_state("reset, oscillator absent");
-        rst_n = 1'b1;
+        #1000 pulse_reset("reset, oscillator absent");
         #200;
         use_die(0, 1.0);
         pulse_start();
         #10000;
         if (!busy) fail("search with the oscillator absent: not busy");
-        rst_n = 1'b0;
-        #200;
-        check_reset_state("reset in a search, oscillator absent");
-        rst_n = 1'b1;
+        pulse_reset("reset in a search, oscillator absent");
         #200;
         check_reset_state("after reset in a search, oscillator absent");
 
@@ -317,19 +312,13 @@ module tb_trim_search;
         // reset in a search with both clocks, and with the reference clock stopped
         use_die(0, die_at(0, 20.5));
         pulse_start();
-        #40000 rst_n = 1'b0;
-        #200;
-        check_reset_state("reset in a search");
-        rst_n = 1'b1;
+        #40000 pulse_reset("reset in a search");
         #100;
         search("after a reset", duration);
 
         pulse_start();
         #30000 ref_enable = 1'b0;
-        #5000 rst_n = 1'b0;
-        #200;
-        check_reset_state("reset in a search, reference clock stopped");
-        rst_n = 1'b1;
+        #5000 pulse_reset("reset in a search, reference clock stopped");
         #60000;
         check_reset_state("after reset in a search, reference clock stopped");
         ref_enable = 1'b1;

@@ -366,7 +366,7 @@ step to the TRIM pins was 1.1 to 1.7 ns and differed between the two directions
 of a flip, and the pause at a CLK rise came up to 0.4 ns past mid-rail. The two
 directions of a pair were therefore shifted against each other. The loop now
 interpolates each rise, measures each flip's delay at the five pins and uses it
-as the lead of the next flip in the same direction, and repeats the first two
+to time the next flip in the same direction earlier, and repeats the first two
 flips of a pair at the end. The largest gap is now 2.11 to 2.17 ns.
 
 ## Load flip-flop toggled twice in the code-change bench
