@@ -6,15 +6,15 @@ from pathlib import Path
 # Segment order from the driver end. The common-centroid order keeps the channel
 # capacitance of closed switches behind open MSB units, which makes the carry steps
 # several LSB wide (doc/failures.md), so the string is built LSB first.
-# Bits 1 to 4 are an even number of units, so each folds out and back in the
-# drawn array and its two taps sit together at its switch; bit 0 is one unit with
-# a strap. Few units keep the count of resistor heads down: each head carries
-# about 0.6 fF to the substrate and 0.3 fF to its neighbours in the extracted
-# layout, and every head adds a fixed 0.68 kohm.
+# Every bit is an even number of units, so a string that turns at every unit
+# brings all its taps out at one end of the array, where the switches are. Few
+# units keep the count of resistor heads down: each head carries about 0.6 fF to
+# the substrate and 0.3 fF to its neighbours in the extracted layout, and every
+# head adds a fixed 0.68 kohm.
 ORDERS = {
     "centroid": [("4a", 8, 4), ("3a", 4, 3), ("2a", 2, 2), ("1a", 1, 1), ("0", 1, 0),
                  ("1b", 1, 1), ("2b", 2, 2), ("3b", 4, 3), ("4b", 8, 4)],
-    "lsb_first": [("0", 1, 0), ("1", 2, 1), ("2", 2, 2), ("3", 2, 3), ("4", 4, 4)],
+    "lsb_first": [("0", 2, 0), ("1", 2, 1), ("2", 2, 2), ("3", 2, 3), ("4", 4, 4)],
 }
 
 
@@ -30,7 +30,7 @@ def junction(width):
 # a least-squares fit of the period, linear in the five bits, gives each bit's
 # weight against an even step, and the three corners' corrected lengths are
 # averaged.
-BIT_LENGTHS = {0: 2.08, 1: 1.62, 2: 3.64, 3: 7.83, 4: 8.31}
+BIT_LENGTHS = {0: 1.04, 1: 1.62, 2: 3.64, 3: 7.83, 4: 8.31}
 
 
 def netlist(unit_length, switch_n, switch_p, order="lsb_first", bit_lengths=BIT_LENGTHS):
