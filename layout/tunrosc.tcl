@@ -1,9 +1,8 @@
 # tunrosc layout from the PDK's device generators; run by make layout
 #
-# Every device terminal, resistor head and standard-cell pin drops a straight
-# first-metal stub into the routing channel beside its row, where each net has a
-# second-metal track of its own. A net found in several channels gets one
-# third-metal riser across the rows between them.
+# Devices sit at coordinates computed here and every wire is drawn from pin to
+# pin. Layers keep to one direction each: first metal inside a device group,
+# second metal across, third metal up and down.
 
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out
@@ -12,11 +11,6 @@ addpath $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 # ---------------------------------------------------------------- drawing
 
 set grid 0.005
-set slot 0.83
-
-# Second-metal tracks and joint bars sit 0.9 um apart: at the minimum pitch the
-# coupling between them slowed the ring by a fifth.
-set pitch 0.9
 
 proc on_grid {value} {
     global grid
@@ -37,6 +31,15 @@ proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# wires of a given width along a straight line
+proc hwire {layer x1 x2 y {width 0.23}} {
+    rect $layer $x1 [expr {$y - $width / 2}] $x2 [expr {$y + $width / 2}]
+}
+
+proc vwire {layer x y1 y2 {width 0.23}} {
+    rect $layer [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
+}
+
 proc via1 {x y} {
     square metal1 $x $y 0.16
     square metal2 $x $y 0.16
@@ -52,6 +55,11 @@ proc via2 {x y} {
 proc mcon {x y} {
     square metal1 $x $y 0.16
     square mcon $x $y 0.085
+}
+
+proc label_at {net layer x y} {
+    box [um [expr {$x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.05}]] [um [expr {$y + 0.05}]]
+    label $net c $layer
 }
 
 # One generated cell a device size, placed by its origin, which is its centre.
@@ -79,7 +87,27 @@ proc place {cell x y} {
     getcell $cell child 0 0
 }
 
-# ---------------------------------------------------------------- circuit
+# A MOS device with its gate contact on one side. Returns its pins as a dict:
+# left and right diffusion contacts, gate contact and body tie, each {x y}.
+# The generator rings every device with its own tap, whose left side carries
+# the first-metal body contact.
+proc mos {kind w l x y gate} {
+    set top [expr {$gate eq "top"}]
+    place [variant ${kind}fet_01v8 w $w l $l nf 1 topc $top botc [expr {!$top}] viagl 100] $x $y
+    set sd [expr {$l / 2 + 0.145}]
+    set contact [expr {($kind eq "n" ? 0.155 : 0.18) * ($top ? -1 : 1)}]
+    set reach [expr {$w / 2 + ($kind eq "n" ? 0.12 : 0.14)}]
+    return [dict create \
+        left [list [expr {$x - $sd}] [expr {$y + $contact}]] \
+        right [list [expr {$x + $sd}] [expr {$y + $contact}]] \
+        gate [list $x [expr {$y + ($top ? $reach : -$reach)}]] \
+        body [list [expr {$x - $l / 2 - 0.715}] $y] \
+        ring [expr {$w / 2 + ($kind eq "n" ? 0.715 : 0.74)}]]
+}
+
+proc nwell_box {x1 y1 x2 y2} {
+    rect nwell $x1 $y1 $x2 $y2
+}
 
 proc read_netlist {path} {
     set handle [open $path]
@@ -88,82 +116,28 @@ proc read_netlist {path} {
     return [split $text "\n"]
 }
 
-# A column is {name nfet pfet pfet_shift}; a device is {w l drain gate source}.
-proc stage_columns {stage input output} {
-    set b edge_b$stage
-    set e edge$stage
-    if {$stage == 1} {
-        lappend columns [list s1_in [list 0.42 0.25 $b $input stack1] [list 0.42 0.25 $b $input VDD] 0]
-        lappend columns [list s1_en [list 0.84 0.15 stack1 en_latched VSS] [list 0.42 0.15 $b en_latched VDD] 0]
-    } else {
-        lappend columns [list s${stage}_in [list 0.42 0.25 $b $input VSS] [list 0.42 0.25 $b $input VDD] 0]
-    }
-    lappend columns [list s${stage}_mid [list 0.42 0.15 $e $b VSS] [list 0.84 0.15 $e $b VDD] 0]
-    lappend columns [list s${stage}_drv [list 0.42 0.15 $output $e VSS] [list 0.84 0.15 $output $e VDD] 0]
-    return $columns
-}
+# ---------------------------------------------------------------- sizes
 
-# strip 2: buffer and sharpener, then the stages with each input inverter beside
-# its cap and the caps right above the coupling array's far ends
-# The caps are read from the stage schematic: an nfet and as many pfets as it lists.
-set cap_sizes {n {} p {}}
-foreach line [read_netlist ip/tunrosc_stage.spice] {
-    if {[regexp {^xcap_(n|p)[0-9]* .* w=([0-9.]+) l=([0-9.]+)} $line -> kind w l]} {
-        dict lappend cap_sizes $kind [list [expr {double($w)}] [expr {double($l)}]]
-    }
-}
-proc cap_columns {stage} {
-    global cap_sizes
-    set net stage${stage}_in
-    set columns {}
-    foreach index {0 1 2 3} {
-        set n [lindex [dict get $cap_sizes n] $index]
-        set p [lindex [dict get $cap_sizes p] $index]
-        if {$n eq "" && $p eq ""} { break }
-        lappend columns [list cap${stage}_$index [expr {$n eq "" ? "" : [list {*}$n VSS $net VSS]}] \
-            [expr {$p eq "" ? "" : [list {*}$p VDD $net VDD]}] 0]
-    }
-    return $columns
-}
-set strip2 {}
-foreach bit {4 3 2 1 0} {
-    lappend strip2 [list bit$bit [list 0.42 0.15 trim${bit}_n TRIM$bit VSS] [list 0.42 0.15 trim${bit}_n TRIM$bit VDD] 0]
-}
-lappend strip2 {*}{
-    {lim_p {} {0.42 2 vdd_limited VSS VDD} 0}
-    {lim_n {0.42 2 vss_limited VDD VSS} {} 0}
-    {buf_in {0.42 0.15 clk_b n2 stack_b} {0.42 0.15 clk_b n2 vdd_limited} 0}
-    {buf_en {0.42 0.15 stack_b en_latched vss_limited} {0.42 0.15 clk_b en_latched vdd_limited} 0}
-    {sharpen {0.42 0.15 CLK clk_b VSS} {0.84 0.15 CLK clk_b VDD} 0}
-}
-set strip2 [concat $strip2 [lreverse [stage_columns 2 stage2_in n2]] [lreverse [cap_columns 2]] [cap_columns 3] \
-    [stage_columns 3 stage3_in n3] [cap_columns 1] [stage_columns 1 stage1_in n1]]
-
-# Unit lengths come from the schematic, so a refit there moves the layout too.
-
-# trim bits in electrical order from the driver: units, first slot, unit length
-set bits {}
-set bit -1
-set first 0
+# Unit lengths and compensation devices come from the schematic, so a refit
+# there moves the layout too.
 array set bit_units {}
+set bit -1
 foreach line [read_netlist ip/tunrosc_trim.spice] {
     if {[regexp {^\* bit ([0-9]+)} $line -> bit]} { set bit_units($bit) {} }
     if {[regexp {^xr[0-9]+ .* sky130_fd_pr__res_high_po_0p35 l=([0-9.]+)} $line -> length]} {
         lappend bit_units($bit) [expr {double($length)}]
     }
 }
+set unit_lengths {}
 foreach bit {0 1 2 3 4} {
     set lengths $bit_units($bit)
-    set count [llength $lengths]
-    if {($count > 1 && $count % 2) || [llength [lsort -unique $lengths]] != 1} {
+    if {[llength $lengths] % 2 || [llength [lsort -unique $lengths]] != 1} {
         error "ip/tunrosc_trim.spice: bit $bit has units $lengths"
     }
-    lappend bits $bit $count $first [lindex $lengths 0]
-    incr first $count
+    foreach length $lengths { lappend unit_lengths [list $bit $length] }
 }
-set trim_slots $first
+if {[llength $unit_lengths] != 12} { error "ip/tunrosc_trim.spice: [llength $unit_lengths] units" }
 
-# coupling resistor: eight equal units a stage
 set coupling_units {}
 foreach line [read_netlist ip/tunrosc.spice] {
     if {[regexp {^xrc1_[0-9]+ .* sky130_fd_pr__res_high_po_0p35 l=([0-9.]+)} $line -> length]} {
@@ -175,461 +149,146 @@ if {[llength $coupling_units] != 8 || [llength [lsort -unique $coupling_units]] 
 }
 set coupling_length [lindex $coupling_units 0]
 
-proc tap_name {string bit} {
-    set stage [expr {$string + 1}]
-    return [lindex [list n$stage trim${stage}_t1 trim${stage}_t3 trim${stage}_t7 trim${stage}_t15 trim${stage}_out] $bit]
-}
-
-# ---------------------------------------------------------------- x placement
-
-proc half_width {kind l} {
-    return [expr {$l / 2 + ($kind eq "n" ? 0.925 : 0.98)}]
-}
-
-proc column_half {column} {
-    lassign $column name nfet pfet shift
-    set half 0
-    if {$nfet ne ""} { set half [half_width n [lindex $nfet 1]] }
-    if {$pfet ne ""} { set half [expr {max($half, [half_width p [lindex $pfet 1]] + $shift)}] }
-    return $half
-}
-
-# Columns go left to right, each centred on its wanted x or just past the one before.
-proc place_columns {columns wants start} {
-    set placed {}
-    set edge $start
-    foreach column $columns want $wants {
-        set half [column_half $column]
-        set centre [expr {max($edge + $half, $want)}]
-        lappend placed [list {*}$column $centre]
-        set edge [expr {$centre + $half + 0.45}]
-    }
-    return $placed
-}
-
-# standard cells at the left of strip 2
-set cell_left 0.5
-set strip2_start [expr {$cell_left + 2.76 + 5.52 + 0.46 + 3.5}]
-set strip2 [place_columns $strip2 [lrepeat [llength $strip2] 0] $strip2_start]
-
-# Coupling array: 24 units and two dummies, its far ends (positions 21 to 23)
-# above the caps of stages 2 and 3. A wider pitch than the kit's array halves
-# the coupling between the heads of neighbouring stages.
-set coupling_slot 1.25
-foreach column $strip2 {
-    if {[lindex $column 0] in {cap2_0 cap3_0}} { lappend cap_centres [lindex $column end] }
-}
-set coupling_left [expr {([lindex $cap_centres 0] + [lindex $cap_centres 1]) / 2 - 23 * $coupling_slot}]
-proc coupling_x {position} {
-    global coupling_left coupling_slot
-    return [expr {$coupling_left + ($position + 1) * $coupling_slot}]
-}
-
-# Trim array left of it: bit 0 at the left, three strings interleaved in each
-# slot, and the far tap of bit 4 at the right end, next to the coupling array's
-# near ends. Its pitch spreads the array over the switch row below.
-set trim_slot 2.2
-proc trim_position {slot string} {
-    return [expr {3 * $slot + $string + 1}]
-}
-set trim_end [expr {3 * $trim_slots + 1}]
-set trim_left [expr {[coupling_x -1] - 3.51 - $trim_end * $trim_slot}]
-proc trim_x {position} {
-    global trim_left trim_slot
-    return [expr {$trim_left + $position * $trim_slot}]
-}
-
-# Each bit folds out and back over its slots, so both of its taps come out side
-# by side at the bottom, right above its switches: bits 0 to 3 at their left
-# edge, bit 4 at its right edge beside the coupling array. Units of one bit are
-# joined by second-metal bars at their heads, out and back paths of each string
-# on a level of their own.
-set trim_units {}
-set bars {}
-set tap_pins {}
-set straps {}
-foreach {bit count first length} $bits {
-    set outward {}
-    set inward {}
-    for {set offset 0} {$offset < $count} {incr offset 2} {
-        lappend outward [expr {$first + $offset}]
-        lappend inward [expr {$first + $count - 1 - $offset}]
-    }
-    if {$bit == 4} {
-        set order [concat $inward [lreverse $outward]]
-    } else {
-        set order [concat $outward $inward]
-    }
-    foreach string {0 1 2} {
-        set xs [lmap unit_slot $order {trim_x [trim_position $unit_slot $string]}]
-        foreach x $xs { lappend trim_units [list $x $length] }
-        for {set joint 0} {$joint < $count - 1} {incr joint} {
-            set level [expr {2 * $string + ($joint >= $count / 2)}]
-            lappend bars [list [lindex $xs $joint] [lindex $xs [expr {$joint + 1}]] \
-                [expr {$joint % 2 == 0 ? "top" : "bottom"}] $level $length]
-        }
-        set end_x [lindex $xs end]
-        if {$count == 1} {
-            # A lone unit ends at the top: a strap beside it brings that tap back down.
-            set end_x [expr {$end_x + $trim_slot / 2}]
-            lappend straps [list [lindex $xs end] $end_x $length]
-        }
-        lappend tap_pins [list [tap_name $string $bit] [lindex $xs 0]] \
-            [list [tap_name $string [expr {$bit + 1}]] $end_x]
-        lappend switches [list [expr {([lindex $xs 0] + $end_x) / 2}] \
-            [list 0.42 0.15 [tap_name $string $bit] trim${bit}_n [tap_name $string [expr {$bit + 1}]]] \
-            [list 0.42 0.15 [tap_name $string $bit] TRIM$bit [tap_name $string [expr {$bit + 1}]]]]
+set caps {}
+foreach line [read_netlist ip/tunrosc_stage.spice] {
+    if {[regexp {^xcap_p[0-9]* .* w=([0-9.]+) l=([0-9.]+)} $line -> w l]} {
+        lappend caps [list [expr {double($w)}] [expr {double($l)}]]
     }
 }
+if {![llength $caps]} { error "ip/tunrosc_stage.spice: no compensation device" }
 
-# Switch row: each transmission gate is an nfet and a pfet side by side, both
-# with their drain and source up toward the taps, centred under its two taps
-# where its neighbours leave room.
-set pair_offset 1.33
-set pair_pitch 5.32
-set switches [lsort -real -index 0 $switches]
-set edge -1e9
-set placed {}
-foreach entry $switches {
-    lassign $entry want nfet pfet
-    set centre [expr {max($want, $edge + $pair_pitch)}]
-    lappend placed [list $centre $nfet $pfet]
-    set edge $centre
-}
-set overrun [expr {[lindex $placed end 0] - [lindex $switches end 0]}]
-set switches [lmap entry $placed {lreplace $entry 0 0 [expr {[lindex $entry 0] - $overrun / 2}]}]
+# ---------------------------------------------------------------- floorplan
 
-# ---------------------------------------------------------------- pins
+# The trim array is the bottom row of resistors, the three strings interleaved
+# unit by unit and turning at every unit, near ends at the right. Every tap comes
+# out at the top, where three rows of switches and a row of bit inverters sit.
+# The coupling array lies above them and runs back to the right, so each string
+# ends next to the stage that it feeds. The stages sit right of the arrays.
+set pitch 1.6
+set coupling_pitch [expr {35 * $pitch / 23}]
+set level_step 0.7
 
-# Channels from the bottom; each pin is {net x anchor offset width}, where the
-# anchor is a row or array whose y is known only after stacking.
-set channels {b2 g2 t2 g1 t1 tb}
-array set pins {}
-foreach channel $channels { set pins($channel) {} }
-
-proc pin {channel net x anchor offset {width 0.23}} {
-    global pins
-    lappend pins($channel) [list $net [on_grid $x] $anchor $offset $width]
-}
-
-# transistor pins
-# Inverter outputs inside the ring take their drains sideways and into the gate
-# channel, where the next gate is: routed through both outer channels and a
-# riser they carried 6 fF, and that much slowed each stage's inverters enough
-# to push the frequency 12 % over supply at ss.
-set local_nets {edge_b1 edge_b2 edge_b3 edge1 edge2 edge3 n1 n2 n3 clk_b}
-set jogs {}
-
-proc device_pins {kind device x row sd_channel gate_channel} {
-    global local_nets jogs
-    lassign $device w l drain gate source
-    set sd [expr {$l / 2 + 0.145}]
-    if {$kind eq "n"} {
-        set diffusion -0.155
-        set gate_y [expr {$w / 2 + 0.12}]
-    } else {
-        set diffusion 0.18
-        set gate_y [expr {-($w / 2 + 0.14)}]
-    }
-    if {$drain in $local_nets} {
-        set side [expr {$x + $sd + 0.45}]
-        lappend jogs [list [expr {$x + $sd}] $side $row $diffusion]
-        pin $gate_channel $drain $side $row $diffusion
-    } else {
-        pin $sd_channel $drain [expr {$x + $sd}] $row $diffusion
-    }
-    pin $sd_channel $source [expr {$x - $sd}] $row $diffusion
-    pin $gate_channel $gate $x $row $gate_y 0.29
-    pin $sd_channel [expr {$kind eq "n" ? "VSS" : "VDD"}] [expr {$x - $l / 2 - 0.715}] $row 0
-}
-
-foreach column $strip2 {
-    lassign $column name nfet pfet shift x
-    if {$nfet ne ""} { device_pins n $nfet $x strip2_n b2 g2 }
-    if {$pfet ne ""} { device_pins p $pfet [expr {$x + $shift}] strip2_p t2 g2 }
-}
-
-# switch pins: drain and source up into t1, gate and body tie down into g1
-foreach entry $switches {
-    lassign $entry centre nfet pfet
-    foreach kind {n p} device [list $nfet $pfet] x [list [expr {$centre - $pair_offset}] [expr {$centre + $pair_offset}]] {
-        lassign $device w l drain gate source
-        set sd [expr {$l / 2 + 0.145}]
-        set diffusion [expr {$kind eq "n" ? 0.155 : 0.18}]
-        set gate_y [expr {-($w / 2 + ($kind eq "n" ? 0.12 : 0.14))}]
-        pin t1 $drain [expr {$x + $sd}] switches $diffusion
-        pin t1 $source [expr {$x - $sd}] switches $diffusion
-        pin g1 $gate $x switches $gate_y 0.29
-        pin g1 [expr {$kind eq "n" ? "VSS" : "VDD"}] [expr {$x - $l / 2 - 0.715}] switches 0
-    }
-}
-
-# Each pfet row's well gets a tap of its own left of the row.
-array set well_tap {}
-foreach {strip top} {strip2 t2} {
-    set left 1e9
-    foreach column [set $strip] {
-        lassign $column name nfet pfet shift x
-        if {$pfet ne ""} { set left [expr {min($left, $x + $shift - [half_width p [lindex $pfet 1]])}] }
-    }
-    set well_tap($strip) [expr {$left - 0.6}]
-    pin $top VDD $well_tap($strip) ${strip}_p 0
-}
-
-# trim taps: bottom heads into tb
-foreach entry $tap_pins {
-    lassign $entry net x
-    pin tb $net $x array_bottom -1.0 0.25
-}
-
-# Coupling array: stage string s fills positions s, s + 3, ... and starts at
-# the bottom; its ends go down to tb and its joints are bars, a level a string.
-foreach string {0 1 2} {
-    set stage [expr {$string + 1}]
-    set next [expr {$stage % 3 + 1}]
-    pin tb trim${stage}_out [coupling_x $string] array_bottom -1.0 0.25
-    pin tb stage${next}_in [coupling_x [expr {21 + $string}]] array_bottom -1.0 0.25
-    for {set unit 0} {$unit < 7} {incr unit} {
-        lappend bars [list [coupling_x [expr {3 * $unit + $string}]] [coupling_x [expr {3 * $unit + 3 + $string}]] \
-            [expr {$unit % 2 == 0 ? "top" : "bottom"}] $string $coupling_length]
-    }
-}
-
-# guard rings tie to VSS at one point each
-set trim_ring_x [expr {[trim_x 0] - 1.3}]
-set coupling_ring_x [expr {[coupling_x -1] - 1.3}]
-pin tb VSS $trim_ring_x array_bottom -3.1
-pin tb VSS $coupling_ring_x array_bottom -3.1
-
-# standard cells: or2b_1, dlxtn_1 and a tap cell, pins as {net x y up}
-set or2b_x $cell_left
-set dlxtn_x [expr {$cell_left + 2.76}]
-set tap_x [expr {$dlxtn_x + 5.52}]
-set cells_right [expr {$tap_x + 0.46}]
-set cell_pins [list \
-    [list CLK [expr {$or2b_x + 1.0}] 2.17 1] \
-    [list n1 [expr {$or2b_x + 0.26}] 1.2 0] \
-    [list EN [expr {$dlxtn_x + 1.6}] 1.14 0] \
-    [list en_latched [expr {$dlxtn_x + 5.35}] 1.2 0]]
-foreach entry $cell_pins {
-    lassign $entry net x y up
-    if {$up} { pin t2 $net $x cells 3.32 } else { pin b2 $net $x cells -0.6 }
-}
-pin t2 VDD [expr {$or2b_x + 2.2}] cells 2.72
-pin b2 VSS [expr {$dlxtn_x + 3.0}] cells 0
-
-# ---------------------------------------------------------------- risers
-
-# A net in several channels gets one riser, as near its pins as the others allow.
-array set spans {}
-foreach channel $channels {
-    foreach entry $pins($channel) {
-        lassign $entry net x
-        lappend spans($net) [lsearch $channels $channel] $x
-    }
-}
-set risers {}
-foreach net [lsort [array names spans]] {
-    set levels {}
-    set xs {}
-    foreach {level x} $spans($net) { lappend levels $level; lappend xs $x }
-    set levels [lsort -integer -unique $levels]
-    if {[llength $levels] < 2} { continue }
-    set low [lindex $levels 0]
-    set high [lindex $levels end]
-    set want [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
-    for {set step 0} {1} {incr step} {
-        set x [on_grid [expr {$want + (($step % 2) ? 1 : -1) * ($step / 2) * 0.1 + (($step % 2) ? 0.1 : 0)}]]
-        # Risers into the lower strip stay right of the standard cells, so that no
-        # track of channel g2 crosses them.
-        set clear [expr {$low > 2 || $x > $cells_right + 1.0}]
-        foreach riser $risers {
-            lassign $riser other_net other_x other_low other_high
-            if {abs($other_x - $x) < 1.5 && $other_low <= $high && $other_high >= $low} { set clear 0; break }
-        }
-        if {$clear} { break }
-    }
-    lappend risers [list $net $x $low $high $levels]
-    foreach level $levels { pin [lindex $channels $level] $net $x riser 0 }
-}
-
-# ---------------------------------------------------------------- tracks
-
-# Left-edge packing: a net's track spans its pins, and nets share a track
-# where their spans stay 0.6 um apart.
-array set tracks {}
-array set track_count {}
-foreach channel $channels {
-    array unset extent
-    array set extent {}
-    foreach entry $pins($channel) {
-        lassign $entry net x
-        if {[info exists extent($net)]} {
-            lassign $extent($net) left right
-            set extent($net) [list [expr {min($left, $x)}] [expr {max($right, $x)}]]
-        } else {
-            set extent($net) [list $x $x]
-        }
-    }
-    set order {}
-    foreach net [array names extent] { lappend order [list $net {*}$extent($net)] }
-    set ends {}
-    foreach entry [lsort -real -index 1 $order] {
-        lassign $entry net left right
-        set index 0
-        while {$index < [llength $ends] && [lindex $ends $index] + 1.0 > $left} { incr index }
-        if {$index == [llength $ends]} { lappend ends $right } else { lset ends $index $right }
-        set tracks($channel,$net) [list $index [expr {$left - 0.3}] [expr {$right + 0.3}]]
-    }
-    set track_count($channel) [llength $ends]
-}
-
-proc channel_height {channel} {
-    global track_count
+proc trim_x {slot} {
     global pitch
-    return [expr {1.4 + $pitch * ($track_count($channel) - 1)}]
+    return [expr {-$slot * $pitch}]
 }
 
-# ---------------------------------------------------------------- y stacking
-
-proc row_half {strip kind} {
-    set half 0
-    foreach column $strip {
-        set device [lindex $column [expr {$kind eq "n" ? 1 : 2}]]
-        if {$device eq ""} { continue }
-        set half [expr {max($half, [lindex $device 0] / 2 + ($kind eq "n" ? 0.84 : 0.92))}]
-    }
-    return $half
+proc coupling_x {slot} {
+    global pitch coupling_pitch
+    return [expr {-35 * $pitch + $slot * $coupling_pitch}]
 }
 
-array set ys {}
-set level 0.0
-proc channel_at {channel} {
-    global ys level
-    set ys($channel) $level
-    set level [expr {$level + [channel_height $channel]}]
+# Joint bars and tap pads of string s sit at level s inside the heads, so the
+# three strings' bars never meet.
+proc level {centre string} {
+    global level_step
+    return [expr {$centre + ($string - 1) * $level_step}]
 }
 
-channel_at b2
-set half [row_half $strip2 n]
-set ys(strip2_n) [expr {$level + $half + 0.2}]
-set level [expr {$ys(strip2_n) + $half + 0.2}]
-channel_at g2
-set half [row_half $strip2 p]
-set ys(strip2_p) [expr {$level + $half + 0.2}]
-set level [expr {$ys(strip2_p) + $half + 0.2}]
+# trim unit u (0 = near end) of string s
+proc trim_slot {unit string} { return [expr {3 * $unit + $string}] }
+proc coupling_slot {unit string} { return [expr {3 * $unit + 2 - $string}] }
 
-# The standard cells sit between b2 and t2, clear of both.
-set ys(cells) [expr {($ys(b2) + [channel_height b2] + $level) / 2 - 1.36}]
-if {$ys(cells) - 1.0 < $ys(b2) + [channel_height b2] || $ys(cells) + 3.7 > $level} {
-    error "the standard cells do not fit between channels b2 and t2"
+# tap slots of string 0: near end, after bits 0 to 3, far end
+set tap_slots {0 4.5 10.5 16.5 22.5 33}
+proc tap_x {tap string} {
+    global tap_slots
+    return [trim_x [expr {[lindex $tap_slots $tap] + $string}]]
 }
 
-channel_at t2
-channel_at g1
-set ys(switches) [expr {$level + 1.13 + 0.2}]
-set level [expr {$ys(switches) + 1.13 + 0.2}]
-channel_at t1
-channel_at tb
-
-# Both arrays stand on one line, with room for six levels of joint bars beyond each end.
-set margin [expr {0.35 + 5 * $pitch + 0.7}]
-set ys(array_bottom) [expr {$level + $margin}]
-set longest $coupling_length
-foreach {bit count first length} $bits { set longest [expr {max($longest, $length)}] }
-set level [expr {$ys(array_bottom) + $longest + $margin}]
-
-proc track_y {channel net} {
-    global tracks ys pitch
-    return [expr {$ys($channel) + 0.7 + $pitch * [lindex $tracks($channel,$net) 0]}]
+# Each switch column stands midway between its two taps of the middle string.
+proc switch_x {bit} {
+    return [expr {([tap_x $bit 1] + [tap_x [expr {$bit + 1}] 1]) / 2}]
 }
 
-# ---------------------------------------------------------------- drawing
+set head 2.16
+set head_centre 1.08
+
+# trim row: tops of the top heads at y = 0
+set trim_top 0.0
+set trim_tap_y [expr {$trim_top - $head_centre}]
+
+# switch rows and the bit row: nfet centre, pfet 2.6 above it
+set row_pitch 5.8
+proc row_n {row} { global row_pitch; return [expr {3.5 + $row * $row_pitch}] }
+
+# coupling row
+set coupling_bottom [expr {[row_n 3] + 2.6 + 1.2 + 2.3}]
+set coupling_tap_y [expr {$coupling_bottom + $head_centre}]
+
+# stage strip, right of the arrays
+set strip_left 8.5
+
+# power straps on third metal
+set vss_strap 5.0
+set vdd_strap 6.0
 
 load tunrosc -force
 set edit_cell tunrosc
 box 0 0 0 0
 
-# switches, each pfet in a well of its own
-foreach entry $switches {
-    lassign $entry centre nfet pfet
-    place [variant nfet_01v8 w [lindex $nfet 0] l [lindex $nfet 1] nf 1 topc 0 botc 1 viagl 100] \
-        [expr {$centre - $pair_offset}] $ys(switches)
-    place [variant pfet_01v8 w [lindex $pfet 0] l [lindex $pfet 1] nf 1 topc 0 botc 1 viagl 100] \
-        [expr {$centre + $pair_offset}] $ys(switches)
+# ---------------------------------------------------------------- resistors
+
+proc resistor {x bottom length} {
+    global head
+    place [variant res_high_po_0p35 w 0.35 l $length guard 0] $x [expr {$bottom + $head + $length / 2}]
 }
 
-# transistors
-foreach {strip} {strip2} {
-    set nwell_left 1e9
-    set nwell_right -1e9
-    set nwell_half 0
-    foreach column [set $strip] {
-        lassign $column name nfet pfet shift x
-        if {$nfet ne ""} {
-            lassign $nfet w l
-            place [variant nfet_01v8 w $w l $l nf 1 topc 1 botc 0 viagl 100] $x $ys(${strip}_n)
+# bar of second metal joining two heads at one level
+proc bar {x1 x2 y} {
+    via1 $x1 $y
+    via1 $x2 $y
+    hwire metal2 $x1 $x2 $y 0.32
+}
+
+# trim units hang from the common top line
+set longest 0
+foreach string {0 1 2} {
+    foreach unit_entry $unit_lengths unit {0 1 2 3 4 5 6 7 8 9 10 11} {
+        lassign $unit_entry bit length
+        set longest [expr {max($longest, $length)}]
+        set x [trim_x [trim_slot $unit $string]]
+        resistor $x [expr {$trim_top - 2 * $head - $length}] $length
+    }
+    # Units turn at every joint: odd joints at the bottom, even ones at the top.
+    for {set unit 0} {$unit < 11} {incr unit} {
+        set x1 [trim_x [trim_slot $unit $string]]
+        set x2 [trim_x [trim_slot [expr {$unit + 1}] $string]]
+        if {$unit % 2 == 0} {
+            set length [lindex $unit_lengths $unit 1]
+            set y [level [expr {$trim_top - 2 * $head - $length + $head_centre}] $string]
+        } else {
+            set y [level $trim_tap_y $string]
         }
-        if {$pfet ne ""} {
-            lassign $pfet w l
-            set px [expr {$x + $shift}]
-            place [variant pfet_01v8 w $w l $l nf 1 topc 0 botc 1 viagl 100] $px $ys(${strip}_p)
-            set half [half_width p $l]
-            set nwell_left [expr {min($nwell_left, $px - $half)}]
-            set nwell_right [expr {max($nwell_right, $px + $half)}]
-            set nwell_half [expr {max($nwell_half, $w / 2 + 0.92)}]
+        bar $x1 $x2 $y
+    }
+}
+set trim_bottom [expr {$trim_top - 2 * $head - $longest}]
+
+# coupling units stand on the coupling bottom line
+foreach string {0 1 2} {
+    for {set unit 0} {$unit < 8} {incr unit} {
+        resistor [coupling_x [coupling_slot $unit $string]] $coupling_bottom $coupling_length
+    }
+    for {set unit 0} {$unit < 7} {incr unit} {
+        set x1 [coupling_x [coupling_slot $unit $string]]
+        set x2 [coupling_x [coupling_slot [expr {$unit + 1}] $string]]
+        if {$unit % 2 == 0} {
+            set y [level [expr {$coupling_bottom + 2 * $head + $coupling_length - $head_centre}] $string]
+        } else {
+            set y [level $coupling_tap_y $string]
         }
+        bar $x1 $x2 $y
     }
-    # one well under the whole pfet row, with its tap
-    set tap $well_tap($strip)
-    set row $ys(${strip}_p)
-    rect nwell [expr {$tap - 0.6}] [expr {$row - $nwell_half}] $nwell_right [expr {$row + $nwell_half}]
-    rect nsubdiff [expr {$tap - 0.25}] [expr {$row - 0.25}] [expr {$tap + 0.25}] [expr {$row + 0.25}]
-    rect locali [expr {$tap - 0.085}] [expr {$row - 0.2}] [expr {$tap + 0.085}] [expr {$row + 0.2}]
-    square nsubdiffcont $tap $row 0.085
-    mcon $tap $row
 }
+set coupling_top [expr {$coupling_bottom + 2 * $head + $coupling_length}]
 
-# resistors and their joints
-set bottom $ys(array_bottom)
-foreach unit $trim_units {
-    lassign $unit x length
-    place [variant res_high_po_0p35 w 0.35 l $length guard 0] $x [expr {$bottom + $length / 2}]
-}
-for {set position 0} {$position < 24} {incr position} {
-    place [variant res_high_po_0p35 w 0.35 l $coupling_length guard 0] [coupling_x $position] \
-        [expr {$bottom + $coupling_length / 2}]
-}
-foreach entry $bars {
-    lassign $entry x1 x2 end level length
-    if {$end eq "top"} {
-        set head [expr {$bottom + $length}]
-        set at [expr {$head + 0.35 + $pitch * $level}]
-        set inside [expr {$head + 1.0}]
-    } else {
-        set head $bottom
-        set at [expr {$head - 0.35 - $pitch * $level}]
-        set inside [expr {$head - 1.0}]
-    }
-    foreach x [list $x1 $x2] {
-        rect metal1 [expr {$x - 0.125}] $inside [expr {$x + 0.125}] $at
-        via1 $x $at
-    }
-    rect metal2 $x1 [expr {$at - 0.16}] $x2 [expr {$at + 0.16}]
-}
-
-foreach strap $straps {
-    lassign $strap x strap_x length
-    set head [expr {$bottom + $length + 1.0}]
-    rect metal1 [expr {$x - 0.125}] [expr {$head - 0.115}] [expr {$strap_x + 0.115}] [expr {$head + 0.115}]
-    rect metal1 [expr {$strap_x - 0.115}] [expr {$bottom - 1.0}] [expr {$strap_x + 0.115}] [expr {$head + 0.115}]
-}
-
-# Dummies at both ends of each array, their heads tied to the guard ring on first-level metal.
+# Dummies at both ends of each array, their heads tied to the guard ring on local interconnect.
 proc dummy {x bottom length ring_x} {
-    place [variant res_high_po_0p35 w 0.35 l $length guard 0] $x [expr {$bottom + $length / 2}]
-    foreach head [list [expr {$bottom - 1.0}] [expr {$bottom + $length + 1.0}]] {
-        rect locali [expr {min($x, $ring_x) - 0.085}] [expr {$head - 0.3}] [expr {max($x, $ring_x) + 0.085}] [expr {$head + 0.3}]
+    global head
+    resistor $x $bottom $length
+    foreach y [list [expr {$bottom + 1.0}] [expr {$bottom + 2 * $head + $length - 1.0}]] {
+        rect locali [expr {min($x, $ring_x) - 0.085}] [expr {$y - 0.3}] [expr {max($x, $ring_x) + 0.085}] [expr {$y + 0.3}]
     }
 }
 
@@ -650,98 +309,539 @@ proc guard_ring {left bottom right top} {
     }
 }
 
-foreach {first last ring_x length top} [list \
-        [trim_x 0] [trim_x $trim_end] $trim_ring_x [lindex $bits 3] [expr {$bottom + [lindex $bits end]}] \
-        [coupling_x -1] [coupling_x 24] $coupling_ring_x $coupling_length [expr {$bottom + $coupling_length}]] {
-    set last_length [expr {$first == [trim_x 0] ? [lindex $bits end] : $length}]
-    dummy $first $bottom $length $ring_x
-    dummy $last $bottom $last_length [expr {$last + 1.3}]
-    guard_ring [expr {$ring_x - 0.205}] [expr {$bottom - 3.305}] [expr {$last + 1.505}] [expr {$top + 3.305}]
-    mcon $ring_x [expr {$bottom - 3.1}]
+# trim array ring
+set left_dummy [trim_x 36]
+set right_dummy [trim_x -1]
+set trim_ring [list [expr {$left_dummy - 1.505}] [expr {$trim_bottom - 1.145}] \
+    [expr {$right_dummy + 1.505}] [expr {$trim_top + 1.145}]]
+dummy $left_dummy [expr {$trim_top - 2 * $head - [lindex $unit_lengths 11 1]}] [lindex $unit_lengths 11 1] \
+    [expr {[lindex $trim_ring 0] + 0.205}]
+dummy $right_dummy [expr {$trim_top - 2 * $head - [lindex $unit_lengths 0 1]}] [lindex $unit_lengths 0 1] \
+    [expr {[lindex $trim_ring 2] - 0.205}]
+guard_ring {*}$trim_ring
+
+# coupling array ring
+set left_dummy [coupling_x -1]
+set right_dummy [coupling_x 24]
+set coupling_ring [list [expr {$left_dummy - 1.505}] [expr {$coupling_bottom - 1.145}] \
+    [expr {$right_dummy + 1.505}] [expr {$coupling_top + 1.145}]]
+dummy $left_dummy $coupling_bottom $coupling_length [expr {[lindex $coupling_ring 0] + 0.205}]
+dummy $right_dummy $coupling_bottom $coupling_length [expr {[lindex $coupling_ring 2] - 0.205}]
+guard_ring {*}$coupling_ring
+
+# ---------------------------------------------------------------- switch rows
+
+# A row: VSS rail, nfet with its gate below, two first-metal straps joining the
+# nfet and pfet diffusions, pfet with its gate above, VDD rail. Rails run right
+# to the power straps.
+proc rails {row left} {
+    global vss_strap vdd_strap
+    set y_n [row_n $row]
+    set vss [expr {$y_n - 1.2}]
+    set vdd [expr {$y_n + 3.8}]
+    hwire metal2 $left [expr {$vss_strap + 0.3}] $vss 0.4
+    hwire metal2 $left [expr {$vdd_strap + 0.3}] $vdd 0.4
+    via2 $vss_strap $vss
+    via2 $vdd_strap $vdd
+    return [list $vss $vdd]
 }
 
-# standard cells
-foreach {cell x} [list sky130_fd_sc_hd__or2b_1 $or2b_x sky130_fd_sc_hd__dlxtn_1 $dlxtn_x sky130_fd_sc_hd__tapvpwrvgnd_1 $tap_x] {
-    place $cell $x $ys(cells)
-}
-foreach entry $cell_pins {
-    lassign $entry net x pin_y up
-    set pin_y [expr {$ys(cells) + $pin_y}]
-    mcon $x $pin_y
-    via1 $x $pin_y
-    set turn [expr {$ys(cells) + ($up ? 3.32 : -0.6)}]
-    rect metal2 [expr {$x - 0.1}] $pin_y [expr {$x + 0.1}] $turn
-    via1 $x $turn
-}
-# latch gate: or2b X straight across to dlxtn GATE_N
-mcon [expr {$or2b_x + 2.59}] [expr {$ys(cells) + 1.2}]
-mcon [expr {$dlxtn_x + 0.21}] [expr {$ys(cells) + 1.2}]
-rect metal1 [expr {$or2b_x + 2.43}] [expr {$ys(cells) + 1.04}] [expr {$dlxtn_x + 0.37}] [expr {$ys(cells) + 1.36}]
-
-# drain jogs toward the gate channel
-foreach jog $jogs {
-    lassign $jog from to anchor offset
-    set at [expr {$ys($anchor) + $offset}]
-    rect metal1 [expr {$from - 0.115}] [expr {$at - 0.115}] [expr {$to + 0.115}] [expr {$at + 0.115}]
+# nfet body and pfet body down and up to the rails
+proc tie {pins rail} {
+    lassign [dict get $pins body] x y
+    vwire metal1 $x $y $rail
+    via1 $x $rail
 }
 
-# stubs and tracks
-foreach channel $channels {
-    foreach entry $pins($channel) {
-        lassign $entry net x anchor offset width
-        set to [track_y $channel $net]
-        if {$anchor eq "riser"} {
-            via2 $x $to
-            continue
+# gate to a third-metal bit line beside the column
+proc gate_to_line {pins line_x side} {
+    lassign [dict get $pins gate] x y
+    # the pad leans away from the device, clear of its diffusion contacts
+    set y [expr {$y + ($side eq "bot" ? -0.06 : 0.06)}]
+    via1 $x $y
+    hwire metal2 $x $line_x $y 0.32
+    via2 $line_x $y
+}
+
+proc column {row x} {
+    set y_n [row_n $row]
+    set n [mos n 0.42 0.15 $x $y_n bot]
+    set p [mos p 0.42 0.15 $x [expr {$y_n + 2.6}] top]
+    nwell_box [expr {$x - 1.055}] [expr {$y_n + 2.6 - 1.13}] [expr {$x + 1.055}] [expr {$y_n + 2.6 + 1.13}]
+    return [list $n $p]
+}
+
+set tap_risers {}
+foreach string {0 1 2} {
+    lassign [rails $string [expr {[switch_x 4] - 1.5}]] vss vdd
+    set y_n [row_n $string]
+    set left_hop [expr {$y_n + 1.0}]
+    set right_hop [expr {$y_n + 1.6}]
+    foreach bit {0 1 2 3 4} {
+        set x [switch_x $bit]
+        lassign [column $string $x] n p
+        tie $n $vss
+        tie $p $vdd
+        gate_to_line $n [expr {$x - 0.5}] bot
+        gate_to_line $p [expr {$x + 0.5}] top
+
+        # Straps join the two halves of the gate; the right one goes to the
+        # bit's near tap, the left one to its far tap.
+        foreach side {left right} hop [list $left_hop $right_hop] tap [list [expr {$bit + 1}] $bit] {
+            set strap_x [lindex [dict get $n $side] 0]
+            vwire metal1 $strap_x [lindex [dict get $n $side] 1] [lindex [dict get $p $side] 1]
+            via1 $strap_x $hop
+            set riser_x [tap_x $tap $string]
+            hwire metal2 $strap_x $riser_x $hop 0.32
+            via2 $riser_x $hop
+            dict set tap_risers $string,$tap $riser_x
         }
-        set from [expr {$ys($anchor) + $offset}]
-        rect metal1 [expr {$x - $width / 2}] $from [expr {$x + $width / 2}] $to
-        via1 $x $to
-    }
-    foreach key [array names tracks $channel,*] {
-        set net [lindex [split $key ,] 1]
-        lassign $tracks($key) index left right
-        set at [track_y $channel $net]
-        rect metal2 $left [expr {$at - 0.16}] $right [expr {$at + 0.16}]
     }
 }
-foreach riser $risers {
-    lassign $riser net x low high
-    rect metal3 [expr {$x - 0.15}] [track_y [lindex $channels $low] $net] \
-        [expr {$x + 0.15}] [track_y [lindex $channels $high] $net]
+
+# bit inverters: input TRIMk on both gates, output trimk_n from the right straps
+set bit_row 3
+lassign [rails $bit_row [expr {[switch_x 4] - 1.5}]] vss vdd
+set y_n [row_n $bit_row]
+foreach bit {0 1 2 3 4} {
+    set x [switch_x $bit]
+    lassign [column $bit_row $x] n p
+    tie $n $vss
+    tie $p $vdd
+    gate_to_line $n [expr {$x + 0.5}] bot
+    gate_to_line $p [expr {$x + 0.5}] top
+    # sources to the body ties on first metal
+    foreach pins [list $n $p] {
+        lassign [dict get $pins left] sx sy
+        hwire metal1 [lindex [dict get $pins body] 0] $sx $sy
+    }
+    set strap_x [lindex [dict get $n right] 0]
+    vwire metal1 $strap_x [lindex [dict get $n right] 1] [lindex [dict get $p right] 1]
+    via1 $strap_x [expr {$y_n + 1.3}]
+    hwire metal2 $strap_x [expr {$x - 0.5}] [expr {$y_n + 1.3}] 0.32
+    via2 [expr {$x - 0.5}] [expr {$y_n + 1.3}]
+
+    # bit lines through every switch row
+    set bottom [expr {[row_n 0] - 0.33 - 0.2}]
+    vwire metal3 [expr {$x - 0.5}] $bottom [expr {$y_n + 1.3 + 0.2}] 0.4
+    vwire metal3 [expr {$x + 0.5}] $bottom [expr {$y_n + 2.6 + 0.41 + 0.2}] 0.4
+    label_at TRIM$bit metal3 [expr {$x + 0.5}] [expr {$y_n + 2.6 + 0.35}]
+}
+
+# ---------------------------------------------------------------- taps
+
+# Each tap pad holds a first-to-second and a second-to-third via on its head,
+# and its riser climbs to the switch row of its string.
+foreach string {0 1 2} {
+    foreach tap {0 1 2 3 4 5} {
+        set riser_x [dict get $tap_risers $string,$tap]
+        set top [expr {[row_n $string] + 1.6}]
+        set pad [level $trim_tap_y $string]
+        if {$tap == 0 || $tap == 5} {
+            # the near and far ends are single heads
+            via1 $riser_x $pad
+        }
+        via2 $riser_x $pad
+        set riser_top [expr {$tap == 5 ? [level $coupling_tap_y $string] : $top + 0.2}]
+        vwire metal3 $riser_x $pad $riser_top 0.4
+    }
+    # Far ends climb to the coupling array's near ends; a short bar takes each
+    # across to its head.
+    set riser_x [dict get $tap_risers $string,5]
+    set head_x [coupling_x [coupling_slot 0 $string]]
+    set y [level $coupling_tap_y $string]
+    via2 $riser_x $y
+    via1 $head_x $y
+    hwire metal2 $riser_x $head_x $y 0.32
+}
+
+# ---------------------------------------------------------------- stage strip
+
+# Columns of the strip, left to right. A device is {w l left gate right}.
+proc stage_columns {stage} {
+    global caps
+    set b xstage${stage}_edge_b
+    set e xstage${stage}_edge
+    set in stage${stage}_in
+    set columns {}
+    if {$stage == 1} {
+        lappend columns [list en1 {0.84 0.15 VSS en_latched xstage1_stack} {0.42 0.15 VDD en_latched xstage1_edge_b}]
+    }
+    set index 0
+    foreach cap $caps {
+        lappend columns [list cap${stage}_[incr index] {} [list {*}$cap VDD $in VDD]]
+    }
+    if {$stage == 1} {
+        lappend columns [list in1 [list 0.42 0.25 xstage1_stack $in $b] [list 0.42 0.25 VDD $in $b]]
+    } else {
+        lappend columns [list in$stage [list 0.42 0.25 VSS $in $b] [list 0.42 0.25 VDD $in $b]]
+    }
+    lappend columns [list mid$stage [list 0.42 0.15 VSS $b $e] [list 0.84 0.15 VDD $b $e]]
+    lappend columns [list drv$stage [list 0.42 0.15 VSS $e n$stage] [list 0.84 0.15 VDD $e n$stage]]
+    return $columns
+}
+
+set strip [concat [stage_columns 3] [stage_columns 2] [stage_columns 1] {
+    {lim_p {} {0.42 2 VDD VSS xbuffer_vdd_limited}}
+    {lim_n {0.42 2 VSS VDD xbuffer_vss_limited} {}}
+    {buf_en {0.42 0.15 xbuffer_vss_limited en_latched xbuffer_stack} {0.42 0.15 xbuffer_vdd_limited en_latched clk_b}}
+    {buf_in {0.42 0.15 xbuffer_stack n2 clk_b} {0.42 0.15 xbuffer_vdd_limited n2 clk_b}}
+    {sharpen {0.42 0.15 VSS clk_b CLK} {0.84 0.15 VDD clk_b CLK}}
+}]
+
+proc column_half {column} {
+    lassign $column name nfet pfet
+    set half 0
+    foreach device [list $nfet $pfet] {
+        if {$device ne ""} { set half [expr {max($half, [lindex $device 1] / 2 + 0.925)}] }
+    }
+    return $half
+}
+
+# vertical levels of the strip
+set widest_n 0
+set widest_p 0
+foreach column $strip {
+    lassign $column name nfet pfet
+    if {$nfet ne ""} { set widest_n [expr {max($widest_n, [lindex $nfet 0])}] }
+    if {$pfet ne ""} { set widest_p [expr {max($widest_p, [lindex $pfet 0])}] }
+}
+# The strip's rails meet the straps between those of the switch rows, at least
+# 0.75 um from any of them.
+proc strip_rails {strip_n} {
+    global widest_n widest_p
+    return [list [expr {$strip_n - $widest_n - 1.43 - 0.35 - 0.6}] [expr {$strip_n + 3.0 + $widest_p + 1.48 + 0.35 + 0.6}]]
+}
+set row_rails {}
+foreach row {0 1 2 3} { lappend row_rails [expr {[row_n $row] - 1.2}] [expr {[row_n $row] + 3.8}] }
+for {set strip_n 8.0} {$strip_n < 14} {set strip_n [expr {$strip_n + 0.05}]} {
+    set clear 1
+    foreach rail [strip_rails $strip_n] {
+        foreach other $row_rails { if {abs($rail - $other) < 0.75} { set clear 0 } }
+    }
+    if {$clear} { break }
+}
+set strip_p [expr {$strip_n + 3.0}]
+set contact_n [expr {$strip_n - 1.08}]
+set contact_p [expr {$strip_p + 1.13}]
+set second_n [expr {$strip_n - $widest_n - 1.43 - 0.35}]
+set second_p [expr {$strip_p + $widest_p + 1.48 + 0.35}]
+set strip_vss [expr {$second_n - 0.6}]
+set strip_vdd [expr {$second_p + 0.6}]
+set link_y [expr {$strip_n + 0.45}]
+set cap_link_y [expr {$strip_p - 0.3}]
+set track_y [list [expr {$strip_n + 1.1}] [expr {$strip_n + 1.7}] [expr {$strip_n + 2.3}]]
+
+# x of each column
+set x $strip_left
+set previous 0
+array set column_x {}
+foreach column $strip {
+    set half [column_half $column]
+    set x [expr {$x + $previous + $half + ($previous ? 0.45 : 0)}]
+    set column_x([lindex $column 0]) $x
+    set previous $half
+}
+set strip_right [expr {$x + $previous}]
+
+# devices, aligned on their ring edges next to the channel
+array set pin {}
+set well_runs {}
+foreach column $strip {
+    lassign $column name nfet pfet
+    set x $column_x($name)
+    if {$nfet ne ""} {
+        lassign $nfet w l
+        set pin($name,n) [mos n $w $l $x [expr {$strip_n - $w / 2 - 0.715}] top]
+    }
+    if {$pfet ne ""} {
+        lassign $pfet w l
+        set y [expr {$strip_p + $w / 2 + 0.74}]
+        set pin($name,p) [mos p $w $l $x $y bot]
+        lappend well_runs [list [expr {$x - $l / 2 - 0.98}] [expr {$x + $l / 2 + 0.98}]]
+    }
+}
+
+# one well over each run of touching pfet wells
+set runs {}
+foreach run [lsort -real -index 0 $well_runs] {
+    lassign $run x1 x2
+    if {[llength $runs] && $x1 <= [lindex $runs end 1] + 1.3} {
+        lset runs end 1 [expr {max([lindex $runs end 1], $x2)}]
+    } else {
+        lappend runs [list $x1 $x2]
+    }
+}
+foreach run $runs {
+    nwell_box [lindex $run 0] [expr {$strip_p - 0.18}] [lindex $run 1] [expr {$strip_p + $widest_p + 1.66}]
+}
+
+
+
+# supply terminals straight to the rails, bodies too
+proc to_rail {x y rail} {
+    vwire metal1 $x $y $rail
+    via1 $x $rail
+}
+
+# second-metal bars between terminals of one net, at the contact level (1) or
+# beyond the devices (2), where a first-metal stub takes the terminal
+array set bar_members {}
+proc bar_member {net column kind side level} {
+    global pin bar_members
+    lappend bar_members($net) [list {*}[dict get $pin($column,$kind) $side] $kind $level]
+}
+
+foreach column $strip {
+    lassign $column name nfet pfet
+    set x $column_x($name)
+    foreach kind {n p} device [list $nfet $pfet] {
+        if {$device eq ""} { continue }
+        lassign $device w l left gate right
+        set pins $pin($name,$kind)
+        set supply [expr {$kind eq "n" ? "VSS" : "VDD"}]
+        set rail [expr {$kind eq "n" ? $strip_vss : $strip_vdd}]
+        to_rail {*}[dict get $pins body] $rail
+        foreach side {left right} net [list $left $right] {
+            if {$net eq $supply} { to_rail {*}[dict get $pins $side] $rail }
+        }
+    }
+
+    # shared drain: jogs and an output strap beside the column
+    if {$nfet ne "" && $pfet ne "" && [lindex $nfet 4] eq [lindex $pfet 4]} {
+        set strap [expr {$x + [lindex $nfet 1] / 2 + 0.595}]
+        set output_x($name) $strap
+        foreach kind {n p} {
+            lassign [dict get $pin($name,$kind) right] dx dy
+            hwire metal1 $dx $strap $dy
+        }
+        vwire metal1 $strap [lindex [dict get $pin($name,n) right] 1] [lindex [dict get $pin($name,p) right] 1]
+    }
+
+    # shared gate: a strip across the channel
+    if {$nfet ne "" && $pfet ne "" && [lindex $nfet 3] eq [lindex $pfet 3]} {
+        vwire metal1 $x [lindex [dict get $pin($name,n) gate] 1] [lindex [dict get $pin($name,p) gate] 1]
+    }
+}
+
+# NAND of the first stage and the buffer's inner nets
+bar_member xstage1_stack en1 n right 1
+bar_member xstage1_stack in1 n left 1
+bar_member xstage1_edge_b en1 p right 1
+bar_member xstage1_edge_b in1 p right 1
+bar_member xbuffer_vdd_limited lim_p p right 1
+bar_member xbuffer_vdd_limited buf_en p left 1
+bar_member xbuffer_vdd_limited buf_in p left 1
+bar_member xbuffer_vss_limited lim_n n right 1
+bar_member xbuffer_vss_limited buf_en n left 1
+bar_member xbuffer_stack buf_en n right 2
+bar_member xbuffer_stack buf_in n left 2
+bar_member clk_b buf_en p right 2
+bar_member clk_b buf_in p right 2
+
+foreach net [array names bar_members] {
+    set xs {}
+    foreach member $bar_members($net) {
+        lassign $member x y kind level
+        if {$level == 1} {
+            set at [expr {$kind eq "n" ? $contact_n : $contact_p}]
+        } else {
+            set at [expr {$kind eq "n" ? $second_n : $second_p}]
+            vwire metal1 $x $y $at
+        }
+        via1 $x $at
+        lappend xs $x
+    }
+    hwire metal2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $at 0.32
+}
+
+# buffer rail devices: gates tied across to the opposite rail
+lassign [dict get $pin(lim_p,p) gate] x y
+to_rail $x $y $strip_vss
+lassign [dict get $pin(lim_n,n) gate] x y
+to_rail $x $y $strip_vdd
+
+# channel links on first metal: compensation gates to the input gate, each
+# output strap to the next gate
+proc link {from to} {
+    global link_y
+    hwire metal1 $from $to $link_y
+}
+foreach stage {1 2 3} {
+    set cap_xs {}
+    foreach column $strip {
+        set name [lindex $column 0]
+        if {[string match cap${stage}_* $name]} {
+            lassign [dict get $pin($name,p) gate] x y
+            vwire metal1 $x $y $cap_link_y
+            lappend cap_xs $x
+        }
+    }
+    hwire metal1 [lindex $cap_xs 0] $column_x(in$stage) $cap_link_y
+    link $output_x(in$stage) $column_x(mid$stage)
+    link $output_x(mid$stage) $column_x(drv$stage)
+}
+link $output_x(buf_in) $column_x(sharpen)
+
+# channel tracks on second metal
+proc track {index x1 x2 {right_via 1}} {
+    global track_y
+    set y [lindex $track_y $index]
+    via1 $x1 $y
+    if {$right_via} { via1 $x2 $y }
+    hwire metal2 $x1 $x2 $y 0.28
+}
+
+# ---------------------------------------------------------------- standard cells
+
+# or2b_1 makes the latch gate (CLK or not n1), dlxtn_1 the latch, and a tap
+# cell ties their wells. Pins are {x y} from each cell's origin.
+set cells_y $strip_n
+set or2b_x [expr {$strip_right + 2.0}]
+set dlxtn_x [expr {$or2b_x + 2.76}]
+set tap_cell_x [expr {$dlxtn_x + 5.52}]
+foreach {cell x} [list sky130_fd_sc_hd__or2b_1 $or2b_x sky130_fd_sc_hd__dlxtn_1 $dlxtn_x \
+        sky130_fd_sc_hd__tapvpwrvgnd_1 $tap_cell_x] {
+    place $cell $x $cells_y
+}
+set pin_b_n [list [expr {$or2b_x + 0.26}] [expr {$cells_y + 1.2}]]
+set pin_a [list [expr {$or2b_x + 1.0}] [expr {$cells_y + 2.17}]]
+set pin_d [list [expr {$dlxtn_x + 1.6}] [expr {$cells_y + 1.14}]]
+set pin_q [list [expr {$dlxtn_x + 5.35}] [expr {$cells_y + 1.2}]]
+
+# strip rails, from the straps to the end of the cells
+set cells_right [expr {$tap_cell_x + 0.46}]
+hwire metal2 [expr {$vss_strap - 0.3}] $cells_right $strip_vss 0.4
+hwire metal2 [expr {$vdd_strap - 0.3}] $cells_right $strip_vdd 0.4
+via2 $vss_strap $strip_vss
+via2 $vdd_strap $strip_vdd
+
+# latch gate: or2b X straight across to dlxtn GATE_N
+mcon [expr {$or2b_x + 2.59}] [expr {$cells_y + 1.2}]
+mcon [expr {$dlxtn_x + 0.21}] [expr {$cells_y + 1.2}]
+rect metal1 [expr {$or2b_x + 2.43}] [expr {$cells_y + 1.04}] [expr {$dlxtn_x + 0.37}] [expr {$cells_y + 1.36}]
+
+# supplies: first-metal rails of the cells up and down to the strip's rails
+foreach x [list [expr {$or2b_x + 1.5}] [expr {$dlxtn_x + 3.0}]] {
+    vwire metal1 $x [expr {$cells_y + 2.72}] $strip_vdd 0.3
+    via1 $x $strip_vdd
+    vwire metal1 $x $cells_y $strip_vss 0.3
+    via1 $x $strip_vss
+}
+
+# n1 on track 0 from the first driver to B_N; en_latched between n1 and n2
+lassign $pin_b_n x y
+mcon $x $y
+via1 $x $y
+vwire metal2 $x $y [lindex $track_y 0] 0.28
+track 0 $output_x(drv1) $x
+
+# n2 on track 2 from the second driver to the buffer
+track 2 $output_x(drv2) $column_x(buf_in)
+
+# en_latched on track 1 from Q to the first stage, tapped by the buffer
+lassign $pin_q x y
+mcon $x $y
+via1 $x $y
+vwire metal2 $x $y [lindex $track_y 1] 0.28
+track 1 $column_x(en1) $x 0
+via1 $column_x(buf_en) [lindex $track_y 1]
+
+# CLK from the sharpener across to A on first metal
+lassign $pin_a x y
+mcon $x $y
+hwire metal1 $output_x(sharpen) $x $y
+
+# EN from D down below the cells
+lassign $pin_d x y
+mcon $x $y
+via1 $x $y
+vwire metal2 $x [expr {$cells_y - 0.9}] $y 0.28
+
+# ---------------------------------------------------------------- ring nodes
+
+proc via3 {x y} {
+    square metal3 $x $y 0.2
+    square metal4 $x $y 0.2
+    square via3 $x $y 0.16
+}
+
+# via stack from first to third metal
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+# The ring nodes that leave the strip cross it on fourth metal, each at a height
+# of its own, so no two of them run side by side. Each driver output climbs or
+# drops on third metal to its height and runs left to its string's near end.
+set node_y {1 3.0 2 9.0 3 15.0}
+foreach stage {1 2 3} {
+    set string [expr {$stage - 1}]
+    set x $output_x(drv$stage)
+    set y [dict get $node_y $stage]
+    stack $x $link_y
+    vwire metal3 $x $y $link_y 0.4
+    via3 $x $y
+    set riser_x [tap_x 0 $string]
+    hwire metal4 $riser_x $x $y 0.3
+    via3 $riser_x $y
+    label_at n$stage metal4 [expr {$x - 0.6}] $y
+}
+
+# Each coupling string's far end climbs over its own array, runs right above it
+# and drops onto the input gate of the stage that it feeds.
+foreach string {0 1 2} {
+    set stage [expr {($string + 1) % 3 + 1}]
+    set head_x [coupling_x [coupling_slot 7 $string]]
+    set pad [level $coupling_tap_y $string]
+    set y [expr {$coupling_bottom + 2 * $head + 1.0 + 2.0 * $string}]
+    set x $column_x(in$stage)
+    stack $head_x $pad
+    vwire metal3 $head_x $pad $y 0.4
+    via3 $head_x $y
+    hwire metal4 $head_x $x $y 0.3
+    via3 $x $y
+    vwire metal3 $x $link_y $y 0.4
+    stack $x $link_y
+    label_at stage${stage}_in metal4 [expr {$x - 0.6}] $y
+}
+
+# ---------------------------------------------------------------- supplies
+
+vwire metal3 $vss_strap [expr {$trim_top + 0.5}] [expr {$coupling_bottom - 0.5}] 0.5
+vwire metal3 $vdd_strap [expr {[row_n 0] + 3.3}] [expr {$coupling_bottom - 0.5}] 0.5
+
+# guard rings to VSS
+foreach {x y} [list [expr {[lindex $trim_ring 2] - 0.6}] [expr {$trim_top + 0.94}] \
+        [expr {[lindex $coupling_ring 2] - 0.6}] [expr {$coupling_bottom - 0.94}]] {
+    mcon $x $y
+    hwire metal1 $x $vss_strap $y
+    stack $vss_strap $y
 }
 
 # ---------------------------------------------------------------- labels
 
-# Ports in the schematic's order, then the nets that benches probe, each on its
-# track in the first channel that holds it.
-proc label_track {net} {
-    global channels tracks
-    foreach channel $channels {
-        if {![info exists tracks($channel,$net)]} { continue }
-        lassign $tracks($channel,$net) track left
-        set at [track_y $channel $net]
-        box [um [expr {$left + 0.05}]] [um [expr {$at - 0.1}]] [um [expr {$left + 0.25}]] [um [expr {$at + 0.1}]]
-        label $net c metal2
-        return
-    }
-    error "no track to label $net on"
-}
+label_at VDD metal3 $vdd_strap [expr {$coupling_bottom - 1.0}]
+label_at VSS metal3 $vss_strap [expr {$coupling_bottom - 1.0}]
+label_at EN metal2 [lindex $pin_d 0] [expr {$cells_y - 0.7}]
+label_at CLK metal1 [expr {$output_x(sharpen) + 0.5}] [lindex $pin_a 1]
 set index 0
 foreach net {VDD VSS EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CLK} {
-    label_track $net
-    port make [incr index]
+    port $net make [incr index]
 }
-foreach net {n1 n2 n3 stage1_in stage2_in stage3_in en_latched clk_b} {
-    label_track $net
+label_at en_latched metal2 [expr {$column_x(en1) + 0.6}] [lindex $track_y 1]
+label_at clk_b metal1 [expr {$output_x(buf_in) + 0.5}] $link_y
+foreach stage {1 2 3} {
+    label_at xstage${stage}_edge_b metal1 $output_x(in$stage) [expr {$link_y + 0.5}]
+    label_at xstage${stage}_edge metal1 $output_x(mid$stage) [expr {$link_y + 0.5}]
 }
 
 # ---------------------------------------------------------------- output
 
 select top cell
 set bounds [box values]
-foreach name [lsort [array names ys]] { puts "tunrosc: y($name) = $ys($name)" }
-puts "tunrosc: [llength $risers] risers, tracks [lmap c $channels {set _ "$c=$track_count($c)"}]"
+puts "tunrosc: bounds $bounds strip_n $strip_n cells $or2b_x $dlxtn_x"
 gds write $out/tunrosc.gds
 set here [pwd]
 cd $out
@@ -752,6 +852,11 @@ if {[info exists env(LAYOUT_DRC)]} {
     drc check
     drc catchup
     puts "tunrosc: [drc list count total] Magic DRC errors"
-    foreach {why boxes} [drc listall why] { puts "  [llength $boxes] x $why" }
+    foreach {why boxes} [drc listall why] {
+        puts "  [llength $boxes] x $why"
+        if {[info exists env(LAYOUT_DRC_BOXES)]} {
+            foreach b [lrange $boxes 0 40] { puts "    [lmap v $b {format %.2f [expr {$v * 0.005}]}]" }
+        }
+    }
 }
 quit -noprompt
