@@ -3,8 +3,7 @@
 .subckt tunrosc_gate VDD VSS in enable out
 
 * supply compensation load
-xcap_p1 VDD in VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcap_p2 VDD in VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcap_p1 VDD in VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input NAND
 * The ring input sees the same devices as a ring stage, and the enable devices are short so the stack does not move Vm.

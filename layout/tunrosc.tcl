@@ -196,6 +196,16 @@ proc tap_x {tap string} {
     return [trim_x [expr {[lindex $tap_slots $tap] + $string}]]
 }
 
+# The risers of the single end heads spread out from their heads to twice the
+# pitch, to halve their coupling over the long climb.
+proc riser_x {tap string} {
+    global pitch
+    set x [tap_x $tap $string]
+    if {$tap == 0} { return [expr {$x + ($string == 0 ? 2.0 : ($string == 2 ? -0.4 : 0))}] }
+    if {$tap == 5} { return [expr {$x + (1 - $string) * $pitch}] }
+    return $x
+}
+
 # Each switch column stands midway between its two taps of the middle string.
 proc switch_x {bit} {
     return [expr {([tap_x $bit 1] + [tap_x [expr {$bit + 1}] 1]) / 2}]
@@ -391,7 +401,7 @@ foreach string {0 1 2} {
             set strap_x [lindex [dict get $n $side] 0]
             vwire metal1 $strap_x [lindex [dict get $n $side] 1] [lindex [dict get $p $side] 1]
             via1 $strap_x $hop
-            set riser_x [tap_x $tap $string]
+            set riser_x [riser_x $tap $string]
             hwire metal2 $strap_x $riser_x $hop 0.32
             via2 $riser_x $hop
             dict set tap_risers $string,$tap $riser_x
@@ -439,7 +449,9 @@ foreach string {0 1 2} {
         set pad [level $trim_tap_y $string]
         if {$tap == 0 || $tap == 5} {
             # the near and far ends are single heads
-            via1 $riser_x $pad
+            set head_x [tap_x $tap $string]
+            via1 $head_x $pad
+            hwire metal2 $head_x $riser_x $pad 0.32
         }
         via2 $riser_x $pad
         set riser_top [expr {$tap == 5 ? [level $coupling_tap_y $string] : $top + 0.2}]
@@ -455,23 +467,25 @@ foreach string {0 1 2} {
     hwire metal2 $riser_x $head_x $y 0.32
 }
 
-# ---------------------------------------------------------------- stage strip
+# ---------------------------------------------------------------- stage strips
 
-# Columns of the strip, left to right. A device is {w l left gate right}.
+# Three strips stand one above the other right of the arrays: the first stage
+# with the latch cells at the bottom, the second stage with the buffer and the
+# sharpener in the middle, the third stage on top. In a strip the nfets hang
+# below a channel and the pfets stand above it, gate contacts facing it.
+# A device is {w l left gate right}.
 proc stage_columns {stage} {
     global caps
     set b xstage${stage}_edge_b
     set e xstage${stage}_edge
     set in stage${stage}_in
     set columns {}
-    if {$stage == 1} {
-        lappend columns [list en1 {0.84 0.15 VSS en_latched xstage1_stack} {0.42 0.15 VDD en_latched xstage1_edge_b}]
-    }
     set index 0
     foreach cap $caps {
         lappend columns [list cap${stage}_[incr index] {} [list {*}$cap VDD $in VDD]]
     }
     if {$stage == 1} {
+        lappend columns [list en1 {0.84 0.15 VSS en_latched xstage1_stack} {0.42 0.15 VDD en_latched xstage1_edge_b}]
         lappend columns [list in1 [list 0.42 0.25 xstage1_stack $in $b] [list 0.42 0.25 VDD $in $b]]
     } else {
         lappend columns [list in$stage [list 0.42 0.25 VSS $in $b] [list 0.42 0.25 VDD $in $b]]
@@ -481,13 +495,17 @@ proc stage_columns {stage} {
     return $columns
 }
 
-set strip [concat [stage_columns 3] [stage_columns 2] [stage_columns 1] {
-    {lim_p {} {0.42 2 VDD VSS xbuffer_vdd_limited}}
-    {lim_n {0.42 2 VSS VDD xbuffer_vss_limited} {}}
-    {buf_en {0.42 0.15 xbuffer_vss_limited en_latched xbuffer_stack} {0.42 0.15 xbuffer_vdd_limited en_latched clk_b}}
-    {buf_in {0.42 0.15 xbuffer_stack n2 clk_b} {0.42 0.15 xbuffer_vdd_limited n2 clk_b}}
-    {sharpen {0.42 0.15 VSS clk_b CLK} {0.84 0.15 VDD clk_b CLK}}
-}]
+set strips [dict create \
+    bottom [stage_columns 1] \
+    middle [concat [stage_columns 2] {
+        {lim_p {} {0.42 2 VDD VSS xbuffer_vdd_limited}}
+        {lim_n {0.42 2 VSS VDD xbuffer_vss_limited} {}}
+        {buf_en {0.42 0.15 xbuffer_vss_limited en_latched xbuffer_stack} {0.42 0.15 xbuffer_vdd_limited en_latched clk_b}}
+        {buf_in {0.42 0.15 xbuffer_stack n2 clk_b} {0.42 0.15 xbuffer_vdd_limited n2 clk_b}}
+        {sharpen {0.42 0.15 VSS clk_b CLK} {0.84 0.15 VDD clk_b CLK}}}] \
+    top [stage_columns 3]]
+
+set strip_left 11.5
 
 proc column_half {column} {
     lassign $column name nfet pfet
@@ -498,85 +516,106 @@ proc column_half {column} {
     return $half
 }
 
-# vertical levels of the strip
-set widest_n 0
-set widest_p 0
-foreach column $strip {
-    lassign $column name nfet pfet
-    if {$nfet ne ""} { set widest_n [expr {max($widest_n, [lindex $nfet 0])}] }
-    if {$pfet ne ""} { set widest_p [expr {max($widest_p, [lindex $pfet 0])}] }
+# Heights of a strip from the top of its nfet rings (n): contact levels, the
+# second level beyond the devices, rails, and heights in the channel (n2 lands
+# at 1.0, en_latched at 1.5, n1 runs at 2.0 above n).
+proc strip_levels {columns n} {
+    set widest_n 0
+    set widest_p 0
+    foreach column $columns {
+        lassign $column name nfet pfet
+        if {$nfet ne ""} { set widest_n [expr {max($widest_n, [lindex $nfet 0])}] }
+        if {$pfet ne ""} { set widest_p [expr {max($widest_p, [lindex $pfet 0])}] }
+    }
+    set p [expr {$n + 2.4}]
+    set second_n [expr {$n - $widest_n - 1.43 - 0.35}]
+    set second_p [expr {$p + $widest_p + 1.48 + 0.35}]
+    return [dict create n $n p $p widest_p $widest_p \
+        contact_n [expr {$n - 1.08}] contact_p [expr {$p + 1.13}] \
+        second_n $second_n second_p $second_p \
+        vss [expr {$second_n - 0.6}] vdd [expr {$second_p + 0.6}] \
+        link [expr {$n + 0.45}] n2 [expr {$n + 1.0}] enable [expr {$n + 1.5}] n1 [expr {$n + 2.0}]]
 }
-# The strip's rails meet the straps between those of the switch rows, at least
-# 0.75 um from any of them.
-proc strip_rails {strip_n} {
-    global widest_n widest_p
-    return [list [expr {$strip_n - $widest_n - 1.43 - 0.35 - 0.6}] [expr {$strip_n + 3.0 + $widest_p + 1.48 + 0.35 + 0.6}]]
-}
+
+# A strip's rails meet the straps between those of the switch rows, at least
+# 0.75 um from any of them, so each strip is moved up until they do.
 set row_rails {}
 foreach row {0 1 2 3} { lappend row_rails [expr {[row_n $row] - 1.2}] [expr {[row_n $row] + 3.8}] }
-for {set strip_n 8.0} {$strip_n < 14} {set strip_n [expr {$strip_n + 0.05}]} {
-    set clear 1
-    foreach rail [strip_rails $strip_n] {
-        foreach other $row_rails { if {abs($rail - $other) < 0.75} { set clear 0 } }
+proc clear_of_rows {levels} {
+    global row_rails
+    foreach rail [list [dict get $levels vss] [dict get $levels vdd]] {
+        foreach other $row_rails { if {abs($rail - $other) < 0.75} { return 0 } }
     }
-    if {$clear} { break }
+    return 1
 }
-set strip_p [expr {$strip_n + 3.0}]
-set contact_n [expr {$strip_n - 1.08}]
-set contact_p [expr {$strip_p + 1.13}]
-set second_n [expr {$strip_n - $widest_n - 1.43 - 0.35}]
-set second_p [expr {$strip_p + $widest_p + 1.48 + 0.35}]
-set strip_vss [expr {$second_n - 0.6}]
-set strip_vdd [expr {$second_p + 0.6}]
-set link_y [expr {$strip_n + 0.45}]
-set cap_link_y [expr {$strip_p - 0.3}]
-set track_y [list [expr {$strip_n + 1.1}] [expr {$strip_n + 1.7}] [expr {$strip_n + 2.3}]]
 
-# x of each column
-set x $strip_left
-set previous 0
-array set column_x {}
-foreach column $strip {
-    set half [column_half $column]
-    set x [expr {$x + $previous + $half + ($previous ? 0.45 : 0)}]
-    set column_x([lindex $column 0]) $x
-    set previous $half
-}
-set strip_right [expr {$x + $previous}]
-
-# devices, aligned on their ring edges next to the channel
 array set pin {}
-set well_runs {}
-foreach column $strip {
-    lassign $column name nfet pfet
-    set x $column_x($name)
-    if {$nfet ne ""} {
-        lassign $nfet w l
-        set pin($name,n) [mos n $w $l $x [expr {$strip_n - $w / 2 - 0.715}] top]
+array set column_x {}
+array set output_x {}
+array set column_strip {}
+set level_of [dict create]
+set bottom_edge -3.0
+foreach name {bottom middle top} {
+    set columns [dict get $strips $name]
+    set n [expr {$bottom_edge + 3.0}]
+    while {1} {
+        set levels [strip_levels $columns $n]
+        set n [expr {$n + $bottom_edge - [dict get $levels vss] - 0.2}]
+        set levels [strip_levels $columns $n]
+        if {[clear_of_rows $levels]} { break }
+        set bottom_edge [expr {$bottom_edge + 0.05}]
     }
-    if {$pfet ne ""} {
-        lassign $pfet w l
-        set y [expr {$strip_p + $w / 2 + 0.74}]
-        set pin($name,p) [mos p $w $l $x $y bot]
-        lappend well_runs [list [expr {$x - $l / 2 - 0.98}] [expr {$x + $l / 2 + 0.98}]]
+    dict set level_of $name $levels
+    set bottom_edge [expr {[dict get $levels vdd] + 2.0}]
+
+    # x of each column
+    set x $strip_left
+    set previous 0
+    foreach column $columns {
+        set half [column_half $column]
+        set x [expr {$x + $previous + $half + ($previous ? 0.45 : 0)}]
+        set column_x([lindex $column 0]) $x
+        set column_strip([lindex $column 0]) $name
+        set previous $half
+    }
+    dict set level_of $name right [expr {$x + $previous}]
+
+    # devices, aligned on their ring edges next to the channel
+    set well_runs {}
+    set p [dict get $levels p]
+    foreach column $columns {
+        lassign $column column_name nfet pfet
+        set x $column_x($column_name)
+        if {$nfet ne ""} {
+            lassign $nfet w l
+            set pin($column_name,n) [mos n $w $l $x [expr {$n - $w / 2 - 0.715}] top]
+        }
+        if {$pfet ne ""} {
+            lassign $pfet w l
+            set pin($column_name,p) [mos p $w $l $x [expr {$p + $w / 2 + 0.74}] bot]
+            lappend well_runs [list [expr {$x - $l / 2 - 0.98}] [expr {$x + $l / 2 + 0.98}]]
+        }
+    }
+
+    # one well over each run of touching pfet wells
+    set runs {}
+    foreach run [lsort -real -index 0 $well_runs] {
+        lassign $run x1 x2
+        if {[llength $runs] && $x1 <= [lindex $runs end 1] + 1.3} {
+            lset runs end 1 [expr {max([lindex $runs end 1], $x2)}]
+        } else {
+            lappend runs [list $x1 $x2]
+        }
+    }
+    foreach run $runs {
+        nwell_box [lindex $run 0] [expr {$p - 0.18}] [lindex $run 1] [expr {$p + [dict get $levels widest_p] + 1.66}]
     }
 }
 
-# one well over each run of touching pfet wells
-set runs {}
-foreach run [lsort -real -index 0 $well_runs] {
-    lassign $run x1 x2
-    if {[llength $runs] && $x1 <= [lindex $runs end 1] + 1.3} {
-        lset runs end 1 [expr {max([lindex $runs end 1], $x2)}]
-    } else {
-        lappend runs [list $x1 $x2]
-    }
+proc level_at {column key} {
+    global level_of column_strip
+    return [dict get $level_of $column_strip($column) $key]
 }
-foreach run $runs {
-    nwell_box [lindex $run 0] [expr {$strip_p - 0.18}] [lindex $run 1] [expr {$strip_p + $widest_p + 1.66}]
-}
-
-
 
 # supply terminals straight to the rails, bodies too
 proc to_rail {x y rail} {
@@ -584,44 +623,48 @@ proc to_rail {x y rail} {
     via1 $x $rail
 }
 
+dict for {name columns} $strips {
+    set vss [dict get $level_of $name vss]
+    set vdd [dict get $level_of $name vdd]
+    foreach column $columns {
+        lassign $column column_name nfet pfet
+        set x $column_x($column_name)
+        foreach kind {n p} device [list $nfet $pfet] {
+            if {$device eq ""} { continue }
+            lassign $device w l left gate right
+            set pins $pin($column_name,$kind)
+            set supply [expr {$kind eq "n" ? "VSS" : "VDD"}]
+            set rail [expr {$kind eq "n" ? $vss : $vdd}]
+            to_rail {*}[dict get $pins body] $rail
+            foreach side {left right} net [list $left $right] {
+                if {$net eq $supply} { to_rail {*}[dict get $pins $side] $rail }
+            }
+        }
+
+        # shared drain: jogs and an output strap beside the column
+        if {$nfet ne "" && $pfet ne "" && [lindex $nfet 4] eq [lindex $pfet 4]} {
+            set strap [expr {$x + [lindex $nfet 1] / 2 + 0.595}]
+            set output_x($column_name) $strap
+            foreach kind {n p} {
+                lassign [dict get $pin($column_name,$kind) right] dx dy
+                hwire metal1 $dx $strap $dy
+            }
+            vwire metal1 $strap [lindex [dict get $pin($column_name,n) right] 1] [lindex [dict get $pin($column_name,p) right] 1]
+        }
+
+        # shared gate: a strip across the channel
+        if {$nfet ne "" && $pfet ne "" && [lindex $nfet 3] eq [lindex $pfet 3]} {
+            vwire metal1 $x [lindex [dict get $pin($column_name,n) gate] 1] [lindex [dict get $pin($column_name,p) gate] 1]
+        }
+    }
+}
+
 # second-metal bars between terminals of one net, at the contact level (1) or
 # beyond the devices (2), where a first-metal stub takes the terminal
 array set bar_members {}
 proc bar_member {net column kind side level} {
     global pin bar_members
-    lappend bar_members($net) [list {*}[dict get $pin($column,$kind) $side] $kind $level]
-}
-
-foreach column $strip {
-    lassign $column name nfet pfet
-    set x $column_x($name)
-    foreach kind {n p} device [list $nfet $pfet] {
-        if {$device eq ""} { continue }
-        lassign $device w l left gate right
-        set pins $pin($name,$kind)
-        set supply [expr {$kind eq "n" ? "VSS" : "VDD"}]
-        set rail [expr {$kind eq "n" ? $strip_vss : $strip_vdd}]
-        to_rail {*}[dict get $pins body] $rail
-        foreach side {left right} net [list $left $right] {
-            if {$net eq $supply} { to_rail {*}[dict get $pins $side] $rail }
-        }
-    }
-
-    # shared drain: jogs and an output strap beside the column
-    if {$nfet ne "" && $pfet ne "" && [lindex $nfet 4] eq [lindex $pfet 4]} {
-        set strap [expr {$x + [lindex $nfet 1] / 2 + 0.595}]
-        set output_x($name) $strap
-        foreach kind {n p} {
-            lassign [dict get $pin($name,$kind) right] dx dy
-            hwire metal1 $dx $strap $dy
-        }
-        vwire metal1 $strap [lindex [dict get $pin($name,n) right] 1] [lindex [dict get $pin($name,p) right] 1]
-    }
-
-    # shared gate: a strip across the channel
-    if {$nfet ne "" && $pfet ne "" && [lindex $nfet 3] eq [lindex $pfet 3]} {
-        vwire metal1 $x [lindex [dict get $pin($name,n) gate] 1] [lindex [dict get $pin($name,p) gate] 1]
-    }
+    lappend bar_members($net) [list $column {*}[dict get $pin($column,$kind) $side] $kind $level]
 }
 
 # NAND of the first stage and the buffer's inner nets
@@ -642,11 +685,11 @@ bar_member clk_b buf_in p right 2
 foreach net [array names bar_members] {
     set xs {}
     foreach member $bar_members($net) {
-        lassign $member x y kind level
+        lassign $member column x y kind level
         if {$level == 1} {
-            set at [expr {$kind eq "n" ? $contact_n : $contact_p}]
+            set at [level_at $column contact_$kind]
         } else {
-            set at [expr {$kind eq "n" ? $second_n : $second_p}]
+            set at [level_at $column second_$kind]
             vwire metal1 $x $y $at
         }
         via1 $x $at
@@ -657,47 +700,49 @@ foreach net [array names bar_members] {
 
 # buffer rail devices: gates tied across to the opposite rail
 lassign [dict get $pin(lim_p,p) gate] x y
-to_rail $x $y $strip_vss
+to_rail $x $y [level_at lim_p vss]
 lassign [dict get $pin(lim_n,n) gate] x y
-to_rail $x $y $strip_vdd
+to_rail $x $y [level_at lim_n vdd]
 
-# channel links on first metal: compensation gates to the input gate, each
-# output strap to the next gate
-proc link {from to} {
-    global link_y
-    hwire metal1 $from $to $link_y
+# Channel links on first metal run from each output strap to the next gate. The
+# compensation gates join the input gate on second metal, across the enable
+# column of the first stage.
+proc link {from to column} {
+    hwire metal1 $from $to [level_at $column link]
 }
 foreach stage {1 2 3} {
+    set link_y [level_at in$stage link]
     set cap_xs {}
-    foreach column $strip {
-        set name [lindex $column 0]
-        if {[string match cap${stage}_* $name]} {
-            lassign [dict get $pin($name,p) gate] x y
-            vwire metal1 $x $y $cap_link_y
-            lappend cap_xs $x
-        }
+    foreach name [array names column_x cap${stage}_*] {
+        lassign [dict get $pin($name,p) gate] x y
+        vwire metal1 $x $y $link_y
+        via1 $x $link_y
+        lappend cap_xs $x
     }
-    hwire metal1 [lindex $cap_xs 0] $column_x(in$stage) $cap_link_y
-    link $output_x(in$stage) $column_x(mid$stage)
-    link $output_x(mid$stage) $column_x(drv$stage)
+    hwire metal2 [tcl::mathfunc::min {*}$cap_xs] $column_x(in$stage) $link_y 0.32
+    link $output_x(in$stage) $column_x(mid$stage) in$stage
+    link $output_x(mid$stage) $column_x(drv$stage) mid$stage
 }
-link $output_x(buf_in) $column_x(sharpen)
+link $output_x(buf_in) $column_x(sharpen) sharpen
 
-# channel tracks on second metal
-proc track {index x1 x2 {right_via 1}} {
-    global track_y
-    set y [lindex $track_y $index]
-    via1 $x1 $y
-    if {$right_via} { via1 $x2 $y }
-    hwire metal2 $x1 $x2 $y 0.28
+# strip rails, from the straps to the right end of each strip
+set cells_x [expr {[dict get $level_of bottom right] + 2.0}]
+set cells_right [expr {$cells_x + 2.76 + 5.52 + 0.46}]
+dict for {name levels} $level_of {
+    set right [expr {$name eq "bottom" ? $cells_right : [dict get $levels right]}]
+    hwire metal2 [expr {$vss_strap - 0.3}] $right [dict get $levels vss] 0.4
+    hwire metal2 [expr {$vdd_strap - 0.3}] $right [dict get $levels vdd] 0.4
+    via2 $vss_strap [dict get $levels vss]
+    via2 $vdd_strap [dict get $levels vdd]
 }
 
 # ---------------------------------------------------------------- standard cells
 
 # or2b_1 makes the latch gate (CLK or not n1), dlxtn_1 the latch, and a tap
-# cell ties their wells. Pins are {x y} from each cell's origin.
-set cells_y $strip_n
-set or2b_x [expr {$strip_right + 2.0}]
+# cell ties their wells, right of the first stage. Pins are {x y} from each
+# cell's origin.
+set cells_y [dict get $level_of bottom n]
+set or2b_x $cells_x
 set dlxtn_x [expr {$or2b_x + 2.76}]
 set tap_cell_x [expr {$dlxtn_x + 5.52}]
 foreach {cell x} [list sky130_fd_sc_hd__or2b_1 $or2b_x sky130_fd_sc_hd__dlxtn_1 $dlxtn_x \
@@ -709,13 +754,6 @@ set pin_a [list [expr {$or2b_x + 1.0}] [expr {$cells_y + 2.17}]]
 set pin_d [list [expr {$dlxtn_x + 1.6}] [expr {$cells_y + 1.14}]]
 set pin_q [list [expr {$dlxtn_x + 5.35}] [expr {$cells_y + 1.2}]]
 
-# strip rails, from the straps to the end of the cells
-set cells_right [expr {$tap_cell_x + 0.46}]
-hwire metal2 [expr {$vss_strap - 0.3}] $cells_right $strip_vss 0.4
-hwire metal2 [expr {$vdd_strap - 0.3}] $cells_right $strip_vdd 0.4
-via2 $vss_strap $strip_vss
-via2 $vdd_strap $strip_vdd
-
 # latch gate: or2b X straight across to dlxtn GATE_N
 mcon [expr {$or2b_x + 2.59}] [expr {$cells_y + 1.2}]
 mcon [expr {$dlxtn_x + 0.21}] [expr {$cells_y + 1.2}]
@@ -723,34 +761,20 @@ rect metal1 [expr {$or2b_x + 2.43}] [expr {$cells_y + 1.04}] [expr {$dlxtn_x + 0
 
 # supplies: first-metal rails of the cells up and down to the strip's rails
 foreach x [list [expr {$or2b_x + 1.5}] [expr {$dlxtn_x + 3.0}]] {
-    vwire metal1 $x [expr {$cells_y + 2.72}] $strip_vdd 0.3
-    via1 $x $strip_vdd
-    vwire metal1 $x $cells_y $strip_vss 0.3
-    via1 $x $strip_vss
+    vwire metal1 $x [expr {$cells_y + 2.72}] [dict get $level_of bottom vdd] 0.3
+    via1 $x [dict get $level_of bottom vdd]
+    vwire metal1 $x $cells_y [dict get $level_of bottom vss] 0.3
+    via1 $x [dict get $level_of bottom vss]
 }
 
-# n1 on track 0 from the first driver to B_N; en_latched between n1 and n2
+# n1 in the channel from the first driver to B_N
+set n1_y [level_at drv1 n1]
 lassign $pin_b_n x y
 mcon $x $y
 via1 $x $y
-vwire metal2 $x $y [lindex $track_y 0] 0.28
-track 0 $output_x(drv1) $x
-
-# n2 on track 2 from the second driver to the buffer
-track 2 $output_x(drv2) $column_x(buf_in)
-
-# en_latched on track 1 from Q to the first stage, tapped by the buffer
-lassign $pin_q x y
-mcon $x $y
-via1 $x $y
-vwire metal2 $x $y [lindex $track_y 1] 0.28
-track 1 $column_x(en1) $x 0
-via1 $column_x(buf_en) [lindex $track_y 1]
-
-# CLK from the sharpener across to A on first metal
-lassign $pin_a x y
-mcon $x $y
-hwire metal1 $output_x(sharpen) $x $y
+vwire metal2 $x $y $n1_y 0.28
+via1 $output_x(drv1) $n1_y
+hwire metal2 $output_x(drv1) $x $n1_y 0.28
 
 # EN from D down below the cells
 lassign $pin_d x y
@@ -772,45 +796,95 @@ proc stack {x y} {
     via2 $x $y
 }
 
-# The ring nodes that leave the strip cross it on fourth metal, each at a height
-# of its own, so no two of them run side by side. Each driver output climbs or
-# drops on third metal to its height and runs left to its string's near end.
-set node_y {1 3.0 2 9.0 3 15.0}
+# and on to fourth metal, with a third-metal pad large enough on its own
+proc stack4 {x y} {
+    stack $x $y
+    via3 $x $y
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.31}] [expr {$x + 0.2}] [expr {$y + 0.31}]
+}
+
+# Each driver output leaves its strip on fourth metal at the strip's link
+# height and runs left to its string's near end, whose riser climbs to meet it.
 foreach stage {1 2 3} {
     set string [expr {$stage - 1}]
     set x $output_x(drv$stage)
-    set y [dict get $node_y $stage]
-    stack $x $link_y
-    vwire metal3 $x $y $link_y 0.4
-    via3 $x $y
-    set riser_x [tap_x 0 $string]
+    set y [level_at drv$stage link]
+    stack4 $x $y
+    set riser_x [riser_x 0 $string]
     hwire metal4 $riser_x $x $y 0.3
     via3 $riser_x $y
+    vwire metal3 $riser_x [expr {[row_n $string] + 1.6}] $y 0.4
     label_at n$stage metal4 [expr {$x - 0.6}] $y
 }
 
-# Each coupling string's far end climbs over its own array, runs right above it
-# and drops onto the input gate of the stage that it feeds.
+# n2 also feeds the buffer's input gate
+set y [level_at buf_in n2]
+via1 $output_x(drv2) $y
+via1 $column_x(buf_in) $y
+hwire metal2 $output_x(drv2) $column_x(buf_in) $y 0.28
+
+# Each coupling string's far end climbs over its own array, runs right on
+# fourth metal at a height of its own, drops on third metal beside the strips
+# and enters its stage's strip at the link height.
+set drop_x {1 7.2 2 8.6 3 10.0}
 foreach string {0 1 2} {
     set stage [expr {($string + 1) % 3 + 1}]
     set head_x [coupling_x [coupling_slot 7 $string]]
     set pad [level $coupling_tap_y $string]
-    set y [expr {$coupling_bottom + 2 * $head + 1.0 + 2.0 * $string}]
-    set x $column_x(in$stage)
+    set y [expr {$coupling_bottom + 2 * $head + 0.5 + 2.0 * $stage}]
+    set x [dict get $drop_x $stage]
+    set link_y [level_at in$stage link]
     stack $head_x $pad
     vwire metal3 $head_x $pad $y 0.4
     via3 $head_x $y
     hwire metal4 $head_x $x $y 0.3
     via3 $x $y
     vwire metal3 $x $link_y $y 0.4
-    stack $x $link_y
+    via2 $x $link_y
+    hwire metal2 $x $column_x(in$stage) $link_y 0.32
+    via1 $column_x(in$stage) $link_y
     label_at stage${stage}_in metal4 [expr {$x - 0.6}] $y
 }
 
+# en_latched from Q over the gap between the lower strips to the first stage
+# and the buffer
+set gap_y [expr {([dict get $level_of bottom vdd] + [dict get $level_of middle vss]) / 2}]
+set enable_top [expr {$gap_y - 0.4}]
+lassign $pin_q x y
+mcon $x $y
+stack $x $y
+vwire metal3 $x $y $enable_top 0.4
+via3 $x $enable_top
+hwire metal4 $column_x(en1) $x $enable_top 0.3
+foreach column {en1 buf_en} {
+    set x $column_x($column)
+    set y [level_at $column enable]
+    via3 $x $enable_top
+    hwire metal4 $column_x(en1) $x $enable_top 0.3
+    vwire metal3 $x [expr {min($y, $enable_top)}] [expr {max($y, $enable_top)}] 0.4
+    stack $x $y
+}
+
+# CLK from the sharpener down across the gap to A
+set clock_y [expr {$gap_y + 0.4}]
+set x $output_x(sharpen)
+set y [level_at sharpen link]
+stack $x $y
+vwire metal3 $x $clock_y $y 0.4
+via3 $x $clock_y
+lassign $pin_a pin_x pin_y
+hwire metal4 $pin_x $x $clock_y 0.3
+via3 $pin_x $clock_y
+vwire metal3 $pin_x $pin_y $clock_y 0.4
+mcon $pin_x $pin_y
+stack $pin_x $pin_y
+
 # ---------------------------------------------------------------- supplies
 
-vwire metal3 $vss_strap [expr {$trim_top + 0.5}] [expr {$coupling_bottom - 0.5}] 0.5
-vwire metal3 $vdd_strap [expr {[row_n 0] + 3.3}] [expr {$coupling_bottom - 0.5}] 0.5
+set strap_bottom [expr {min($trim_top + 0.5, [dict get $level_of bottom vss] - 0.3)}]
+set strap_top [expr {max($coupling_bottom - 0.5, [dict get $level_of top vdd] + 0.3)}]
+vwire metal3 $vss_strap $strap_bottom $strap_top 0.5
+vwire metal3 $vdd_strap $strap_bottom $strap_top 0.5
 
 # guard rings to VSS
 foreach {x y} [list [expr {[lindex $trim_ring 2] - 0.6}] [expr {$trim_top + 0.94}] \
@@ -825,23 +899,23 @@ foreach {x y} [list [expr {[lindex $trim_ring 2] - 0.6}] [expr {$trim_top + 0.94
 label_at VDD metal3 $vdd_strap [expr {$coupling_bottom - 1.0}]
 label_at VSS metal3 $vss_strap [expr {$coupling_bottom - 1.0}]
 label_at EN metal2 [lindex $pin_d 0] [expr {$cells_y - 0.7}]
-label_at CLK metal1 [expr {$output_x(sharpen) + 0.5}] [lindex $pin_a 1]
+label_at CLK metal4 [expr {[lindex $pin_a 0] + 0.6}] $clock_y
 set index 0
 foreach net {VDD VSS EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CLK} {
     port $net make [incr index]
 }
-label_at en_latched metal2 [expr {$column_x(en1) + 0.6}] [lindex $track_y 1]
-label_at clk_b metal1 [expr {$output_x(buf_in) + 0.5}] $link_y
+label_at en_latched metal4 [expr {$column_x(en1) + 0.6}] $enable_top
+label_at clk_b metal1 [expr {$output_x(buf_in) + 0.5}] [level_at buf_in link]
 foreach stage {1 2 3} {
-    label_at xstage${stage}_edge_b metal1 $output_x(in$stage) [expr {$link_y + 0.5}]
-    label_at xstage${stage}_edge metal1 $output_x(mid$stage) [expr {$link_y + 0.5}]
+    label_at xstage${stage}_edge_b metal1 $output_x(in$stage) [expr {[level_at in$stage link] + 0.5}]
+    label_at xstage${stage}_edge metal1 $output_x(mid$stage) [expr {[level_at mid$stage link] + 0.5}]
 }
 
 # ---------------------------------------------------------------- output
 
 select top cell
 set bounds [box values]
-puts "tunrosc: bounds $bounds strip_n $strip_n cells $or2b_x $dlxtn_x"
+puts "tunrosc: bounds [lmap v $bounds {expr {$v * 0.005}}]"
 gds write $out/tunrosc.gds
 set here [pwd]
 cd $out
