@@ -164,9 +164,9 @@ if {![llength $caps]} { error "ip/tunrosc_stage.spice: no compensation device" }
 # out at the top, where three rows of switches and a row of bit inverters sit.
 # The coupling array lies above them and runs back to the right, so each string
 # ends next to the stage that it feeds. The stages sit right of the arrays.
-set pitch 1.6
+set pitch 2.0
 set coupling_pitch [expr {35 * $pitch / 23}]
-set level_step 0.7
+set level_step 0.85
 
 proc trim_x {slot} {
     global pitch
@@ -201,7 +201,7 @@ proc tap_x {tap string} {
 proc riser_x {tap string} {
     global pitch
     set x [tap_x $tap $string]
-    if {$tap == 0} { return [expr {$x + ($string == 0 ? 2.0 : ($string == 2 ? -0.4 : 0))}] }
+    if {$tap == 0} { return [expr {2.6 - 2.0 * $string}] }
     if {$tap == 5} { return [expr {$x + (1 - $string) * $pitch}] }
     return $x
 }
@@ -218,16 +218,16 @@ set head_centre 1.08
 set trim_top 0.0
 set trim_tap_y [expr {$trim_top - $head_centre}]
 
-# switch rows and the bit row: nfet centre, pfet 2.6 above it
-set row_pitch 5.8
-proc row_n {row} { global row_pitch; return [expr {3.5 + $row * $row_pitch}] }
+# switch rows and the bit row: nfet centre, pfet 2.6 above it, rails 0.95
+# below and 1.05 above
+set row_pitch 5.3
+proc row_n {row} { global row_pitch; return [expr {3.2 + $row * $row_pitch}] }
+proc row_rails {row} { return [list [expr {[row_n $row] - 0.95}] [expr {[row_n $row] + 3.65}]] }
 
 # coupling row
-set coupling_bottom [expr {[row_n 3] + 2.6 + 1.2 + 2.3}]
+set coupling_bottom [expr {[row_n 3] + 2.6 + 1.05 + 2.3}]
 set coupling_tap_y [expr {$coupling_bottom + $head_centre}]
 
-# stage strip, right of the arrays
-set strip_left 8.5
 
 # power straps on third metal
 set vss_strap 5.0
@@ -244,11 +244,12 @@ proc resistor {x bottom length} {
     place [variant res_high_po_0p35 w 0.35 l $length guard 0] $x [expr {$bottom + $head + $length / 2}]
 }
 
-# bar of second metal joining two heads at one level
+# bar of second metal joining two heads at one level; a minimum-width bar
+# couples less to the bars of the other strings beside it
 proc bar {x1 x2 y} {
     via1 $x1 $y
     via1 $x2 $y
-    hwire metal2 $x1 $x2 $y 0.32
+    hwire metal2 $x1 $x2 $y 0.14
 }
 
 # trim units hang from the common top line
@@ -346,9 +347,7 @@ guard_ring {*}$coupling_ring
 # to the power straps.
 proc rails {row left} {
     global vss_strap vdd_strap
-    set y_n [row_n $row]
-    set vss [expr {$y_n - 1.2}]
-    set vdd [expr {$y_n + 3.8}]
+    lassign [row_rails $row] vss vdd
     hwire metal2 $left [expr {$vss_strap + 0.3}] $vss 0.4
     hwire metal2 $left [expr {$vdd_strap + 0.3}] $vdd 0.4
     via2 $vss_strap $vss
@@ -505,7 +504,7 @@ set strips [dict create \
         {sharpen {0.42 0.15 VSS clk_b CLK} {0.84 0.15 VDD clk_b CLK}}}] \
     top [stage_columns 3]]
 
-set strip_left 11.5
+set strip_left 16.0
 
 proc column_half {column} {
     lassign $column name nfet pfet
@@ -517,9 +516,9 @@ proc column_half {column} {
 }
 
 # Heights of a strip from the top of its nfet rings (n): contact levels, the
-# second level beyond the devices, rails, and heights in the channel (n2 lands
-# at 1.0, en_latched at 1.5, n1 runs at 2.0 above n).
-proc strip_levels {columns n} {
+# second level beyond the devices, rails, and heights in the channel: links
+# at 0.45 above n, where the nets from outside land too, and en_latched at 1.0.
+proc strip_levels {columns n channel} {
     set widest_n 0
     set widest_p 0
     foreach column $columns {
@@ -527,20 +526,20 @@ proc strip_levels {columns n} {
         if {$nfet ne ""} { set widest_n [expr {max($widest_n, [lindex $nfet 0])}] }
         if {$pfet ne ""} { set widest_p [expr {max($widest_p, [lindex $pfet 0])}] }
     }
-    set p [expr {$n + 2.4}]
+    set p [expr {$n + $channel}]
     set second_n [expr {$n - $widest_n - 1.43 - 0.35}]
     set second_p [expr {$p + $widest_p + 1.48 + 0.35}]
     return [dict create n $n p $p widest_p $widest_p \
         contact_n [expr {$n - 1.08}] contact_p [expr {$p + 1.13}] \
         second_n $second_n second_p $second_p \
         vss [expr {$second_n - 0.6}] vdd [expr {$second_p + 0.6}] \
-        link [expr {$n + 0.45}] n2 [expr {$n + 1.0}] enable [expr {$n + 1.5}] n1 [expr {$n + 2.0}]]
+        link [expr {$n + 0.45}] upper [expr {$n + 1.0}]]
 }
 
 # A strip's rails meet the straps between those of the switch rows, at least
 # 0.75 um from any of them, so each strip is moved up until they do.
 set row_rails {}
-foreach row {0 1 2 3} { lappend row_rails [expr {[row_n $row] - 1.2}] [expr {[row_n $row] + 3.8}] }
+foreach row {0 1 2 3} { lappend row_rails {*}[row_rails $row] }
 proc clear_of_rows {levels} {
     global row_rails
     foreach rail [list [dict get $levels vss] [dict get $levels vdd]] {
@@ -549,6 +548,7 @@ proc clear_of_rows {levels} {
     return 1
 }
 
+set channels {bottom 1.0 middle 1.0 top 1.0}
 array set pin {}
 array set column_x {}
 array set output_x {}
@@ -559,9 +559,9 @@ foreach name {bottom middle top} {
     set columns [dict get $strips $name]
     set n [expr {$bottom_edge + 3.0}]
     while {1} {
-        set levels [strip_levels $columns $n]
+        set levels [strip_levels $columns $n [dict get $channels $name]]
         set n [expr {$n + $bottom_edge - [dict get $levels vss] - 0.2}]
-        set levels [strip_levels $columns $n]
+        set levels [strip_levels $columns $n [dict get $channels $name]]
         if {[clear_of_rows $levels]} { break }
         set bottom_edge [expr {$bottom_edge + 0.05}]
     }
@@ -767,15 +767,6 @@ foreach x [list [expr {$or2b_x + 1.5}] [expr {$dlxtn_x + 3.0}]] {
     via1 $x [dict get $level_of bottom vss]
 }
 
-# n1 in the channel from the first driver to B_N
-set n1_y [level_at drv1 n1]
-lassign $pin_b_n x y
-mcon $x $y
-via1 $x $y
-vwire metal2 $x $y $n1_y 0.28
-via1 $output_x(drv1) $n1_y
-hwire metal2 $output_x(drv1) $x $n1_y 0.28
-
 # EN from D down below the cells
 lassign $pin_d x y
 mcon $x $y
@@ -805,33 +796,37 @@ proc stack4 {x y} {
 
 # Each driver output leaves its strip on fourth metal at the strip's link
 # height and runs left to its string's near end, whose riser climbs to meet it.
+# n1 runs on right to B_N of the latch gate, n2 to the buffer's input gate.
+set node_end [dict create 1 [lindex $pin_b_n 0] 2 $column_x(buf_in) 3 $output_x(drv3)]
 foreach stage {1 2 3} {
     set string [expr {$stage - 1}]
     set x $output_x(drv$stage)
     set y [level_at drv$stage link]
     stack4 $x $y
     set riser_x [riser_x 0 $string]
-    hwire metal4 $riser_x $x $y 0.3
+    hwire metal4 $riser_x [dict get $node_end $stage] $y 0.3
     via3 $riser_x $y
     vwire metal3 $riser_x [expr {[row_n $string] + 1.6}] $y 0.4
     label_at n$stage metal4 [expr {$x - 0.6}] $y
 }
 
-# n2 also feeds the buffer's input gate
-set y [level_at buf_in n2]
-via1 $output_x(drv2) $y
-via1 $column_x(buf_in) $y
-hwire metal2 $output_x(drv2) $column_x(buf_in) $y 0.28
+stack4 $column_x(buf_in) [level_at buf_in link]
+lassign $pin_b_n x y
+set link_y [level_at drv1 link]
+via3 $x $link_y
+vwire metal3 $x $link_y $y 0.4
+mcon $x $y
+stack $x $y
 
 # Each coupling string's far end climbs over its own array, runs right on
 # fourth metal at a height of its own, drops on third metal beside the strips
 # and enters its stage's strip at the link height.
-set drop_x {1 7.2 2 8.6 3 10.0}
+set drop_x {1 8.5 2 11.5 3 14.5}
 foreach string {0 1 2} {
     set stage [expr {($string + 1) % 3 + 1}]
     set head_x [coupling_x [coupling_slot 7 $string]]
     set pad [level $coupling_tap_y $string]
-    set y [expr {$coupling_bottom + 2 * $head + 0.5 + 2.0 * $stage}]
+    set y [expr {$coupling_bottom + 2 * $head + 0.5 + 3.0 * $stage}]
     set x [dict get $drop_x $stage]
     set link_y [level_at in$stage link]
     stack $head_x $pad
@@ -856,9 +851,9 @@ stack $x $y
 vwire metal3 $x $y $enable_top 0.4
 via3 $x $enable_top
 hwire metal4 $column_x(en1) $x $enable_top 0.3
-foreach column {en1 buf_en} {
+foreach column {en1 buf_en} height {upper upper} {
     set x $column_x($column)
-    set y [level_at $column enable]
+    set y [level_at $column $height]
     via3 $x $enable_top
     hwire metal4 $column_x(en1) $x $enable_top 0.3
     vwire metal3 $x [expr {min($y, $enable_top)}] [expr {max($y, $enable_top)}] 0.4
