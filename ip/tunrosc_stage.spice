@@ -9,12 +9,12 @@
 * linear wiring capacitance that dilutes them, so they hold 32 um2 of gate against 6 um2 in
 * the schematic's first 1.5/2 um pair, and all of it pfet: an nfet cap slowed the ss corner at 1.62 V more than it helped
 * at ff (5-point supply sweeps of the extracted netlist, doc/failures.md).
-xcap_p1 VDD in VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcap_p1 VDD in VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input inverter
 * Short enough to switch within 1 ns of the RC ramp crossing Vm, long enough to keep the
 * crowbar current of that ramp near 1 uA. Equal W keeps Vm at a fixed share of VDD.
-xin_n edge_b in VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xin_n edge_b in VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.25 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 xin_p edge_b in VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * sharpening inverter

@@ -30,7 +30,7 @@ def junction(width):
 # a least-squares fit of the period, linear in the five bits, gives each bit's
 # weight against an even step, and the three corners' corrected lengths are
 # averaged.
-BIT_LENGTHS = {0: 2.597, 1: 3.601, 2: 7.1, 3: 14.356, 4: 15.188}
+BIT_LENGTHS = {0: 1.296, 1: 2.954, 2: 6.462, 3: 14.337, 4: 16.934}
 
 
 def netlist(unit_length, switch_n, switch_p, order="lsb_first", bit_lengths=BIT_LENGTHS):

@@ -91,9 +91,9 @@ proc place {cell x y} {
 # left and right diffusion contacts, gate contact and body tie, each {x y}.
 # The generator rings every device with its own tap, whose left side carries
 # the first-metal body contact.
-proc mos {kind w l x y gate} {
+proc mos {kind w l x y gate {flavour ""}} {
     set top [expr {$gate eq "top"}]
-    place [variant ${kind}fet_01v8 w $w l $l nf 1 topc $top botc [expr {!$top}] viagl 100] $x $y
+    place [variant ${kind}fet_01v8$flavour w $w l $l nf 1 topc $top botc [expr {!$top}] viagl 100] $x $y
     set sd [expr {$l / 2 + 0.145}]
     set contact [expr {($kind eq "n" ? 0.155 : 0.18) * ($top ? -1 : 1)}]
     set reach [expr {$w / 2 + ($kind eq "n" ? 0.12 : 0.14)}]
@@ -149,13 +149,25 @@ if {[llength $coupling_units] != 8 || [llength [lsort -unique $coupling_units]] 
 }
 set coupling_length [lindex $coupling_units 0]
 
-set caps {}
-foreach line [read_netlist ip/tunrosc_stage.spice] {
-    if {[regexp {^xcap_p[0-9]* .* w=([0-9.]+) l=([0-9.]+)} $line -> w l]} {
-        lappend caps [list [expr {double($w)}] [expr {double($l)}]]
+# {w l} of every MOS of the stage and of the gated first stage, by instance,
+# with the threshold flavour of the compensation devices
+proc mos_sizes {path} {
+    set sizes [dict create]
+    foreach line [read_netlist $path] {
+        if {[regexp {^(x[a-z_0-9]+) .* sky130_fd_pr__[np]fet_01v8(_[a-z]+)? w=([0-9.]+) l=([0-9.]+)} $line -> name flavour w l]} {
+            set size [list [expr {double($w)}] [expr {double($l)}]]
+            if {[string match xcap* $name]} { lappend size $flavour }
+            dict set sizes $name $size
+        }
     }
+    return $sizes
 }
-if {![llength $caps]} { error "ip/tunrosc_stage.spice: no compensation device" }
+set stage_mos [mos_sizes ip/tunrosc_stage.spice]
+set gate_mos [mos_sizes ip/tunrosc_gate.spice]
+set caps [dict values [dict filter $stage_mos key xcap_p*]]
+if {![llength $caps] || $caps ne [dict values [dict filter $gate_mos key xcap_p*]]} {
+    error "ip/tunrosc_stage.spice and ip/tunrosc_gate.spice: compensation devices $caps"
+}
 
 # ---------------------------------------------------------------- floorplan
 
@@ -474,23 +486,26 @@ foreach string {0 1 2} {
 # below a channel and the pfets stand above it, gate contacts facing it.
 # A device is {w l left gate right}.
 proc stage_columns {stage} {
-    global caps
+    global caps stage_mos gate_mos
+    set mos [expr {$stage == 1 ? $gate_mos : $stage_mos}]
+    foreach name [dict keys $mos] { set $name [dict get $mos $name] }
     set b xstage${stage}_edge_b
     set e xstage${stage}_edge
     set in stage${stage}_in
     set columns {}
     set index 0
     foreach cap $caps {
-        lappend columns [list cap${stage}_[incr index] {} [list {*}$cap VDD $in VDD]]
+        lassign $cap w l flavour
+        lappend columns [list cap${stage}_[incr index] {} [list $w $l VDD $in VDD $flavour]]
     }
     if {$stage == 1} {
-        lappend columns [list en1 {0.84 0.15 VSS en_latched xstage1_stack} {0.42 0.15 VDD en_latched xstage1_edge_b}]
-        lappend columns [list in1 [list 0.42 0.25 xstage1_stack $in $b] [list 0.42 0.25 VDD $in $b]]
+        lappend columns [list en1 [list {*}$xen_n VSS en_latched xstage1_stack] [list {*}$xen_p VDD en_latched $b]]
+        lappend columns [list in1 [list {*}$xin_n xstage1_stack $in $b] [list {*}$xin_p VDD $in $b]]
     } else {
-        lappend columns [list in$stage [list 0.42 0.25 VSS $in $b] [list 0.42 0.25 VDD $in $b]]
+        lappend columns [list in$stage [list {*}$xin_n VSS $in $b] [list {*}$xin_p VDD $in $b]]
     }
-    lappend columns [list mid$stage [list 0.42 0.15 VSS $b $e] [list 0.84 0.15 VDD $b $e]]
-    lappend columns [list drv$stage [list 0.42 0.15 VSS $e n$stage] [list 0.84 0.15 VDD $e n$stage]]
+    lappend columns [list mid$stage [list {*}$xmid_n VSS $b $e] [list {*}$xmid_p VDD $b $e]]
+    lappend columns [list drv$stage [list {*}$xdrv_n VSS $e n$stage] [list {*}$xdrv_p VDD $e n$stage]]
     return $columns
 }
 
@@ -591,8 +606,8 @@ foreach name {bottom middle top} {
             set pin($column_name,n) [mos n $w $l $x [expr {$n - $w / 2 - 0.715}] top]
         }
         if {$pfet ne ""} {
-            lassign $pfet w l
-            set pin($column_name,p) [mos p $w $l $x [expr {$p + $w / 2 + 0.74}] bot]
+            lassign $pfet w l left gate right flavour
+            set pin($column_name,p) [mos p $w $l $x [expr {$p + $w / 2 + 0.74}] bot $flavour]
             lappend well_runs [list [expr {$x - $l / 2 - 0.98}] [expr {$x + $l / 2 + 0.98}]]
         }
     }
