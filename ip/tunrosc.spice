@@ -20,9 +20,9 @@ xstage1 VDD VSS stage1_in en_latched n1 tunrosc_gate
 xtrim1 VDD VSS n1 trim1_out TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trim4_n trim3_n trim2_n trim1_n trim0_n tunrosc_trim
 
 * coupling resistor 1
-* Eight 8.75 um units of res_high_po, about 8.9 kohm each with its contact head: R_c near
-* 71 kohm puts code 16 near 9.8 MHz at tt on the extracted layout, whose wiring and resistor
-* heads add about as much capacitance as the stage inputs carry by themselves.
+* Eight 31.6 um units of res_high_po, about 32.4 kohm each with its heads: R_c near
+* 259 kohm puts code 16 near 9.7 MHz at tt on the extracted layout. Eight units rather than
+* one spread the kit's end-lumped substrate capacitance along the line.
 xrc1_1 trim1_out rc1_1 VSS sky130_fd_pr__res_high_po_0p35 l=31.6
 xrc1_2 rc1_1 rc1_2 VSS sky130_fd_pr__res_high_po_0p35 l=31.6
 xrc1_3 rc1_2 rc1_3 VSS sky130_fd_pr__res_high_po_0p35 l=31.6
