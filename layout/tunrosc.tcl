@@ -208,12 +208,14 @@ proc tap_x {tap string} {
     return [trim_x [expr {[lindex $tap_slots $tap] + $string}]]
 }
 
-# The risers of the single end heads spread out from their heads to twice the
-# pitch, to halve their coupling over the long climb.
+# The risers of the single end heads move off their heads to cut their coupling
+# over the long climb: the far ends' to twice the pitch, the near ends' to 3 and
+# 4.5 um apart and clear of the coupling array's far heads, which the third
+# stage's riser passes on its way up to the top strip.
 proc riser_x {tap string} {
     global pitch
     set x [tap_x $tap $string]
-    if {$tap == 0} { return [expr {2.6 - 2.0 * $string}] }
+    if {$tap == 0} { return [lindex {3.0 0.0 -4.5} $string] }
     if {$tap == 5} { return [expr {$x + (1 - $string) * $pitch}] }
     return $x
 }
