@@ -67,13 +67,13 @@ vsense_gate90 gate90_drive gate90_near 0
 xgate90_n gate90_near trim_high gate90_far 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgate90_p gate90_near trim_low gate90_far vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* bit 0 resistors alone, mid supply
+* bit 0 resistors alone, mid supply, at the unit length of ip/tunrosc_trim.py
 vlevel_bit0 bit0_level 0 {0.5*vdd}
 ebit0_near bit0_drive bit0_level step 0 0.5
 ebit0_far bit0_far bit0_level step 0 -0.5
 vsense_bit0 bit0_drive bit0_near 0
-xbit0_r1 bit0_near bit0_tap 0 sky130_fd_pr__res_high_po_0p35 l=1.04
-xbit0_r2 bit0_tap bit0_far 0 sky130_fd_pr__res_high_po_0p35 l=1.04
+xbit0_r1 bit0_near bit0_tap 0 sky130_fd_pr__res_high_po_0p35 l=1.296
+xbit0_r2 bit0_tap bit0_far 0 sky130_fd_pr__res_high_po_0p35 l=1.296
 
 .control
 dc vstep -2m 2m 2m
