@@ -5,7 +5,9 @@ The first round of findings came from a review of the plan, held before any
 design work on the requirements and the plan alone. A second round of cases came
 later from a reading of the plan and the specification, and a third from a
 reading of the plan for the layout, the model and the logic once the schematic
-met its transistor rows. Each row below gives
+met its transistor rows. A fourth round came from runs of the drawn design,
+when it missed the supply current row, and from a reading of the revised plan.
+Each row below gives
 the failing case, its severity, what was done and the test or run that covers
 it. No limit was eased.
 
@@ -227,3 +229,101 @@ Smaller points from the same reading:
   gate.
 - .ci/run prints each bench's run time, their sum, and the CPU time of the
   whole make test.
+
+Fourth round
+------------
+
+Findings R1 to R4 come from runs of the drawn design as it stood with routing
+channels; D1 to D5 from a reading of the revised plan against the limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Supply pushing depends on the code. Over 1.62 to 1.98 V at 27 C code 0
+       moved 8.85 % at ss_cold, so a die at ss that trims to code 0 would miss
+       the 8 % row, while the trimmed code sat at 7.87 %.
+     - blocks supply pushing for such a die
+     - The drift bench sweeps codes 0 and 31 over the five supplies at 27 C as
+       well, and the project row supply_pushing_ends holds the larger spread to
+       8 % at every corner. After the re-balance code 0 at ss_cold moves about
+       5.5 %.
+     - drift bench, rows supply_pushing and supply_pushing_ends at every corner
+   * - R2
+     - Wiring on each stage's internal nets (3.5 to 5.1 fF) slows the inverters
+       whose delay falls with VDD, which is what code 0 at ss_cold follows.
+     - blocks supply pushing at the range ends
+     - Point-to-point layout: each stage's inverters stand side by side in a
+       strip with a 1 um channel. edge_b and edge now carry 1.8 to 2.4 fF, still
+       over the 1.5 fF budget (doc/failures.md); the re-balance absorbs the
+       rest.
+     - node table of `make layout-report` in the datasheet; drift bench
+   * - R3
+     - Channel tracks put 33 to 47 fF on the driver outputs, 9 to 15 fF on the
+       taps and 15 fF on the stage inputs, and coupled ring nodes of different
+       stages by up to 3.4 fF.
+     - risks pushing and jitter, and is half of the supply current
+     - Devices at computed coordinates, wires from pin to pin, ring nodes that
+       leave a strip on fourth metal at heights of their own. Driver outputs
+       7.8 to 9.9 fF (budget 8), stage inputs 7.4 to 9.9 fF (budget 5), taps
+       5.3 to 6.9 fF (budget 3); driver-output pairs under 0.5 fF, tap pairs
+       0.82 to 1.07 fF and stage-input pairs 0.83 to 0.89 fF (budget 0.5). The
+       misses are written in the datasheet with their causes.
+     - node and coupling tables of `make layout-report` in the datasheet
+   * - R4
+     - 16.3 uA at tt on the extracted layout, against 15 uA.
+     - blocks the supply current row
+     - Less gate and more R once the wiring was cut: one hvt pfet of 4/2 um a
+       stage (8 um2 against 32 um2) and R_c of 259 kohm, with the input
+       inverter's nfet at 0.63 um. The current is 9.46 uA, inside the plan's
+       10 uA budget.
+     - current bench on the extracted layout, row idd; idd_schematic
+   * - D1
+     - A per-bit switch rule of a tenth of the bit's resistance asks for about
+       23 um of pfet on the LSB, which would load the taps and the current.
+     - would break the plan's own budgets
+     - No per-bit rule. The switches stay minimum and the closed string's
+       residual is tabulated at each corner (benches/switches.sp). Its pfet
+       half, which carries the rising edge near VDD, leaves 38 kohm at tt and
+       60 kohm at ss_cold, against 259 kohm of R_c; pushing at code 0, where it
+       weighs most, is met without widening.
+     - switch table in the datasheet (`signoff sim signoff/tunrosc.toml
+       switches`, outside CI); drift bench at code 0
+   * - D2
+     - R_c of 300 kohm brings about 50 fF of resistor substrate capacitance,
+       which is linear and dilutes the MOS capacitors.
+     - minor
+     - R_c of 259 kohm with a quarter of the old gate, chosen by the supply
+       sweeps of the extracted netlist in doc/failures.md.
+     - drift bench at codes 0 and 31
+   * - D3
+     - With a flat supply curve the resistor's temperature coefficient still
+       shortens the code-0 half period at ff_hot, 1.98 V and 105 C, towards the
+       35 ns code-change row.
+     - risks code_change_pulse at ff_hot
+     - f(0) at ff_hot over f(0) at ss_cold is 1.34 at 1.8 V and 27 C (bound
+       about 1.37). The code-change row is met at ff_hot with about 1.2 ns to
+       spare, less than before the re-balance (2.1 ns).
+     - codechange bench at ff_hot, row code_change_pulse
+   * - D4
+     - A stage input beside its own stage's driver output or edge_b can be
+       kicked back past its threshold and make a double edge.
+     - risks function, duty and the toggle rows
+     - Each strip takes its input at the left end and drives out at the right,
+       and the input's drop and its driver output's run are on different
+       metals several um apart. Every such pair extracts under 0.5 fF.
+     - coupling table of `make layout-report`; function, duty, disable and
+       codechange benches
+   * - D5
+     - Three supplies read the bowed supply curve of codes 0 and 31 about
+       0.4 % low at ff_hot.
+     - minor
+     - Codes 0 and 31 are swept over the same five supplies as the trimmed
+       code.
+     - drift bench

@@ -3,8 +3,9 @@
 tunrosc is a 10 MHz always-on housekeeping clock for an optical-link transceiver
 on SKY130. It keeps the watchdog, the link-status polling and the digital
 diagnostics clocked while the reference clock and the PLL are powered down. On
-its extracted layout it draws 16.3 uA at the typical corner, over the 15 uA
-that the specification allows (see Results and signoff/pending).
+its extracted layout it draws @IDD@ uA at the typical corner, against the
+15 uA that the specification allows, and every row of the specification is met
+at every corner (see Results).
 
 The oscillator is a three-stage ring whose stages are coupled through large
 res_high_po resistors. Each stage input charges along an RC curve whose slope
@@ -57,34 +58,7 @@ the schematic is from `signoff run signoff/tunrosc_schematic.toml` in the same
 run. doc/datasheet.md has the curves, the trim table, the layout and its node
 capacitances.
 
-| Row | Limit | Worst | Where | Range | Status |
-|---|---|---|---|---|---|
-| clock divided by the load flip-flop, typical corner | at least 1.98, at most 2.02 | 2.0001 | tt |  | met, extracted layout |
-| clock divided by the load flip-flop, over supply and temperature | at least 1.98, at most 2.02 | 1.9998 | tt temp=-40 vdd=1.62 | 1.9998 to 2.0001 | met, extracted layout |
-| frequency error at mid code before trim | at most 10 % | 2.3865 % | tt |  | met, extracted layout |
-| error of the best trim code from 10 MHz, 1.8 V and 27 C | at most 1 % | 0.666 % | ss_cold temp=27 vdd=1.8 | 0.1295 to 0.666 | met, extracted layout |
-| error of the best trim code on mismatch samples, 1.8 V and 27 C | at most 1 % | 0.5652 % | tt temp=27 vdd=1.8 sample 1 | 0.037 to 0.5652 | met, extracted layout |
-| peak-to-peak frequency change over 1.62 to 1.98 V at 27 C, trim fixed | at most 8 % | 7.8697 % | ss_cold temp=27 vdd=1.8 | 2.0071 to 7.8697 | met, extracted layout |
-| largest departure from the trimmed frequency over supply and temperature, trim fixed | at most 20 % | 10.833 % | ff_hot temp=27 vdd=1.8 | 8.2259 to 10.833 | met, extracted layout |
-| supply current with buffer and load, mid code | at most 15 uA | 16.333 uA | tt |  | missed, extracted layout; in signoff/pending |
-| enable to first full-swing clock edge | at most 1000 ns | 25.165 ns | ss_cold temp=-40 vdd=1.62 | 17.337 to 25.165 | met, extracted layout |
-| time from the last full-swing clock edge to the end of a 4 us run | at most 400 ns | 53.228 ns | ss_cold temp=105 vdd=1.98 | 2.336 to 53.228 | met, extracted layout |
-| buffered duty cycle | at least 40, at most 60 % | 52.977 % | ss_cold temp=105 vdd=1.62 | 47.7 to 52.977 | met, extracted layout |
-| Verilog-A model frequency against the transistors | at most 3 % | 1.5779 % | tt | 1.3297 to 1.5779 | met, model against the extracted layout |
-| failed checks of the trim logic bench and reset test | at most 0 | 0 | one run, no corner |  | met, Icarus |
-| worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | 0.162 ns | one run, no corner |  | met, OpenROAD flow |
-| worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.1 ns | one run, no corner |  | met, OpenROAD flow |
-| routing and antenna violations after detailed routing | at most 0 | 0 | one run, no corner |  | met, OpenROAD flow |
-| frequency sigma over mean on mismatch samples, mid code, before trim | at most 0.02 | 0.0055855 | tt, sigma/mean of 20 samples |  | met, extracted layout (stretch) |
-| rms period jitter, an estimate from .noise | at most 0.1 % | 0.03912 % | ss_cold | 0.03404 to 0.03912 | met, extracted layout (stretch) |
-| largest frequency step over the 31 code changes, 1.8 V and 27 C | at most 2 % | 1.7168 % | ff_hot temp=27 vdd=1.8 | 1.496 to 1.7168 | met, extracted layout |
-| shortest CLK high pulse while EN falls at every phase of a period | at least 35 ns | 48.193 ns | ff_hot | 48.193 to 63.75 | met, extracted layout |
-| supply current with EN low, ring parked after running, mid code | at most 1 uA | 0.3114 uA | ff_hot | 0.00033037 to 0.3114 | met, extracted layout |
-| load flip-flop toggles that differ from the full CLK pulses, EN falling at every phase | at most 0 | 0 | tt |  | met, extracted layout |
-| shortest CLK pulse while all five TRIM bits flip at every phase of a period | at least 35 ns | 37.112 ns | ff_hot | 37.112 to 49 | met, extracted layout |
-| load flip-flop toggles that differ from the full CLK rises while all five TRIM bits flip | at most 0 | 0 | tt |  | met, extracted layout |
-| supply current with buffer and load, mid code, schematic | at most 15 uA | 12.512 uA | tt |  | met, schematic |
-| clock divided by the load flip-flop, extracted layout of the whole oscillator, at each corner | at least 1.98, at most 2.02 | 1.9999 | tt | 1.9999 to 2 | met, extracted layout |
+@ELECTRICAL_TABLE@
 
 ## Running it
 
@@ -93,8 +67,7 @@ current and duty cycle:
 
     make sim
 
-It runs all three benches and exits non-zero if any row they judge is missed,
-which today is the supply current on the extracted layout.
+It runs all three benches and exits non-zero if any row they judge is missed.
 
 The tests, the netlist check and sign-off of every configuration in signoff/:
 
@@ -108,15 +81,22 @@ every corner. `make layout` draws the oscillator with Magic into
 build/layout/tunrosc.gds, and every sign-off row of the oscillator is judged on
 its extracted netlist. Only a run whose last line is SIGNOFF PASS is signed off.
 signoff/pending lists what is still open, each with its reason, and while a row
-stands there the run ends SIGNOFF OPEN. Today that is the supply current on the
-extracted layout. `make test` takes about 20 minutes on 8 cores and about 6,800
-CPU-seconds, of which the OpenROAD flow of the trim search takes about 300.
+stands there the run ends SIGNOFF OPEN. Today the list is empty and every
+configuration ends SIGNOFF PASS. `make test` takes about @MINUTES@ minutes on
+8 cores and about @CPU@ CPU-seconds, of which the OpenROAD flow of the trim
+search takes about 300.
 
 The datasheet curves in doc/figures/ are drawn from the last full sign-off run
 with `make plots`, which also needs matplotlib, and its tables by corner with
 `python3 doc/tables.py`. `make model`, `make logic` and `make flow` build the
 Verilog-A model, run the trim search's Icarus bench and run its OpenROAD flow
 on their own.
+
+`make layout-report` prints the ring nodes' extracted capacitance and their
+worst coupled pairs against the plan's budgets and redraws the layout picture.
+The switch deck is run by hand at a corner with `signoff sim
+signoff/tunrosc.toml switches --corner tt`; no row uses it, so sign-off does
+not run it.
 
 ## Layout of the repository
 

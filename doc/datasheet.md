@@ -48,21 +48,24 @@ EN ->+---------------+ EN_L +-------------v---+    +------------+
 
 ## Operation
 
-Each ring stage has four parts. Two pfet MOS capacitors (4/4 um each) load the
-stage input. A short input inverter (0.42/0.25 um) turns the slow RC ramp into
-an edge, a sharpening inverter makes the edge fast, and a minimum-length driver
-(0.42/0.15 um n, 0.84/0.15 um p) drives the trim string and R_c into the next
-stage. R_c is eight res_high_po units of 8.75 um, about 71 kohm. The first stage
-is a NAND whose second input is the latched enable, so a low EN parks n1 high
-and every node after it at a defined level.
+Each ring stage has four parts. One hvt pfet MOS capacitor (4/2 um) loads the
+stage input. A short input inverter (0.63/0.25 um n, 0.42/0.25 um p) turns the
+slow RC ramp into an edge, a sharpening inverter makes the edge fast, and a
+minimum-length driver (0.42/0.15 um n, 0.84/0.15 um p) drives the trim string
+and R_c into the next stage. R_c is eight res_high_po units of 31.6 um, about
+259 kohm. The first stage is a NAND whose second input is the latched enable,
+so a low EN parks n1 high and every node after it at a defined level.
 
-The inverters' own delay still falls as VDD rises. The MOS capacitors
-compensate it. Their gate capacitance rises once the swing passes the threshold
+The inverters' own delay still falls as VDD rises. The MOS capacitor
+compensates it. Its gate capacitance rises once the swing passes the threshold
 voltage, so the RC part of the delay grows with VDD, and the two trends cancel
-to within 2.0 % at tt, 5.8 % at ff_hot and 7.9 % at ss_cold over 1.62 to
-1.98 V at 27 C. The drawn layout adds about as
-much wiring capacitance as the stage inputs carry by themselves, which dilutes
-the compensation, so the capacitors hold 32 um2 of gate a stage.
+over 1.62 to 1.98 V at 27 C to within @PUSH_TT@ % at tt, @PUSH_SS@ % at ss_cold
+and @PUSH_FF@ % at ff_hot at the code that trims each corner to 10 MHz. The
+balance holds across the trim range. Code 0, where the inverters are the
+largest share of the period, moves @END0_SS@ % at ss_cold, and code 31, where
+the resistors are, moves @END31_FF@ % at ff_hot. The gate area was traded
+against R_c until those two ends came out alike, and the current fell with the
+gate area (doc/failures.md has the sweeps).
 
 EN passes through the kit's sky130_fd_sc_hd__dlxtn_1 latch, which is open only
 while CLK is low and n1 is high. The latch closes one stage delay before n2
@@ -73,33 +76,55 @@ inverter after the buffer drives CLK.
 
 ## Trim
 
-Each stage has a string of 11 res_high_po units between its driver and R_c, in
-five bits of 1, 2, 2, 2 and 4 units. Each bit is shorted by a minimum
+Each stage has a string of 12 res_high_po units between its driver and R_c, in
+five bits of 2, 2, 2, 2 and 4 units. Each bit is shorted by a minimum
 transmission gate (0.42/0.15 um) when its TRIM bit is low, so code 0 is the
 fastest. All three strings share TRIM[4:0]. The string is placed LSB first from
 the driver, so the closed switches sit where their channel capacitance loads
-nothing. Each bit has its own unit length (2.08, 1.62, 3.64, 7.83 and 8.31 um
-for bits 0 to 4). Every unit carries a contact head of about 0.68 kohm, so the
-lengths are fitted from 32-code sweeps of the extracted layout at tt, ss and ff
-to give even period steps.
+nothing. Each bit has its own unit length (1.296, 2.954, 6.462, 14.337 and
+16.934 um for bits 0 to 4). Every unit carries contact heads of about
+0.96 kohm, and a bit near the driver weighs more delay per ohm than one near
+R_c, so the lengths are fitted from 32-code sweeps of the extracted layout at
+tt, ss_cold and ff_hot to give even period steps.
 
 The steps and trim benches of the full sign-off run give, at 1.8 V and 27 C on
 the extracted layout:
 
-| Corner | f(code 0) | f(code 16) | f(code 31) | f(0)/f(31) | Largest step | Code nearest 10 MHz | Its error |
-|---|---|---|---|---|---|---|---|
-| tt | 12.18 MHz | 9.76 MHz | 8.33 MHz | 1.462 | 1.63 % | 14 | 0.13 % |
-| ss_cold | 10.51 MHz | 8.59 MHz | 7.43 MHz | 1.413 | 1.50 % | 3 | 0.67 % |
-| ff_hot | 14.13 MHz | 11.18 MHz | 9.45 MHz | 1.495 | 1.72 % | 26 | 0.51 % |
+@TRIM_TABLE@
 
-On the 20 fixed-seed mismatch samples at tt the trim bench chose code 13 three
-times, code 14 fourteen times and code 15 three times, and the largest error
-was 0.57 %. The ends of the range leave 5.1 % at ss_cold (f(0) above 10 MHz)
-and 5.5 % at ff_hot (f(31) below 10 MHz) for the spread that the three corners
-do not cover. doc/crossings.md has the crossings of process, resistors, supply
-and temperature that no corner holds.
+On the 20 fixed-seed mismatch samples at tt the trim bench chose @MISMATCH_CODES@,
+and the largest error was @MISMATCH_WORST@ %. The ends of the range leave
+@MARGIN_SS@ % at ss_cold (f(0) above 10 MHz) and @MARGIN_FF@ % at ff_hot (f(31)
+below 10 MHz) for the spread that the three corners do not cover.
+doc/crossings.md has the crossings of process, resistors, supply and
+temperature that no corner holds.
 
 ![Frequency against trim code](figures/frequency_code.png)
+
+## Trim switches
+
+A closed bit leaves its transmission gate's on-resistance in parallel with the
+bit's resistors. Near the driver each edge is carried by one half of the gate:
+a rising edge keeps the string's nodes above about 0.75 VDD, where the pfet
+conducts, and a falling edge keeps them below about 0.25 VDD, where the nfet
+does. benches/switches.sp prints the small-signal resistance of the whole
+closed string (code 0, near to far) and of one gate alone at those levels. It
+is a plain deck on the schematic's trim string, run by hand with `signoff sim
+signoff/tunrosc.toml switches --corner C` at each corner, outside CI:
+
+| Corner | String at 0.1 / 0.25 VDD (kohm) | String at 0.75 / 0.9 VDD (kohm) | One gate at 0.1 / 0.25 VDD (kohm) | One gate at 0.75 / 0.9 VDD (kohm) | Bit-0 resistors (kohm) |
+|---|---|---|---|---|---|
+| tt | 10.9 / 14.3 | 38.3 / 30.7 | 2.65 / 3.71 | 14.9 / 10.5 | 4.51 |
+| ss_cold | 12.9 / 20.9 | 60.3 / 40.7 | 3.20 / 5.91 | 32.1 / 15.7 | 4.86 |
+| ff_hot | 9.9 / 11.9 | 28.5 / 24.7 | 2.42 / 3.00 | 9.80 / 7.91 | 4.12 |
+
+The pfet half is the weak one, and at ss_cold near 0.75 VDD the closed string
+adds about a quarter of R_c (259 kohm) to a stage on the rising edge. It weighs
+most at code 0, where it is in series with the least resistance. The switches
+stay minimum because each um of width puts about 1 fF on both of a gate's taps
+and its charge into the supply current, and code 0 at ss_cold already meets
+its pushing row with 2.5 % to spare. The difference between the two halves
+shows in the duty cycle, which stays within 47.6 to 51.1 %.
 
 ## Standby
 
@@ -109,11 +134,7 @@ EN, and averages the supply current from 500 ns to 1 us after that, with the
 load flip-flop on the same supply. The figures are from the extracted layout in
 the full sign-off run. At ff_hot the leakage of the 105 C fast corner dominates.
 
-| Corner | Standby current | CLK while parked |
-|---|---|---|
-| tt | 1.4 nA | 0.6 uV |
-| ss_cold | 0.33 nA | below 0.01 uV |
-| ff_hot | 311 nA | 0.17 mV |
+@STANDBY_TABLE@
 
 The project's own row holds the standby current to at most 1 uA at every
 corner.
@@ -149,32 +170,17 @@ The fitted parameters and the model's agreement, from the model bench in the
 full sign-off run on the extracted layout (each corner's set is also written to
 model_parameters.spice in its run folder):
 
-| Parameter | tt | ss_cold | ff_hot | Unit |
-|---|---|---|---|---|
-| p0 | 82.639 | 95.625 | 71.246 | ns |
-| a | 0.015494 | 0.014504 | 0.016323 | 1/code |
-| b | -3.8236e-5 | -5.1041e-5 | -3.2614e-5 | 1/code^2 |
-| v1 | -0.17784 | -0.28885 | -0.085931 | 1/V |
-| v2 | 0.62003 | 0.71324 | 0.48605 | 1/V^2 |
-| t1 | 5.6019e-4 | 4.2084e-4 | 6.8581e-4 | 1/K |
-| t2 | 3.5172e-6 | 3.7642e-6 | 2.9242e-6 | 1/K^2 |
-| x | 2.0971e-3 | 2.5191e-3 | 1.5121e-3 | 1/(V K) |
-| cv | 8.1069e-3 | 8.4220e-3 | 7.9208e-3 | 1/(code V) |
-| largest error, all 17 points | 1.58 % | 1.57 % | 1.33 % | |
-| largest error, 13 fit points | 1.20 % | 0.93 % | 1.23 % | |
-| worst point | code 4, 1.98 V, 105 C | code 4, 1.98 V, 105 C | code 4, 1.98 V, 105 C | |
+@MODEL_TABLE@
 
 A corner's set is used as a model card, for example at tt:
 
-    .model tunrosc_tt tunrosc p0=82.639n a=0.015494 b=-3.8236e-5 v1=-0.17784
-    + v2=0.62003 t1=5.6019e-4 t2=3.5172e-6 x=2.0971e-3 cv=8.1069e-3
-    ntunrosc vdd vss en trim4 trim3 trim2 trim1 trim0 clk tunrosc_tt
+@MODEL_CARD@
 
 The model's defaults are the tt set. A run should cap the time step at about a
 fiftieth of the period (2 ns), because the phase node is linear in time and the
 solver would otherwise step across a CLK edge. The model draws irun
-(16.3 uA, the extracted layout at tt) from VDD while EN is high and istop
-(1.4 nA) while it is low, and the charge of its CLK load comes from VSS rather
+(9.46 uA, the extracted layout at tt) from VDD while EN is high and istop
+(1.3 nA) while it is low, and the charge of its CLK load comes from VSS rather
 than VDD.
 
 ![Model against the extracted layout](figures/model.png)
@@ -206,7 +212,7 @@ description.
 
 TRIM carries trial codes only while busy is high and the stored result
 otherwise. A search takes five or six trials of about 263 CLK cycles, 132 to
-159 us at 10 MHz (the logic bench times 135.6 us on a tt part). If the
+159 us at 10 MHz (the logic bench times 135.8 us on a tt part). If the
 oscillator stops, a trial that lasts 16,000 reference cycles ends the search.
 If the reference clock stops, the oscillator domain sees no new trial for 64 of
 its cycles and clears busy and the trial select without a reference edge, so
@@ -227,14 +233,7 @@ asynchronous. doc/flow.md has the constraints and why.
 
 In the full sign-off run (`flow` bench, rtl/trim_search.sv of this revision):
 
-| Figure | Value |
-|---|---|
-| worst setup slack, slow and fast corners | 0.162 ns |
-| worst hold slack, slow and fast corners | 0.100 ns |
-| routing DRC and antenna violations | 0 |
-| logic cells | 1852 |
-| die | 182.82 by 182.82 um |
-| run time | 313 s, one thread |
+@FLOW_TABLE@
 
 The setup slack is thin. The worst path is a subtraction in the comparison of
 c and c + 1 at the slow corner, and the hold slack is the flow's hold margin.
@@ -252,16 +251,12 @@ at least 35 ns, as for a disable, and the toggle errors to 0.
 
 In the full sign-off run on the extracted layout:
 
-| Corner | Shortest pulse | Toggle errors | Flips | Largest phase gap |
-|---|---|---|---|---|
-| tt | 38.7 ns (low, after a 31 to 0 flip at phase 0.45) | 0 | 116 | 2.17 ns |
-| ss_cold | 49.0 ns (low, after a 31 to 0 flip at phase 0.46) | 0 | 139 | 2.16 ns |
-| ff_hot | 37.1 ns (high, after a 31 to 0 flip at phase 0.82) | 0 | 114 | 2.11 ns |
+@CODECHANGE_TABLE@
 
-At tt and ff_hot the shortest pulse is about 0.7 ns shorter than a half period
-at code 0 (a 2 us run with the code held at 0, by hand with the same solver
-settings), so the margin to 35 ns at ff_hot is mostly that of the code-0 half
-period itself.
+The shortest pulse is the ring's own half period at code 0 less about 0.7 ns,
+so its margin at ff_hot is that of the code-0 half period at 1.98 V and 105 C.
+Re-balancing the ring for supply pushing flattened the supply curve and left
+the resistor's temperature coefficient, so that margin is now @CC_MARGIN@ ns.
 
 ## Electrical characteristics
 
@@ -269,34 +264,7 @@ Every figure is from the extracted layout unless its status says otherwise. Wher
 a row names temp and vdd, that is the point of the run, and the row's bench
 sweeps around it as the row asks.
 
-| Row | Limit | Worst | Where | Range | Status |
-|---|---|---|---|---|---|
-| clock divided by the load flip-flop, typical corner | at least 1.98, at most 2.02 | 2.0001 | tt |  | met, extracted layout |
-| clock divided by the load flip-flop, over supply and temperature | at least 1.98, at most 2.02 | 1.9998 | tt temp=-40 vdd=1.62 | 1.9998 to 2.0001 | met, extracted layout |
-| frequency error at mid code before trim | at most 10 % | 2.3865 % | tt |  | met, extracted layout |
-| error of the best trim code from 10 MHz, 1.8 V and 27 C | at most 1 % | 0.666 % | ss_cold temp=27 vdd=1.8 | 0.1295 to 0.666 | met, extracted layout |
-| error of the best trim code on mismatch samples, 1.8 V and 27 C | at most 1 % | 0.5652 % | tt temp=27 vdd=1.8 sample 1 | 0.037 to 0.5652 | met, extracted layout |
-| peak-to-peak frequency change over 1.62 to 1.98 V at 27 C, trim fixed | at most 8 % | 7.8697 % | ss_cold temp=27 vdd=1.8 | 2.0071 to 7.8697 | met, extracted layout |
-| largest departure from the trimmed frequency over supply and temperature, trim fixed | at most 20 % | 10.833 % | ff_hot temp=27 vdd=1.8 | 8.2259 to 10.833 | met, extracted layout |
-| supply current with buffer and load, mid code | at most 15 uA | 16.333 uA | tt |  | missed, extracted layout; in signoff/pending |
-| enable to first full-swing clock edge | at most 1000 ns | 25.165 ns | ss_cold temp=-40 vdd=1.62 | 17.337 to 25.165 | met, extracted layout |
-| time from the last full-swing clock edge to the end of a 4 us run | at most 400 ns | 53.228 ns | ss_cold temp=105 vdd=1.98 | 2.336 to 53.228 | met, extracted layout |
-| buffered duty cycle | at least 40, at most 60 % | 52.977 % | ss_cold temp=105 vdd=1.62 | 47.7 to 52.977 | met, extracted layout |
-| Verilog-A model frequency against the transistors | at most 3 % | 1.5779 % | tt | 1.3297 to 1.5779 | met, model against the extracted layout |
-| failed checks of the trim logic bench and reset test | at most 0 | 0 | one run, no corner |  | met, Icarus |
-| worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | 0.162 ns | one run, no corner |  | met, OpenROAD flow |
-| worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.1 ns | one run, no corner |  | met, OpenROAD flow |
-| routing and antenna violations after detailed routing | at most 0 | 0 | one run, no corner |  | met, OpenROAD flow |
-| frequency sigma over mean on mismatch samples, mid code, before trim | at most 0.02 | 0.0055855 | tt, sigma/mean of 20 samples |  | met, extracted layout (stretch) |
-| rms period jitter, an estimate from .noise | at most 0.1 % | 0.03912 % | ss_cold | 0.03404 to 0.03912 | met, extracted layout (stretch) |
-| largest frequency step over the 31 code changes, 1.8 V and 27 C | at most 2 % | 1.7168 % | ff_hot temp=27 vdd=1.8 | 1.496 to 1.7168 | met, extracted layout |
-| shortest CLK high pulse while EN falls at every phase of a period | at least 35 ns | 48.193 ns | ff_hot | 48.193 to 63.75 | met, extracted layout |
-| supply current with EN low, ring parked after running, mid code | at most 1 uA | 0.3114 uA | ff_hot | 0.00033037 to 0.3114 | met, extracted layout |
-| load flip-flop toggles that differ from the full CLK pulses, EN falling at every phase | at most 0 | 0 | tt |  | met, extracted layout |
-| shortest CLK pulse while all five TRIM bits flip at every phase of a period | at least 35 ns | 37.112 ns | ff_hot | 37.112 to 49 | met, extracted layout |
-| load flip-flop toggles that differ from the full CLK rises while all five TRIM bits flip | at most 0 | 0 | tt |  | met, extracted layout |
-| supply current with buffer and load, mid code, schematic | at most 15 uA | 12.512 uA | tt |  | met, schematic |
-| clock divided by the load flip-flop, extracted layout of the whole oscillator, at each corner | at least 1.98, at most 2.02 | 1.9999 | tt | 1.9999 to 2 | met, extracted layout |
+@ELECTRICAL_TABLE@
 
 The same rows by corner, each cell the least to the greatest value that the
 run printed at that corner (over supply and temperature points or mismatch
@@ -304,34 +272,7 @@ samples where the row has them). The logic and flow rows run once, with no
 corner, and are listed under tt. Made by `python3 doc/tables.py` from the run's
 values.csv files.
 
-| Row | Unit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| function_tt |  | 2.0001 |  |  |
-| function |  | 1.9998 to 2 | 2 to 2 | 1.9999 to 2.0001 |
-| pretrim | % | 2.3865 |  |  |
-| trim | % | 0.1295 | 0.666 | 0.5137 |
-| trim_mismatch | % | 0.037 to 0.5652 |  |  |
-| supply_pushing | % | 2.0071 | 7.8697 | 5.7737 |
-| drift | % | 8.2259 | 9.4206 | 10.833 |
-| idd | uA | 16.333 |  |  |
-| startup | ns | 18.878 to 22.07 | 20.65 to 25.165 | 17.337 to 20.137 |
-| keeps_running | ns | 2.336 to 47.613 | 29.649 to 53.228 | 9.742 to 46.253 |
-| duty | % | 48.411 to 52.321 | 49.145 to 52.977 | 47.7 to 51.826 |
-| model | % | 1.5779 | 1.5659 | 1.3297 |
-| logic |  | 0 |  |  |
-| flow_setup | ns | 0.162 |  |  |
-| flow_hold | ns | 0.1 |  |  |
-| flow_violations |  | 0 |  |  |
-| sigma_untrimmed |  | 0.0055855 |  |  |
-| jitter | % | 0.03404 | 0.03912 | 0.03803 |
-| trim_step | % | 1.6285 | 1.496 | 1.7168 |
-| disable_pulse | ns | 51.793 | 63.75 | 48.193 |
-| standby | uA | 0.0014234 | 0.00033037 | 0.3114 |
-| disable_toggles |  | 0 | 0 | 0 |
-| code_change_pulse | ns | 38.716 | 49 | 37.112 |
-| code_change_toggles |  | 0 | 0 | 0 |
-| function_layout |  | 1.9999 | 1.9999 | 2 |
-| idd_schematic | uA | 12.512 |  |  |
+@CORNER_TABLE@
 
 signoff prints "on the schematic" beside the rows of the plain decks because
 the decks' own driver and load cells (sky130_fd_sc_hd__buf_1 and dfxbp_1) are
@@ -361,83 +302,76 @@ the three short inverters described above, at minimum W, with MOS capacitors
 for compensation, and set the frequency with R_c instead of L.
 
 Resistor. The source uses unsalicided N+ poly. We use the kit's res_high_po at
-0.35 um width (317 ohm per square), which gives R_c of about 71 kohm in eight
-8.75 um units on the drawn layout (371 kohm in eight 50 um units on the first
-schematic, before the layout's wiring capacitance was known). Its process
-spread is covered by the trim range.
+0.35 um width (about 995 ohm a um, 317 ohm per square, and 0.96 kohm of contact
+heads a unit), which gives R_c of about 259 kohm in eight 31.6 um units (371
+kohm in eight 50 um units on the first schematic, and 71 kohm on the first
+drawn layout, whose routing channels carried three times the wiring of this
+one). Its process spread is covered by the trim range.
 
 Substrate capacitance. The kit's res_high_po model lumps the resistor's
 substrate capacitance at its two ends. A single long resistor would put all of
 it on the driver and the next input, so each R_c is split into eight series
 units to make the line look distributed. In the extracted layout each unit's
-contact heads add about 0.6 fF to the substrate and 0.3 fF to the next unit's
-head, so the units are no more than the line needs. That capacitance is part of the stage
-delay, and the high and low capacitance corners (ss_cold and ff_hot) move the
-frequency with it.
+contact heads add about 0.35 fF each to the substrate, and the bars that join
+them add more (see Layout). That capacitance is linear and dilutes the MOS
+capacitor, which is one reason the gate area and R_c were traded against each
+other at all three corners rather than at one. The high and low capacitance
+corners (ss_cold and ff_hot) move the frequency with it.
 
 ## Layout
 
 The whole oscillator is drawn by layout/tunrosc.tcl in Magic from the kit's
 device generators and the kit's or2b_1, dlxtn_1 and tap cells (`make layout`,
-which writes build/layout/tunrosc.gds). It is 157.5 by 77.3 um, 12,175 um2 of
-bounding box, which is within the 22,500 um2 of a 150 by 150 um block but
-7.5 um wider than 150 um. Magic's and KLayout's DRC find no error and netgen
-matches it to the schematic (`signoff run signoff/tunrosc_layout.toml`).
+which writes build/layout/tunrosc.gds). Devices stand at coordinates that the
+script computes and every wire is drawn from pin to pin, with no routing
+channel and no track assignment. The cell is @AREA@, within the 150 by 150 um
+of the plan. Magic's and KLayout's DRC find no error and netgen matches it to
+the schematic (`signoff run signoff/tunrosc_layout.toml`).
 
-The trim array (left) and the coupling array (right) stand on one line at the
-top. The three stages' units are interleaved unit by unit in each array, with a
-dummy at each end tied to the guard ring around the array. Each bit of a trim
-string folds out and back, so its two taps and its switch sit together, and
-bit 4's far tap sits beside its coupling resistor's near end. Below the arrays
-are the tap channel and the row of transmission gates, and below them the
-transistor strip: the latch, its gate and tap cell, the bit inverters, the
-buffer and sharpener, and the three stages with their capacitors under the
-coupling array's far ends. Each device terminal drops a straight first-metal
-stub into a routing channel, where each net has a second-metal track, and nets
-that live in several channels cross the rows on a third-metal riser.
+The trim array is the bottom row of resistors. The three strings are
+interleaved unit by unit with a dummy at each end and a guard ring around the
+array, and each string turns at every unit, so all its taps come out at the top
+of the array, the near end at the right. Above it stand three rows of
+transmission gates, one row a string, each gate midway between its two taps,
+and a row of the five bit inverters, whose TRIM and complement lines run down
+through the gate rows on third metal. The coupling array lies above them and
+runs back to the right, so each string's far end lands beside the stage that
+it feeds. The stages stand right of the arrays in three strips one above the
+other: the first stage with the latch and its gate at the bottom, the second
+with the buffer and the sharpener in the middle, the third at the top. In a
+strip the nfets hang below a 1 um channel and the pfets stand above it, so
+each stage's internal nets are a few um long. Ring nodes that leave a strip
+cross on fourth metal, each at a height of its own, and drop on third metal,
+so no two of them run side by side on one layer.
 
 ![Layout](figures/layout.png)
 
 Capacitance of the ring nodes in the extracted netlist (`make layout-report`,
-sum of every extracted capacitor on the net), against the wire loads the
-schematic carried before the layout was drawn and the plan's budget over them:
+the sum of every extracted capacitor on the net) against the plan's budgets,
+and the worst coupled pairs of ring nodes:
 
-| Net | Kind | Extracted (fF) | Schematic estimate (fF) | Over the estimate (fF) | Budget (fF) |
-|---|---|---|---|---|---|
-| stage1_in | stage input | 15.2 | 2 | 13.2 | 2 |
-| stage2_in | stage input | 14.6 | 2 | 12.6 | 2 |
-| stage3_in | stage input | 14.8 | 2 | 12.8 | 2 |
-| n1 | driver output | 46.9 | 3 | 43.9 |  |
-| n2 | driver output | 32.8 | 4 | 28.8 |  |
-| n3 | driver output | 38.0 | 3 | 35.0 |  |
-| clk_b | buffer output | 5.2 | 1 | 4.2 |  |
-| en_latched | latched enable | 21.1 | 3 | 18.1 |  |
-| xtrim1_t1 | trim tap | 10.6 | 0 | 10.6 | 1 |
-| xtrim1_t3 | trim tap | 12.5 | 0 | 12.5 | 1 |
-| xtrim1_t5 | trim tap | 12.6 | 0 | 12.6 | 1 |
-| xtrim1_t7 | trim tap | 14.6 | 0 | 14.6 | 1 |
-| trim1_out | trim tap | 10.5 | 0 | 10.5 | 1 |
-| xtrim2_t1 | trim tap | 11.7 | 0 | 11.7 | 1 |
-| xtrim2_t3 | trim tap | 9.8 | 0 | 9.8 | 1 |
-| xtrim2_t5 | trim tap | 12.6 | 0 | 12.6 | 1 |
-| xtrim2_t7 | trim tap | 15.1 | 0 | 15.1 | 1 |
-| trim2_out | trim tap | 10.5 | 0 | 10.5 | 1 |
-| xtrim3_t1 | trim tap | 12.5 | 0 | 12.5 | 1 |
-| xtrim3_t3 | trim tap | 11.2 | 0 | 11.2 | 1 |
-| xtrim3_t5 | trim tap | 10.1 | 0 | 10.1 | 1 |
-| xtrim3_t7 | trim tap | 14.3 | 0 | 14.3 | 1 |
-| trim3_out | trim tap | 8.9 | 0 | 8.9 | 1 |
+@NODE_TABLE@
 
-The stage inputs and the taps are far over the plan's budgets. The resistors
-were re-centred around this capacitance (doc/failures.md), which is why the
-rows still hold, but the charge of this wiring is about half of the supply
-current, and the supply current row is missed.
+@PAIR_TABLE@
+
+The driver outputs, the stage-internal nets and the stage inputs' own pairs
+are near or inside their budgets. Three budgets are missed, and the resistors
+and the MOS capacitor were sized around the capacitance that is there, so no
+row depends on them:
+
+- Trim taps carry 5.3 to 6.9 fF against 3 fF, and taps of neighbouring strings
+  couple by 0.82 to 1.07 fF against 0.5 fF. Each tap's second-metal joint bar
+  spans three slots past the other strings' heads, with their bars 0.85 um
+  beside it (doc/failures.md).
+- Stage inputs carry 7.4 to 9.9 fF against 5 fF. Each input drops from the
+  coupling array's far end to its strip, 10 to 30 um, and the bottom strip's
+  is the longest. Pairs of stage inputs couple by 0.83 to 0.89 fF against
+  0.5 fF along those drops.
+- edge_b and edge carry 1.8 to 2.4 fF against 1.5 fF. The first stage's edge_b
+  also joins the NAND's enable pfet.
 
 ## Open items
 
-The supply current on the extracted layout, 16.33 uA at tt against 15 uA,
-stands in signoff/pending with its figure. About half of it is the charge of the
-layout's wiring each period, and the largest single share is the run of the
-drivers' outputs to the far side of the trim array. Three recorded attempts on
-the capacitors and R_c did not bring it under 15 uA without breaking supply
-pushing at ss_cold (doc/failures.md). The schematic draws 12.51 uA.
+signoff/pending is empty, and every row of the three configurations is met on
+the extracted layout, the schematic or the model as marked. The plan's wiring
+budgets that are missed are listed under Layout with their causes.

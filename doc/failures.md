@@ -258,6 +258,110 @@ the excess is the charge of the wiring each period, and the largest single
 share is the driver outputs' long run to the trim strings. A floorplan with the
 trim strings' near ends beside the drivers would remove most of that share.
 
+## Channel tracks were the wiring
+
+A review of the drawn design found the cause of the 16.3 uA above. The layout
+script gave every net a second-metal track of its own in routing channels, so
+the driver outputs carried 33 to 47 fF, the trim taps 9 to 15 fF, the stage
+inputs 15 fF and each stage's internal nets 3.5 to 5.1 fF. That internal
+wiring slowed the inverters inside each stage, whose delay falls steeply with
+VDD at ss, so code 0 at ss_cold pushed 8.85 % over supply while the trimmed
+code sat at 7.87 %. The 32 um2 of MOS gate a stage that held the trimmed code
+over-compensated the high codes and cost the current.
+
+layout/tunrosc.tcl was redrawn with devices at computed coordinates and wires
+drawn from pin to pin. The switches stand in rows between the trim array and
+the coupling array, each under its two taps, and the stages sit in three short
+strips beside the arrays. The first extraction of the redrawn layout with the
+old sizes drew 14.7 uA at 10.4 MHz at tt (`signoff sim signoff/tunrosc.toml
+current --corner tt`, commit ac1d9c1). The re-balance below brought the
+current to 9.46 uA.
+
+## Parallel ring nodes on the first point-to-point layout
+
+The first redrawn layout ran all three driver outputs from one strip of stages
+to the trim array's near ends on second metal, at the three levels of the
+heads, 0.7 um apart. The extraction coupled n1 to n2 by 5.65 fF and n2 to n3
+by 4.63 fF, and the stage inputs, which ran the same way back from the
+coupling array, by 3.30 fF (stage2_in to stage3_in), against 0.5 fF allowed.
+The stages now stand in three strips one above the other, and every ring node
+that leaves a strip crosses on fourth metal at a height of its own, several um
+from the next. The stage inputs drop to their strips on third metal 3 um
+apart. A stage input that dropped 1 um beside the VDD strap carried 1.5 fF to
+it, so the drops moved clear of the straps. The driver-output pairs are now
+under 0.5 fF and the stage-input pairs 0.83 to 0.89 fF.
+
+## Joint bars couple the three strings' taps
+
+The trim taps carry 5.3 to 6.9 fF against a budget of 3 fF, and taps of
+neighbouring strings couple by 0.82 to 1.07 fF against 0.5 fF. A Magic
+extraction of the trim array alone, with its bars and with the bars left out,
+showed where it comes from. Each tap's two heads carry about 0.35 fF each to
+the substrate. The second-metal bar that joins a tap's two heads spans three
+slots, past the heads of the other two strings, and the other strings' bars
+run beside it 0.85 um away over two thirds of its length, so the bar adds
+about 0.5 fF to the substrate and 0.6 fF to the neighbouring strings' taps.
+Minimum-width bars brought that coupling from 0.60 to 0.52 fF in the same
+extraction, and a wider trim pitch (3 um against 2 um) changed it by less than
+0.1 fF. The rest is each tap's riser to its switch row and the hops across
+that row. The budget stays missed. An order of the strings in pairs of units
+(AABBCC) would make each tap's bar one slot long and keep it clear of the
+other strings, but it lengthens every joint inside a bit to five slots, and it
+was not built.
+
+## Re-balance of the ring
+
+With the wiring cut, the ring was re-balanced as the plan asks, first on the
+schematic with estimated wire loads at the budgets (capacitors added in a
+scratch copy, outside CI), then on the extracted layout. On the schematic, a
+quarter of the old gate (one pfet of 4/2 um a stage) with R_c near 280 kohm
+balanced codes 0 and 31 within 4.8 and 5.6 % at ss_cold and ff_hot, and drew
+8.4 uA at tt. One change lowered both ends at once: the input inverter's nfet
+at 0.63 um instead of 0.42 um (4.82 to 4.29 % at ss_cold code 0, 5.63 to
+5.33 % at ff_hot code 31). Wider drivers, longer or shorter input inverters
+and more or less gate only moved one end against the other, and an lvt pfet
+cap under-compensated ss_cold (7.8 %).
+
+The extracted layout carries more than the estimates on the taps and stage
+inputs, so the ring came out under-compensated there. Hand sweeps of the
+extracted netlist (codes 0, 16 and 31 over 1.62 to 1.98 V at 27 C, one ngspice
+process a corner with benches/points.py), pushing at codes 0 / 16 / 31:
+
+| Sizes | tt | ss_cold | ff_hot | tt current, code 16 |
+|---|---|---|---|---|
+| pfet 4/2, R_c 8 x 31.5 um | 3.35 / 1.46 / 2.59 % | 6.88 / 3.89 / 1.84 % | 1.27 / 2.32 / 4.15 % | 9.63 uA at 9.64 MHz |
+| as above, input nfet 0.63 um | 3.17 / 1.35 / 2.90 % | 5.87 / 3.04 / 1.69 % | 1.54 / 2.32 / 4.07 % | 9.59 uA at 9.78 MHz |
+| as above, hvt pfet cap | 3.15 / 1.42 / 2.98 % | 5.72 / 3.01 / 1.82 % | 1.59 / 2.32 / 4.03 % | 9.61 uA at 9.87 MHz |
+| hvt cap, R_c 8 x 31.6 um, bits refitted | 2.99 / 1.57 / 3.00 % | 5.50 / 2.80 / 1.83 % | 1.48 / 2.53 / 4.06 % | 9.46 uA at 9.69 MHz |
+
+The last row is the design. Its code 0 at ss_cold is the worst end, 5.5 %
+against 8 %, and the full sign-off run's trimmed codes push 1.5 to 4.7 %.
+
+## Bit weights after the re-centring
+
+Scaling the five bit lengths with R_c left the LSB about twice as heavy as it
+should be, because bit 0 became two units and the wiring moved, and the first
+step was 3.3 to 3.5 % (32-code sweeps of the extracted netlist at tt, ss_cold
+and ff_hot). A least-squares fit of the period, linear in the five bits, gives
+each bit's weight, and each bit's resistance was scaled by its weight's error.
+The first refit overshot (largest step 2.33 %, at the carry from code 7 to 8),
+because the weight of a bit at the driver end moves about one and a half times
+as fast as its resistance. The second, with each correction taken to the power
+0.67, gave weights of 1, 1.95, 3.92, 7.86 and 15.8 LSB at tt and a largest step
+of 1.69 to 1.84 %, always the first LSB step, where the period is shortest.
+
+## More Magic traps
+
+- Magic draws via3 at 0.32 um at least; a smaller one is a via3.1 error.
+- A via stack from first to fourth metal leaves a third-metal pad of 0.16 um2,
+  under the 0.24 um2 minimum area, so the stack draws a larger pad.
+- A via's first-metal pad 0.125 um from the gate contact on the same strip is a
+  notch of the one net, which DRC counts as a spacing error.
+- The switch rows' rails and the stage strips' rails all meet the two power
+  straps, so a strip whose rail came within 0.3 um of a row's rail at a strap
+  shorted VSS to VDD or broke via spacing. Each strip is now moved up until its
+  rails are 0.75 um from every row's rail.
+
 ## Planted fault refused by the waveform reader
 
 In the first clean-clone run the latch fault gave runt CLK pulses of 1.7 ns at

@@ -51,7 +51,7 @@ Every trial begins with a new code on trim. The oscillator domain sees the new t
 | comparison of c and c + 1 | | 17 |
 | a search (5 or 6 trials) | 1315 to 1580 | about 40 |
 
-At 10 MHz a trial takes about 26.4 us, so a search takes 132 to 159 us. The trials run at the trial codes, so a search on a real part takes somewhat longer when most trial codes are slow. The logic bench times a tt part with 10 MHz halfway between codes 16 and 17 at 135.6 us (five trials).
+At 10 MHz a trial takes about 26.4 us, so a search takes 132 to 159 us. The trials run at the trial codes, so a search on a real part takes somewhat longer when most trial codes are slow. The logic bench times a tt part with 10 MHz halfway between codes 16 and 17 at 135.8 us (five trials).
 
 ## Errors
 
@@ -95,4 +95,4 @@ The testbench checks the following, and prints a line for each failure:
 - reset with both clocks absent, with either one absent, and in a search gives the reset state with no x or z on any output;
 - load writes result and trim follows it, load is ignored in a search, and load clears an error.
 
-The fault tests/faults/search_picks_c_minus_1.patch makes the last step store c - 1 where c + 1 is nearer. It gives 30 failures in `make logic` on a patched copy, where the design gives none.
+The fault tests/faults/search_picks_c_minus_1.patch makes the last step store c - 1 where c + 1 is nearer. It gives 33 failures in `make logic` on a patched copy, where the design gives none.
