@@ -62,6 +62,20 @@ def frequency_against_supply():
            "Supply and temperature, extracted layout, drift bench", {"fontsize": 6, "ncol": 3})
 
 
+def pushing_at_range_ends():
+    supplies = (1.62, 1.71, 1.8, 1.89, 1.98)
+    plt.figure(figsize=(5, 3.4))
+    for corner, label in CORNERS.items():
+        values = figures("drift", corner)
+        for code, style in ((0, "-"), (31, "--")):
+            curve = [values[f"f_code{code}_{supply:.2f}v_27c_mhz".replace('.', 'p')] for supply in supplies]
+            middle = curve[supplies.index(1.8)]
+            plt.plot(supplies, [100 * (value / middle - 1) for value in curve], style, marker="o",
+                     markersize=3, label=f"{corner} code {code}", color=COLORS[corner])
+    finish("pushing_ends.png", "VDD (V)", "frequency against 1.8 V (%)",
+           "Codes 0 and 31 at 27 C, extracted layout, drift bench", {"fontsize": 6, "ncol": 3})
+
+
 def startup():
     folder = next(iter(sorted((RUNS / "startup").glob("tt_temp_-40_vdd_1.62"))), None)
     if folder is None:
@@ -100,5 +114,6 @@ if __name__ == "__main__":
     FIGURES.mkdir(exist_ok=True)
     frequency_against_code()
     frequency_against_supply()
+    pushing_at_range_ends()
     startup()
     model_against_transistors()

@@ -67,6 +67,8 @@ the resistors are, moves @END31_FF@ % at ff_hot. The gate area was traded
 against R_c until those two ends came out alike, and the current fell with the
 gate area (doc/failures.md has the sweeps).
 
+![Codes 0 and 31 over supply](figures/pushing_ends.png)
+
 EN passes through the kit's sky130_fd_sc_hd__dlxtn_1 latch, which is open only
 while CLK is low and n1 is high. The latch closes one stage delay before n2
 rises, so EN can change at any time without cutting a CLK pulse short. The
