@@ -1,8 +1,9 @@
 # tunrosc layout from the PDK's device generators; run by make layout
 #
 # Devices sit at coordinates computed here and every wire is drawn from pin to
-# pin. Layers keep to one direction each: first metal inside a device group,
-# second metal across, third metal up and down.
+# pin. First metal stays inside a device group, second metal runs across the
+# rows, third metal up and down, and fourth metal carries the ring nodes across
+# the stage strips.
 
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out
