@@ -276,7 +276,8 @@ foreach string {0 1 2} {
         set x [trim_x [trim_slot $unit $string]]
         resistor $x [expr {$trim_top - 2 * $head - $length}] $length
     }
-    # Units turn at every joint: odd joints at the bottom, even ones at the top.
+    # Units turn at every joint, the first at the bottom, so both ends and every
+    # tap of the string are at the top.
     for {set unit 0} {$unit < 11} {incr unit} {
         set x1 [trim_x [trim_slot $unit $string]]
         set x2 [trim_x [trim_slot [expr {$unit + 1}] $string]]
@@ -409,8 +410,8 @@ foreach string {0 1 2} {
         gate_to_line $n [expr {$x - 0.5}] bot
         gate_to_line $p [expr {$x + 0.5}] top
 
-        # Straps join the two halves of the gate; the right one goes to the
-        # bit's near tap, the left one to its far tap.
+        # Straps join the two halves of the gate. The right one goes to the
+        # bit's near tap and the left one to its far tap.
         foreach side {left right} hop [list $left_hop $right_hop] tap [list [expr {$bit + 1}] $bit] {
             set strap_x [lindex [dict get $n $side] 0]
             vwire metal1 $strap_x [lindex [dict get $n $side] 1] [lindex [dict get $p $side] 1]
@@ -454,8 +455,8 @@ foreach bit {0 1 2 3 4} {
 
 # ---------------------------------------------------------------- taps
 
-# Each tap pad holds a first-to-second and a second-to-third via on its head,
-# and its riser climbs to the switch row of its string.
+# Each tap's riser starts from its bar, or from its head at the two ends, and
+# climbs to the switch row of its string.
 foreach string {0 1 2} {
     foreach tap {0 1 2 3 4 5} {
         set riser_x [dict get $tap_risers $string,$tap]
