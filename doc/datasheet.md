@@ -356,19 +356,22 @@ and the worst coupled pairs of ring nodes:
 
 @PAIR_TABLE@
 
-The driver outputs, the stage-internal nets and the stage inputs' own pairs
-are near or inside their budgets. Three budgets are missed, and the resistors
-and the MOS capacitor were sized around the capacitance that is there, so no
-row depends on them:
+The first driver output, the NAND's stack, the driver-output pairs and each
+stage input's pairs with its own edge_b and driver output are inside their
+budgets. The rest are missed, and the resistors and the MOS capacitor were
+sized around the capacitance that is there, so no row depends on them:
 
 - Trim taps carry 5.3 to 6.9 fF against 3 fF, and taps of neighbouring strings
   couple by 0.82 to 1.07 fF against 0.5 fF. Each tap's second-metal joint bar
   spans three slots past the other strings' heads, with their bars 0.85 um
   beside it (doc/failures.md).
-- Stage inputs carry 7.4 to 9.9 fF against 5 fF. Each input drops from the
-  coupling array's far end to its strip, 10 to 30 um, and the bottom strip's
-  is the longest. Pairs of stage inputs couple by 0.83 to 0.89 fF against
-  0.5 fF along those drops.
+- Stage inputs carry 7.4 to 9.9 fF against 5 fF, of which about 1.4 fF is the
+  compensation pfet's own gate contact. Each input drops from the coupling
+  array's far end to its strip, 10 to 30 um, and the bottom strip's is the
+  longest. Pairs of stage inputs couple by 0.83 to 0.89 fF against 0.5 fF along
+  those drops.
+- n2 and n3 carry 9.2 to 9.9 fF against 8 fF. n2 also runs on to the buffer, and
+  n3's near-end riser climbs past the switch rows to the top strip.
 - edge_b and edge carry 1.8 to 2.4 fF against 1.5 fF. The first stage's edge_b
   also joins the NAND's enable pfet.
 
