@@ -271,7 +271,7 @@ channels; D1 to D5 from a reading of the revised plan against the limits.
      - risks pushing and jitter, and is half of the supply current
      - Devices at computed coordinates, wires from pin to pin, ring nodes that
        leave a strip on fourth metal at heights of their own. Driver outputs
-       7.8 to 9.9 fF (budget 8), stage inputs 7.4 to 9.9 fF (budget 5), taps
+       7.8 to 9.6 fF (budget 8), stage inputs 7.5 to 9.9 fF (budget 5), taps
        5.3 to 6.9 fF (budget 3); driver-output pairs under 0.5 fF, tap pairs
        0.82 to 1.07 fF and stage-input pairs 0.83 to 0.89 fF (budget 0.5). The
        misses are written in the datasheet with their causes.

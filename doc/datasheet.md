@@ -59,13 +59,13 @@ so a low EN parks n1 high and every node after it at a defined level.
 The inverters' own delay still falls as VDD rises. The MOS capacitor
 compensates it. Its gate capacitance rises once the swing passes the threshold
 voltage, so the RC part of the delay grows with VDD, and the two trends cancel
-over 1.62 to 1.98 V at 27 C to within @PUSH_TT@ % at tt, @PUSH_SS@ % at ss_cold
-and @PUSH_FF@ % at ff_hot at the code that trims each corner to 10 MHz. The
-balance holds across the trim range. Code 0, where the inverters are the
-largest share of the period, moves @END0_SS@ % at ss_cold, and code 31, where
-the resistors are, moves @END31_FF@ % at ff_hot. The gate area was traded
-against R_c until those two ends came out alike, and the current fell with the
-gate area (doc/failures.md has the sweeps).
+over 1.62 to 1.98 V at 27 C to within 1.5 % at tt, 4.7 % at ss_cold and 3.4 %
+at ff_hot at the code that trims each corner to 10 MHz. The balance holds
+across the trim range. Code 0, where the inverters are the largest share of
+the period, moves 5.5 % at ss_cold, and code 31, where the resistors are,
+moves 4.1 % at ff_hot. The gate area was traded against R_c until those two
+ends came out alike, and the current fell with the gate area (doc/failures.md
+has the sweeps).
 
 ![Codes 0 and 31 over supply](figures/pushing_ends.png)
 
@@ -92,11 +92,15 @@ tt, ss_cold and ff_hot to give even period steps.
 The steps and trim benches of the full sign-off run give, at 1.8 V and 27 C on
 the extracted layout:
 
-@TRIM_TABLE@
+| Corner | f(code 0) | f(code 16) | f(code 31) | f(0)/f(31) | Largest step | Code nearest 10 MHz | Its error |
+|---|---|---|---|---|---|---|---|
+| tt | 12.29 MHz | 9.70 MHz | 8.20 MHz | 1.499 | 1.83 % | 14 | 0.36 % |
+| ss_cold | 10.69 MHz | 8.51 MHz | 7.25 MHz | 1.473 | 1.73 % | 4 | 0.22 % |
+| ff_hot | 14.29 MHz | 11.23 MHz | 9.46 MHz | 1.511 | 1.86 % | 26 | 0.32 % |
 
-On the 20 fixed-seed mismatch samples at tt the trim bench chose @MISMATCH_CODES@,
-and the largest error was @MISMATCH_WORST@ %. The ends of the range leave
-@MARGIN_SS@ % at ss_cold (f(0) above 10 MHz) and @MARGIN_FF@ % at ff_hot (f(31)
+On the 20 fixed-seed mismatch samples at tt the trim bench chose code 13 six
+times and code 14 fourteen times, and the largest error was 0.60 %. The ends of
+the range leave 6.9 % at ss_cold (f(0) above 10 MHz) and 5.4 % at ff_hot (f(31)
 below 10 MHz) for the spread that the three corners do not cover.
 doc/crossings.md has the crossings of process, resistors, supply and
 temperature that no corner holds.
@@ -136,7 +140,11 @@ EN, and averages the supply current from 500 ns to 1 us after that, with the
 load flip-flop on the same supply. The figures are from the extracted layout in
 the full sign-off run. At ff_hot the leakage of the 105 C fast corner dominates.
 
-@STANDBY_TABLE@
+| Corner | Standby current | CLK while parked |
+|---|---|---|
+| tt | 1.32 nA | 0.59 uV |
+| ss_cold | 0.23 nA | 0.026 uV |
+| ff_hot | 311 nA | 0.17 mV |
 
 The project's own row holds the standby current to at most 1 uA at every
 corner.
@@ -156,9 +164,9 @@ P = p0 (1 + a c + b c^2) (1 + v1 dV + v2 dV^2 + t1 dT + t2 dT^2 + x dV dT) (1 + 
 
 with c the code, dV = VDD - 1.8 V and dT = T - 27 C. The last factor is needed
 because the trim scales only the resistive part of each stage delay. At a low
-supply the MOS part is larger, so the trim spans less of the period
-(f(0)/f(31) is 1.39 at 1.62 V and 1.53 at 1.98 V at tt). Without it the check
-points missed by 3.8 % (doc/failures.md).
+supply the MOS part is larger, so the trim spans less of the period. In the tt
+fit below it takes f(0)/f(31) from 1.44 at 1.62 V to 1.52 at 1.98 V. Without it
+the check points of the first fit missed by 3.8 % (doc/failures.md).
 
 The model bench fits the law at each corner to 13 transistor points of the
 extracted layout (codes 0, 16 and 31 at 1.8 V and 27 C, code 16 at the other
@@ -172,11 +180,26 @@ The fitted parameters and the model's agreement, from the model bench in the
 full sign-off run on the extracted layout (each corner's set is also written to
 model_parameters.spice in its run folder):
 
-@MODEL_TABLE@
+| Parameter | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| p0 | 81.886 | 94.1195 | 70.3747 | ns |
+| a | 0.016569 | 0.016105 | 0.016847 | 1/code |
+| b | -3.4071e-05 | -4.4492e-05 | -2.9567e-05 | 1/code^2 |
+| v1 | -0.12533 | -0.20338 | -0.062035 | 1/V |
+| v2 | 0.55199 | 0.65041 | 0.44797 | 1/V^2 |
+| t1 | 0.0004396 | 0.00035373 | 0.00051616 | 1/K |
+| t2 | 3.4686e-06 | 3.7665e-06 | 3.0487e-06 | 1/K^2 |
+| x | 0.0019892 | 0.0023788 | 0.0015725 | 1/(V K) |
+| cv | 0.0045089 | 0.0050085 | 0.0040462 | 1/(code V) |
+| largest error, all 17 points | 1.23 % | 1.24 % | 1.14 % | |
+| largest error, 13 fit points | 1.23 % | 1.17 % | 1.14 % | |
+| worst point | code 16, 1.62 V, 27 C | code 4, 1.98 V, 105 C | code 16, 1.62 V, 27 C | |
 
 A corner's set is used as a model card, for example at tt:
 
-@MODEL_CARD@
+    .model tunrosc_tt tunrosc p0=81.886n a=0.016569 b=-3.4071e-05 v1=-0.12533
+    + v2=0.55199 t1=0.0004396 t2=3.4686e-06 x=0.0019892 cv=0.0045089
+    ntunrosc vdd vss en trim4 trim3 trim2 trim1 trim0 clk tunrosc_tt
 
 The model's defaults are the tt set. A run should cap the time step at about a
 fiftieth of the period (2 ns), because the phase node is linear in time and the
@@ -235,10 +258,18 @@ asynchronous. doc/flow.md has the constraints and why.
 
 In the full sign-off run (`flow` bench, rtl/trim_search.sv of this revision):
 
-@FLOW_TABLE@
+| Figure | Value |
+|---|---|
+| worst setup slack, slow and fast corners | 0.162 ns |
+| worst hold slack, slow and fast corners | 0.100 ns |
+| routing DRC and antenna violations | 0 |
+| logic cells | 1852 |
+| die | 182.82 by 182.82 um |
+| run time | 313 s, one thread |
 
 The setup slack is thin. The worst path is a subtraction in the comparison of
 c and c + 1 at the slow corner, and the hold slack is the flow's hold margin.
+
 ## Trim changes while running
 
 The search changes TRIM while CLK clocks its own counter, so a code change must
@@ -253,12 +284,18 @@ at least 35 ns, as for a disable, and the toggle errors to 0.
 
 In the full sign-off run on the extracted layout:
 
-@CODECHANGE_TABLE@
+| Corner | Shortest pulse | Toggle errors | Flips | Largest phase gap |
+|---|---|---|---|---|
+| tt | 40.0 ns (low, after a 31 to 0 flip at phase 0.48) | 0 | 117 | 2.14 ns |
+| ss_cold | 50.0 ns (low, after a 31 to 0 flip at phase 0.45) | 0 | 140 | 2.16 ns |
+| ff_hot | 36.2 ns (high, after a 31 to 0 flip at phase 0.81) | 0 | 111 | 2.15 ns |
 
-The shortest pulse is the ring's own half period at code 0 less about 0.7 ns,
-so its margin at ff_hot is that of the code-0 half period at 1.98 V and 105 C.
-Re-balancing the ring for supply pushing flattened the supply curve and left
-the resistor's temperature coefficient, so that margin is now @CC_MARGIN@ ns.
+The shortest pulse follows a flip to code 0 and is 0.5 to 1.4 ns shorter than
+half the code-0 period that the bench measures at each corner (81.0, 101.9 and
+75.2 ns at tt, ss_cold and ff_hot), so its margin at ff_hot is set by the
+code-0 period at 1.98 V and 105 C. Re-balancing the ring for supply pushing
+flattened the supply curve and left the resistor's temperature coefficient, so
+that margin is now 1.2 ns, against 2.1 ns before.
 
 ## Electrical characteristics
 
@@ -266,7 +303,35 @@ Every figure is from the extracted layout unless its status says otherwise. Wher
 a row names temp and vdd, that is the point of the run, and the row's bench
 sweeps around it as the row asks.
 
-@ELECTRICAL_TABLE@
+| Row | Limit | Worst | Where | Range | Status |
+|---|---|---|---|---|---|
+| clock divided by the load flip-flop, typical corner | at least 1.98, at most 2.02 | 2 | tt |  | met, extracted layout |
+| clock divided by the load flip-flop, over supply and temperature | at least 1.98, at most 2.02 | 2.0002 | ff_hot temp=105 vdd=1.98 | 1.9999 to 2.0002 | met, extracted layout |
+| frequency error at mid code before trim | at most 10 % | 3.0179 % | tt |  | met, extracted layout |
+| error of the best trim code from 10 MHz, 1.8 V and 27 C | at most 1 % | 0.361 % | tt temp=27 vdd=1.8 | 0.2174 to 0.361 | met, extracted layout |
+| error of the best trim code on mismatch samples, 1.8 V and 27 C | at most 1 % | 0.5977 % | tt temp=27 vdd=1.8 sample 17 | 0.0321 to 0.5977 | met, extracted layout |
+| peak-to-peak frequency change over 1.62 to 1.98 V at 27 C, trim fixed | at most 8 % | 4.6932 % | ss_cold temp=27 vdd=1.8 | 1.4637 to 4.6932 | met, extracted layout |
+| largest departure from the trimmed frequency over supply and temperature, trim fixed | at most 20 % | 8.6221 % | ff_hot temp=27 vdd=1.8 | 7.4743 to 8.6221 | met, extracted layout |
+| supply current with buffer and load, mid code | at most 15 uA | 9.4647 uA | tt |  | met, extracted layout |
+| enable to first full-swing clock edge | at most 1000 ns | 25.137 ns | ss_cold temp=-40 vdd=1.62 | 17.042 to 25.137 | met, extracted layout |
+| time from the last full-swing clock edge to the end of a 4 us run | at most 400 ns | 55.043 ns | ss_cold temp=105 vdd=1.62 | 3.073 to 55.043 | met, extracted layout |
+| buffered duty cycle | at least 40 %, at most 60 % | 47.608 % | ff_hot temp=105 vdd=1.98 | 47.608 to 51.111 | met, extracted layout |
+| Verilog-A model frequency against the transistors | at most 3 % | 1.2352 % | ss_cold | 1.1421 to 1.2352 | met, model against the extracted layout |
+| failed checks of the trim logic bench and reset test | at most 0 | 0 | one run, no corner |  | met, Icarus |
+| worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | 0.162 ns | one run, no corner |  | met, OpenROAD flow |
+| worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.1 ns | one run, no corner |  | met, OpenROAD flow |
+| routing and antenna violations after detailed routing | at most 0 | 0 | one run, no corner |  | met, OpenROAD flow |
+| frequency sigma over mean on mismatch samples, mid code, before trim | at most 0.02 | 0.0029786 | tt, sigma/mean of 20 samples |  | met, extracted layout (stretch) |
+| rms period jitter, an estimate from .noise | at most 0.1 % | 0.04816 % | ff_hot | 0.02272 to 0.04816 | met, extracted layout (stretch) |
+| peak-to-peak frequency change over 1.62 to 1.98 V at 27 C at trim codes 0 and 31 | at most 8 % | 5.5216 % | ss_cold temp=27 vdd=1.8 | 3.0039 to 5.5216 | met, extracted layout |
+| largest frequency step over the 31 code changes, 1.8 V and 27 C | at most 2 % | 1.8611 % | ff_hot temp=27 vdd=1.8 | 1.7261 to 1.8611 | met, extracted layout |
+| shortest CLK high pulse while EN falls at every phase of a period | at least 35 ns | 46.553 ns | ff_hot | 46.553 to 62.293 | met, extracted layout |
+| supply current with EN low, ring parked after running, mid code | at most 1 uA | 0.31116 uA | ff_hot | 0.00023045 to 0.31116 | met, extracted layout |
+| load flip-flop toggles that differ from the full CLK pulses, EN falling at every phase | at most 0 | 0 | tt |  | met, extracted layout |
+| shortest CLK pulse while all five TRIM bits flip at every phase of a period | at least 35 ns | 36.176 ns | ff_hot | 36.176 to 50.011 | met, extracted layout |
+| load flip-flop toggles that differ from the full CLK rises while all five TRIM bits flip | at most 0 | 0 | tt |  | met, extracted layout |
+| supply current with buffer and load, mid code, schematic | at most 15 uA | 7.8039 uA | tt |  | met, schematic |
+| clock divided by the load flip-flop, extracted layout of the whole oscillator, at each corner | at least 1.98, at most 2.02 | 2.0001 | tt | 2 to 2.0001 | met, extracted layout |
 
 The same rows by corner, each cell the least to the greatest value that the
 run printed at that corner (over supply and temperature points or mismatch
@@ -274,7 +339,35 @@ samples where the row has them). The logic and flow rows run once, with no
 corner, and are listed under tt. Made by `python3 doc/tables.py` from the run's
 values.csv files.
 
-@CORNER_TABLE@
+| Row | Unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| function_tt |  | 2 |  |  |
+| function |  | 2 to 2.0001 | 2 to 2.0001 | 1.9999 to 2.0002 |
+| pretrim | % | 3.0179 |  |  |
+| trim | % | 0.361 | 0.2174 | 0.317 |
+| trim_mismatch | % | 0.0321 to 0.5977 |  |  |
+| supply_pushing | % | 1.4637 | 4.6932 | 3.4131 |
+| drift | % | 7.4743 | 8.0599 | 8.6221 |
+| idd | uA | 9.4647 |  |  |
+| startup | ns | 19.406 to 22.152 | 21.714 to 25.137 | 17.042 to 19.517 |
+| keeps_running | ns | 3.073 to 54.244 | 15.414 to 55.043 | 3.17 to 44.945 |
+| duty | % | 47.908 to 50.793 | 48.179 to 51.111 | 47.608 to 50.455 |
+| model | % | 1.2299 | 1.2352 | 1.1421 |
+| logic |  | 0 |  |  |
+| flow_setup | ns | 0.162 |  |  |
+| flow_hold | ns | 0.1 |  |  |
+| flow_violations |  | 0 |  |  |
+| sigma_untrimmed |  | 0.0029786 |  |  |
+| jitter | % | 0.03205 | 0.02272 | 0.04816 |
+| supply_pushing_ends | % | 3.0039 | 5.5216 | 4.0562 |
+| trim_step | % | 1.8276 | 1.7261 | 1.8611 |
+| disable_pulse | ns | 51.005 | 62.293 | 46.553 |
+| standby | uA | 0.001321 | 0.00023045 | 0.31116 |
+| disable_toggles |  | 0 | 0 | 0 |
+| code_change_pulse | ns | 40.021 | 50.011 | 36.176 |
+| code_change_toggles |  | 0 | 0 | 0 |
+| function_layout |  | 2.0001 | 2 | 2.0001 |
+| idd_schematic | uA | 7.8039 |  |  |
 
 signoff prints "on the schematic" beside the rows of the plain decks because
 the decks' own driver and load cells (sky130_fd_sc_hd__buf_1 and dfxbp_1) are
@@ -326,8 +419,8 @@ The whole oscillator is drawn by layout/tunrosc.tcl in Magic from the kit's
 device generators and the kit's or2b_1, dlxtn_1 and tap cells (`make layout`,
 which writes build/layout/tunrosc.gds). Devices stand at coordinates that the
 script computes and every wire is drawn from pin to pin, with no routing
-channel and no track assignment. The cell is @AREA@, within the 150 by 150 um
-of the plan. Magic's and KLayout's DRC find no error and netgen matches it to
+channel and no track assignment. The cell is 117.9 by 84.5 um, 10,001 um2 by
+the sign-off's count, within the 150 by 150 um of the plan. Magic's and KLayout's DRC find no error and netgen matches it to
 the schematic (`signoff run signoff/tunrosc_layout.toml`).
 
 The trim array is the bottom row of resistors. The three strings are
@@ -352,25 +445,69 @@ Capacitance of the ring nodes in the extracted netlist (`make layout-report`,
 the sum of every extracted capacitor on the net) against the plan's budgets,
 and the worst coupled pairs of ring nodes:
 
-@NODE_TABLE@
+| Net | Kind | Extracted (fF) | Budget (fF) | Met |
+|---|---|---|---|---|
+| xstage1_edge_b | stage internal | 2.40 | 1.5 | no |
+| xstage1_edge | stage internal | 1.90 | 1.5 | no |
+| xstage1_stack | stage internal | 0.86 | 1.5 | yes |
+| xstage2_edge_b | stage internal | 1.78 | 1.5 | no |
+| xstage2_edge | stage internal | 1.90 | 1.5 | no |
+| xstage3_edge_b | stage internal | 1.78 | 1.5 | no |
+| xstage3_edge | stage internal | 1.89 | 1.5 | no |
+| stage1_in | stage input | 9.91 | 5 | no |
+| stage2_in | stage input | 8.20 | 5 | no |
+| stage3_in | stage input | 7.47 | 5 | no |
+| n1 | driver output | 7.83 | 8 | yes |
+| n2 | driver output | 9.57 | 8 | no |
+| n3 | driver output | 9.19 | 8 | no |
+| xtrim1_t2 | trim tap | 5.42 | 3 | no |
+| xtrim1_t4 | trim tap | 5.48 | 3 | no |
+| xtrim1_t6 | trim tap | 5.49 | 3 | no |
+| xtrim1_t8 | trim tap | 5.86 | 3 | no |
+| trim1_out | trim tap | 5.27 | 3 | no |
+| xtrim2_t2 | trim tap | 6.09 | 3 | no |
+| xtrim2_t4 | trim tap | 6.20 | 3 | no |
+| xtrim2_t6 | trim tap | 6.20 | 3 | no |
+| xtrim2_t8 | trim tap | 6.56 | 3 | no |
+| trim2_out | trim tap | 5.40 | 3 | no |
+| xtrim3_t2 | trim tap | 6.39 | 3 | no |
+| xtrim3_t4 | trim tap | 6.51 | 3 | no |
+| xtrim3_t6 | trim tap | 6.52 | 3 | no |
+| xtrim3_t8 | trim tap | 6.85 | 3 | no |
+| trim3_out | trim tap | 6.18 | 3 | no |
+| clk_b | buffer output | 3.50 |  |  |
+| en_latched | latched enable | 6.77 |  |  |
 
-@PAIR_TABLE@
+| Net | Net | Coupling (fF) | Budget (fF) | Met |
+|---|---|---|---|---|
+| xtrim2_t8 | xtrim3_t8 | 1.070 | 0.5 | no |
+| xtrim2_t2 | xtrim3_t2 | 1.070 | 0.5 | no |
+| xtrim2_t4 | xtrim3_t4 | 1.070 | 0.5 | no |
+| xtrim2_t6 | xtrim3_t6 | 1.070 | 0.5 | no |
+| xtrim1_t2 | xtrim2_t2 | 0.925 | 0.5 | no |
+| xtrim1_t4 | xtrim2_t4 | 0.924 | 0.5 | no |
+| xtrim1_t6 | xtrim2_t6 | 0.924 | 0.5 | no |
+| xtrim1_t8 | xtrim2_t8 | 0.924 | 0.5 | no |
+| stage2_in | stage3_in | 0.893 | 0.5 | no |
+| trim2_out | trim3_out | 0.867 | 0.5 | no |
+| stage1_in | stage2_in | 0.831 | 0.5 | no |
+| trim1_out | trim2_out | 0.821 | 0.5 | no |
 
 The first driver output, the NAND's stack, the driver-output pairs and each
 stage input's pairs with its own edge_b and driver output are inside their
-budgets. The rest are missed, and the resistors and the MOS capacitor were
-sized around the capacitance that is there, so no row depends on them:
+budgets. The rest are missed. The resistors and the MOS capacitor were sized
+around the capacitance that is there, so every row is met with it:
 
 - Trim taps carry 5.3 to 6.9 fF against 3 fF, and taps of neighbouring strings
   couple by 0.82 to 1.07 fF against 0.5 fF. Each tap's second-metal joint bar
   spans three slots past the other strings' heads, with their bars 0.85 um
   beside it (doc/failures.md).
-- Stage inputs carry 7.4 to 9.9 fF against 5 fF, of which about 1.4 fF is the
+- Stage inputs carry 7.5 to 9.9 fF against 5 fF, of which about 1.4 fF is the
   compensation pfet's own gate contact. Each input drops from the coupling
   array's far end to its strip, 10 to 30 um, and the bottom strip's is the
   longest. Pairs of stage inputs couple by 0.83 to 0.89 fF against 0.5 fF along
   those drops.
-- n2 and n3 carry 9.2 to 9.9 fF against 8 fF. n2 also runs on to the buffer, and
+- n2 and n3 carry 9.2 to 9.6 fF against 8 fF. n2 also runs on to the buffer, and
   n3's near-end riser climbs past the switch rows to the top strip.
 - edge_b and edge carry 1.8 to 2.4 fF against 1.5 fF. The first stage's edge_b
   also joins the NAND's enable pfet.

@@ -347,8 +347,9 @@ each bit's weight, and each bit's resistance was scaled by its weight's error.
 The first refit overshot (largest step 2.33 %, at the carry from code 7 to 8),
 because the weight of a bit at the driver end moves about one and a half times
 as fast as its resistance. The second, with each correction taken to the power
-0.67, gave weights of 1, 1.95, 3.92, 7.86 and 15.8 LSB at tt and a largest step
-of 1.69 to 1.84 %, always the first LSB step, where the period is shortest.
+0.67, gave weights of 1, 1.95, 3.92, 7.86 and 15.8 LSB at tt, and the full
+sign-off run reads a largest step of 1.73 to 1.86 %, always the first LSB step,
+where the period is shortest.
 
 ## More Magic traps
 
