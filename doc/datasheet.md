@@ -201,7 +201,9 @@ A corner's set is used as a model card, for example at tt:
     + v2=0.55199 t1=0.0004396 t2=3.4686e-06 x=0.0019892 cv=0.0045089
     ntunrosc vdd vss en trim4 trim3 trim2 trim1 trim0 clk tunrosc_tt
 
-The model's defaults are the tt set. A run should cap the time step at about a
+The model's defaults are the tt set of an earlier full sign-off run of this
+layout (revision 3124256, before a change of three riser positions), within
+0.1 % of the table's p0. A run should cap the time step at about a
 fiftieth of the period (2 ns), because the phase node is linear in time and the
 solver would otherwise step across a CLK edge. The model draws irun
 (9.46 uA, the extracted layout at tt) from VDD while EN is high and istop
