@@ -102,8 +102,7 @@ proc mos {kind w l x y gate {flavour ""}} {
         left [list [expr {$x - $sd}] [expr {$y + $contact}]] \
         right [list [expr {$x + $sd}] [expr {$y + $contact}]] \
         gate [list $x [expr {$y + ($top ? $reach : -$reach)}]] \
-        body [list [expr {$x - $l / 2 - 0.715}] $y] \
-        ring [expr {$w / 2 + ($kind eq "n" ? 0.715 : 0.74)}]]
+        body [list [expr {$x - $l / 2 - 0.715}] $y]]
 }
 
 proc nwell_box {x1 y1 x2 y2} {
