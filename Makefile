@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout model layout-report sim logic flow test check-netlists pytest signoff plots crossings clean
+.PHONY: all netlists layout model layout-report sim logic flow test check-netlists pytest signoff plots crossings mismatch-steps clean
 
 all: netlists layout model
 
@@ -84,6 +84,12 @@ plots:
 # corner crossings, run once outside CI
 crossings:
 	$(PYTHON) benches/crossings.py $(CROSSINGS_FLAGS)
+
+# all 32 codes on the mismatch samples at tt and ff_hot, run outside CI
+MISMATCH_FLAGS ?= -j 4
+
+mismatch-steps: layout model
+	$(PYTHON) benches/mismatch_steps.py $(MISMATCH_FLAGS)
 
 clean:
 	rm -rf build

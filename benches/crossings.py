@@ -3,12 +3,13 @@
 import argparse
 import json
 import math
+import os
 import re
-import resource
 import shlex
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from datetime import datetime
 from pathlib import Path
@@ -214,13 +215,20 @@ def simulate(config, crossing, bench, schematic):
     run = Run(crossing, bench, command)
     print(f"{run.name}: {shlex.join(command)}", flush=True)
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # Runs go on side by side, so each one's CPU time is taken from its own wait4
+    # rather than from the whole process's children. signoff empties its output
+    # folder first, so its own lines are kept beside it.
     run.started = datetime.now().astimezone().strftime("%Y-%m-%d %H:%M:%S %Z")
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run.cpu_seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-
-    # signoff empties its output folder first, so its own lines are kept after it
+    captured = ROOT / BUILD / "runs" / f"{crossing}_{bench}"
+    captured.parent.mkdir(parents=True, exist_ok=True)
+    with open(f"{captured}.stdout", "w+") as stdout, open(f"{captured}.stderr", "w+") as stderr:
+        process = subprocess.Popen(command, cwd=ROOT, stdout=stdout, stderr=stderr, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        stdout.seek(0)
+        stderr.seek(0)
+        result = subprocess.CompletedProcess(command, process.returncode, stdout.read(), stderr.read())
+    run.cpu_seconds = usage.ru_utime + usage.ru_stime
     (ROOT / folder).mkdir(parents=True, exist_ok=True)
     (ROOT / folder / "sim.log").write_text(result.stdout + result.stderr)
 
@@ -317,7 +325,7 @@ def document(runs, command, started, finished, schematic, layout):
         f"`make crossings` runs `{command}`, which made the figures above between {started} "
         f"and {finished} with {cpu / 60:.1f} min of CPU time. The script copies "
         f"signoff/tunrosc.toml to {BUILD}/crossings.toml with the crossings in place of the "
-        "locked corners, then runs one `signoff sim` at a time, each in its own folder under "
+        "locked corners, then runs each `signoff sim` on one core, each in its own folder under "
         f"{BUILD}/runs/CROSSING/BENCH. The netlist simulated was {simulated}. Once a layout "
         "is listed, `make crossings CROSSINGS_FLAGS=--schematic` forces the schematic.",
         "",
@@ -334,6 +342,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--schematic", action="store_true",
                         help="simulate the schematics even where a layout is listed")
+    parser.add_argument("-j", "--jobs", type=int, default=1, help="signoff sim runs at once, one core each")
     options = parser.parse_args()
     command = shlex.join([Path(sys.executable).name, *sys.argv])
 
@@ -351,8 +360,9 @@ def main():
 
     # runs
     started = datetime.now().astimezone().strftime("%Y-%m-%d %H:%M %Z")
-    runs = [simulate(config, crossing["name"], bench, options.schematic)
-            for crossing in CROSSINGS for bench in BENCHES]
+    pairs = [(crossing["name"], bench) for crossing in CROSSINGS for bench in BENCHES]
+    with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
+        runs = list(pool.map(lambda pair: simulate(config, *pair, options.schematic), pairs))
     finished = datetime.now().astimezone().strftime("%Y-%m-%d %H:%M %Z")
 
     # record

@@ -4,9 +4,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import points
 from tunrosc.measure import MeasurementError
-from tunrosc.trim import CODES, best, bracket, candidates, predict
+from tunrosc.trim import CARRIES, CODES, best, bracket, candidates, carry_steps, predict
 
 REPEAT_TOLERANCE = 1e-4
+
+# codes of the carry transitions that the ends run does not hold already
+FIRST_STEPS = sorted({code for carry in CARRIES for code in (carry, carry + 1)} - {0, 16, CODES - 1})
 
 # candidate codes a pass, the last pass takes every code left between the bracketing pair
 PASSES = (2, 2, CODES)
@@ -16,13 +19,14 @@ def search(vdd, temp, name="trim"):
     """Measured frequencies around the 10 MHz crossing, with their codes."""
     # Code 16 is measured again at the end of the first process and at the start
     # of every later one. A mismatch sample drawn anew at a reset would move it.
-    first = points.run([(code, vdd, temp) for code in (16, 0, CODES - 1, 16)], f"{name}_ends")
-    if abs(first[3] / first[0] - 1) > REPEAT_TOLERANCE:
-        raise MeasurementError(f"code 16 moved from {first[0]:.6g} to {first[3]:.6g} Hz across reset")
-    measured = {16: first[0], 0: first[1], CODES - 1: first[2]}
+    codes = [16, 0, CODES - 1] + FIRST_STEPS + [16]
+    first = points.run([(code, vdd, temp) for code in codes], f"{name}_ends")
+    if abs(first[-1] / first[0] - 1) > REPEAT_TOLERANCE:
+        raise MeasurementError(f"code 16 moved from {first[0]:.6g} to {first[-1]:.6g} Hz across reset")
+    measured = dict(zip(codes[:-1], first[:-1]))
     if bracket(measured) is not None:
         return measured
-    print(f"{name}: code {predict(measured)} predicted from codes 0, 16 and 31", file=sys.stderr)
+    print(f"{name}: code {predict(measured)} predicted from codes {sorted(measured)}", file=sys.stderr)
 
     for attempt, count in enumerate(PASSES):
         codes = candidates(measured, count)
@@ -43,6 +47,9 @@ def body():
     print(f"code = {code}")
     print(f"f_code0_mhz = {measured[0] / 1e6:.5f}")
     print(f"f_code31_mhz = {measured[CODES - 1] / 1e6:.5f}")
+    carries = carry_steps(measured)
+    print(f"carry_step_pct = {max(carries.values()):.4f}")
+    print(f"carry_step_at = {max(carries, key=carries.get)}")
 
 
 if __name__ == "__main__":

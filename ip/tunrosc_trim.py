@@ -25,12 +25,14 @@ def junction(width):
 
 
 # Unit length of each bit, um. Heads, switch residual and the capacitance of
-# closed switches and taps make the bits weigh unequally, so each bit's unit length
-# is set from 32-code sweeps of the extracted layout at tt, ss and ff (1.8 V, 27 C):
-# a least-squares fit of the period, linear in the five bits, gives each bit's
-# weight against an even step, and the three corners' corrected lengths are
-# averaged.
-BIT_LENGTHS = {0: 1.296, 1: 2.954, 2: 6.462, 3: 14.337, 4: 16.934}
+# closed switches and taps make the bits weigh unequally, so each bit's length is
+# set from 32-code sweeps of the extracted layout at tt (1.8 V, 27 C). A linear
+# fit of the period in the five bits gives each bit's weight, and each length is
+# solved from the weights of three sweeps with different lengths. The period
+# flattens as the string grows, so the largest frequency step is 0 to 1 unless
+# the low bits are a little light: the weights aimed at are 0.975, 0.982, 0.991,
+# 1.0 and 1.005 times binary, which evens the steps at the low codes.
+BIT_LENGTHS = {0: 1.036, 1: 2.534, 2: 5.618, 3: 12.457, 4: 14.542}
 
 
 def netlist(unit_length, switch_n, switch_p, order="lsb_first", bit_lengths=BIT_LENGTHS):

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from tunrosc.measure import MeasurementError
-from tunrosc.model_fit import NAMES, fit, largest_error, period
+from tunrosc.model_fit import NAMES, declared_period, fit, largest_error, period, shortest_period
 
 # a law with every term, of the size the extracted ring shows
 KNOWN = {"p0": 82e-9, "a": 0.0161, "b": -3.9e-5, "v1": -0.04, "v2": 0.09,
@@ -104,3 +104,36 @@ def test_largest_error_is_relative_to_transistors():
 def test_largest_error_refuses_bad_pairs(model, transistors):
     with pytest.raises(MeasurementError):
         largest_error(model, transistors)
+
+
+def test_shortest_period_inside_the_box():
+    # supply curve bottoms out at dV = -v1 / (2 v2) = 0.1 V, temperature rises with T
+    law = dict(KNOWN, v1=-0.1, v2=0.5, t1=1e-3, t2=0.0, x=0.0, cv=0.0)
+    seconds, vdd, temp = shortest_period(law, points=37)
+    assert vdd == pytest.approx(1.9)
+    assert temp == -40
+    assert seconds == pytest.approx(period(law, 0, 1.9, -40))
+    assert seconds < period(law, 0, 1.98, -40)
+
+
+def test_shortest_period_on_either_side():
+    rising = dict(KNOWN, v1=0.2, v2=0.0, t1=-1e-3, t2=0.0, x=0.0, cv=0.0)
+    assert shortest_period(rising)[1:] == (1.62, 105)
+    falling = dict(rising, v1=-0.2, t1=1e-3)
+    assert shortest_period(falling)[1:] == (1.98, -40)
+
+
+def test_shortest_period_rejects_a_bad_box():
+    with pytest.raises(MeasurementError):
+        shortest_period(KNOWN, vdd=(1.98, 1.62))
+    with pytest.raises(MeasurementError):
+        shortest_period(KNOWN, points=1)
+
+
+def test_declared_period_takes_off_spread_and_error():
+    assert declared_period(70e-9, 0.004, 0.015) == pytest.approx(70e-9 / (1.012 * 1.015))
+    assert declared_period(70e-9, 0.0, 0.0) == pytest.approx(70e-9)
+    with pytest.raises(MeasurementError):
+        declared_period(70e-9, -0.01, 0.015)
+    with pytest.raises(MeasurementError):
+        declared_period(float("nan"), 0.004, 0.015)

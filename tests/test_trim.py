@@ -170,6 +170,49 @@ def test_steps_need_every_code():
         trim.steps(frequencies)
 
 
+def test_carry_steps_pick_out_the_carries():
+    frequencies = sweep()
+    frequencies[8] = frequencies[7] / 1.021
+    result = trim.carry_steps(frequencies)
+    assert sorted(result) == [0, 1, 3, 7, 15]
+    assert result[7] == pytest.approx(2.1)
+    assert result[0] == pytest.approx(1.7)
+    assert max(result.values()) == result[7]
+
+
+def test_carry_steps_keep_the_sign():
+    frequencies = sweep()
+    frequencies[16] = frequencies[15] * 1.005
+    result = trim.carry_steps(frequencies)
+    assert result[15] == pytest.approx(100 / 1.005 - 100)
+    assert min(result.values()) == result[15]
+
+
+def test_carry_steps_need_both_codes_of_each_carry():
+    frequencies = {code: law(code) for code in (0, 1, 2, 3, 4, 7, 8, 15)}
+    with pytest.raises(MeasurementError, match="16"):
+        trim.carry_steps(frequencies)
+    frequencies[16] = float("nan")
+    with pytest.raises(MeasurementError):
+        trim.carry_steps(frequencies)
+
+
+def test_step_statistics_of_known_dies():
+    mean, sigma, upper = trim.step_statistics([1.5, 1.7, 1.6, 1.8, 1.4])
+    assert mean == pytest.approx(1.6)
+    assert sigma == pytest.approx(0.158114, rel=1e-5)
+    assert upper == pytest.approx(1.6 + 3 * 0.158114, rel=1e-5)
+
+
+def test_step_statistics_reject_bad_inputs():
+    with pytest.raises(MeasurementError, match="at least 2"):
+        trim.step_statistics([1.5])
+    with pytest.raises(MeasurementError):
+        trim.step_statistics([1.5, float("nan")])
+    with pytest.raises(MeasurementError):
+        trim.step_statistics([1.5, "1.6"])
+
+
 def test_spread_of_a_bowed_supply_curve():
     # The peak sits inside the range, so the two ends alone show 0.5 % and miss it.
     curve = [9.95e6, 10.02e6, 10.04e6, 10.01e6, 10.0e6]

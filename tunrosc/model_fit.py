@@ -126,3 +126,36 @@ def largest_error(model, transistors):
         errors.append(abs(ours / theirs - 1))
     index = int(np.argmax(errors))
     return errors[index], index
+
+
+def shortest_period(parameters, code=0, vdd=(1.62, 1.98), temp=(-40.0, 105.0), points=73):
+    """Shortest period of the law over the supply and temperature box, with its place.
+
+    The law is a quadratic in both, so its minimum is either on a side or inside;
+    a grid of points by points with both ends on it finds either to well under
+    0.01 % of the period.
+    """
+    if isinstance(points, bool) or not isinstance(points, int) or points < 2:
+        raise MeasurementError(f"the grid needs at least 2 points a side, got {points!r}")
+    (low_vdd, high_vdd), (low_temp, high_temp) = vdd, temp
+    if not (0 < low_vdd <= high_vdd and low_temp <= high_temp):
+        raise MeasurementError(f"no supply and temperature box in {vdd} V by {temp} C")
+    best = None
+    for supply in np.linspace(low_vdd, high_vdd, points):
+        for celsius in np.linspace(low_temp, high_temp, points):
+            seconds = period(parameters, code, float(supply), float(celsius))
+            if best is None or seconds < best[0]:
+                best = (seconds, float(supply), float(celsius))
+    return best
+
+
+def declared_period(shortest, sigma_over_mean, model_error):
+    """A clock period for timing: the law's shortest period less three sigma of die spread and the law's own error."""
+    for name, value in (("shortest period", shortest), ("sigma over mean", sigma_over_mean),
+                        ("model error", model_error)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasurementError(f"{name} is not a number: {value!r}")
+    if shortest <= 0 or sigma_over_mean < 0 or model_error < 0:
+        raise MeasurementError(f"period {shortest!r}, sigma {sigma_over_mean!r} and error {model_error!r} "
+                               "must be positive")
+    return shortest / ((1 + 3 * sigma_over_mean) * (1 + model_error))

@@ -125,6 +125,30 @@ def steps(frequencies):
     return [(frequencies[code] / frequencies[code + 1] - 1) * 100 for code in range(CODES - 1)]
 
 
+# Transitions that carry the largest step of a binary series trim: 0 to 1, where the
+# period is shortest, and the carries into bits 1 to 4.
+CARRIES = (0, 1, 3, 7, 15)
+
+
+def carry_steps(frequencies, carries=CARRIES):
+    """Step of each carry transition c to c + 1 in percent, positive where the frequency falls."""
+    frequencies = _checked(frequencies)
+    missing = sorted({code for carry in carries for code in (carry, carry + 1)} - set(frequencies))
+    if missing:
+        raise MeasurementError(f"codes {missing} were not measured")
+    return {carry: (frequencies[carry] / frequencies[carry + 1] - 1) * 100 for carry in carries}
+
+
+def step_statistics(largest_steps):
+    """Mean, sample sigma and mean plus three sigma of the dies' largest steps, in percent."""
+    values = _positive(largest_steps, "largest steps")
+    if len(values) < 2:
+        raise MeasurementError(f"a sigma needs at least 2 dies, got {len(values)}")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return mean, sigma, mean + 3 * sigma
+
+
 def _positive(values, name):
     values = list(values)
     for value in values:
