@@ -1,0 +1,121 @@
+// Behavioural view of tunrosc, with the period law of the Verilog-A model and a
+// fitted set for each corner. Each half period of CLK is taken from the law at the
+// code on TRIM and the present vdd and temperature, which a testbench may change
+// while it runs. EN low finishes the high phase in progress and parks CLK low, as
+// the enable latch does, and a supply pin off its rail makes CLK unknown.
+
+`timescale 1ns / 1ps
+
+module tunrosc #(
+    parameter CORNER = "tt"               // fitted set: tt, ss_cold or ff_hot
+) (
+`ifdef USE_POWER_PINS
+    inout  VDD,
+    inout  VSS,
+`endif
+    input  EN,
+    input  TRIM4,
+    input  TRIM3,
+    input  TRIM2,
+    input  TRIM1,
+    input  TRIM0,
+    output reg CLK
+);
+
+    if (CORNER != "tt" && CORNER != "ss_cold" && CORNER != "ff_hot")
+        $error("tunrosc: CORNER must be tt, ss_cold or ff_hot");
+
+    // operating point, free for a testbench to change while it runs
+    real vdd = 1.8;                       // V
+    real temperature = 27.0;              // C
+    real die = 1.0;                       // period factor
+
+    // period law
+    real p0, a, b, v1, v2, t1, t2, x, cv;
+    reg  known;
+
+    function automatic real law_ns(input integer code);
+        real dv, dt;
+        begin
+            dv = vdd - 1.8;
+            dt = temperature - 27.0;
+            law_ns = p0 * (1.0 + a * code + b * code * code)
+                * (1.0 + v1 * dv + v2 * dv * dv + t1 * dt + t2 * dt * dt + x * dv * dt)
+                * (1.0 + cv * code * dv);
+        end
+    endfunction
+
+    function automatic real period_ns(input integer code);
+        period_ns = law_ns(code) * die;
+    endfunction
+
+    function automatic real half_ns(input integer code);
+        begin
+            half_ns = period_ns(code) / 2.0;
+            if (!(half_ns > 0.0))
+                $fatal(1, "tunrosc %m: no positive period at code %0d, %.3f V, %.1f C, die %.3f",
+                       code, vdd, temperature, die);
+        end
+    endfunction
+
+`ifdef USE_POWER_PINS
+    wire powered = VDD === 1'b1 && VSS === 1'b0;
+`else
+    wire powered = 1'b1;
+`endif
+
+    wire [4:0] trim = {TRIM4, TRIM3, TRIM2, TRIM1, TRIM0};
+
+    // The sets are loaded before the ring starts, so a half period is never taken
+    // from an empty law at time zero.
+    initial begin
+        // fitted sets, p0 in ns
+        // tt is the Verilog-A model's default set, from the model bench of an earlier
+        // sign-off run (revision 3124256). ss_cold and ff_hot are the datasheet's
+        // sets, from the model bench of the full sign-off run on the extracted layout.
+        case (CORNER)
+            "tt": begin
+                p0 = 81.967;  a = 0.016572;  b = -3.4344e-5;
+                v1 = -0.12512;  v2 = 0.55079;  t1 = 4.3979e-4;  t2 = 3.4645e-6;
+                x = 1.9843e-3;  cv = 4.5098e-3;
+            end
+            "ss_cold": begin
+                p0 = 94.1195;  a = 0.016105;  b = -4.4492e-5;
+                v1 = -0.20338;  v2 = 0.65041;  t1 = 3.5373e-4;  t2 = 3.7665e-6;
+                x = 2.3788e-3;  cv = 5.0085e-3;
+            end
+            "ff_hot": begin
+                p0 = 70.3747;  a = 0.016847;  b = -2.9567e-5;
+                v1 = -0.062035;  v2 = 0.44797;  t1 = 5.1616e-4;  t2 = 3.0487e-6;
+                x = 1.5725e-3;  cv = 4.0462e-3;
+            end
+        endcase
+
+        // ring
+        forever begin : ring
+            wait (powered);
+            CLK = 1'b0;
+            wait (EN === 1'b1);
+            // An unknown TRIM bit would read as 0, so the pulse after such a low
+            // phase is made X to show it.
+            begin : low_phase
+                known = ^trim !== 1'bx;
+                #(half_ns(trim)) CLK = known ? 1'b1 : 1'bx;
+            end
+            if (CLK !== 1'b0)
+                #(half_ns(trim)) CLK = 1'b0;
+        end
+    end
+
+    // A stop in the low phase parks at once, and a stop in the high phase lets the
+    // delay above run out.
+    always @(negedge EN)
+        disable ring.low_phase;
+
+    always @(powered)
+        if (!powered) begin
+            CLK = 1'bx;
+            disable ring;
+        end
+
+endmodule
