@@ -13,8 +13,7 @@ import points
 from tunrosc.logic import read_log
 from tunrosc.measure import MeasurementError
 
-SOURCES = ("tb/osc_model.sv", "tb/tb_trim_search.sv", "rtl/trim_search.sv")
-LAW = "tests/cases/oscillator_law.txt"
+SOURCES = ("model/tunrosc.v", "tb/tb_trim_search.sv", "rtl/trim_search.sv")
 TIME_LIMIT = 600
 
 
@@ -38,7 +37,7 @@ def main():
     log.unlink(missing_ok=True)
 
     run(["iverilog", "-g2012", "-Wall", "-o", str(program), *SOURCES], folder / "iverilog.log")
-    run(["vvp", "-n", str(program), f"+law={ROOT / LAW}"], log)
+    run(["vvp", "-n", str(program)], log)
     failures, search_us = read_log(log)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 

@@ -1,4 +1,4 @@
-// Trim search against a behavioural oscillator
+// Trim search against the Verilog view of tunrosc at each corner
 `timescale 1ns / 1ps
 
 module tb_trim_search;
@@ -6,7 +6,7 @@ module tb_trim_search;
     localparam real REF_HALF_NS = 3.2;
     localparam real TARGET_MHZ = 10.0;
     localparam int TARGET = 4000;
-    localparam int MAX_CORNERS = 8;
+    localparam int CORNERS = 3;
     localparam int STORED = 7;
 
     logic       ref_clk = 1'b0;
@@ -19,13 +19,11 @@ module tb_trim_search;
     logic       osc_clk;
     logic [4:0] trim, result;
     logic       busy, done, error;
+    wire  [CORNERS-1:0] clocks;
+    int         selected = 0;
 
     int    failures = 0;
-    int    corners = 0;
-    string corner_name [MAX_CORNERS];
-    real   law_p0 [MAX_CORNERS];
-    real   law_slope [MAX_CORNERS];
-    real   law_bow [MAX_CORNERS];
+    string corner_name [CORNERS] = '{"tt", "ss_cold", "ff_hot"};
     real   search_us = -1.0;
 
     // 10 MHz placed between codes, and clock stops measured from each trial's start
@@ -38,7 +36,23 @@ module tb_trim_search;
         .osc_clk(osc_clk), .trim(trim), .result(result), .busy(busy), .done(done), .error(error)
     );
 
-    osc_model osc (.enable(osc_enable), .trim(trim), .clk(osc_clk));
+    // one oscillator a corner, and only the selected one runs
+    tunrosc #(.CORNER("tt")) osc_tt (
+        .EN(osc_enable && selected == 0), .TRIM4(trim[4]), .TRIM3(trim[3]), .TRIM2(trim[2]),
+        .TRIM1(trim[1]), .TRIM0(trim[0]), .CLK(clocks[0])
+    );
+
+    tunrosc #(.CORNER("ss_cold")) osc_ss_cold (
+        .EN(osc_enable && selected == 1), .TRIM4(trim[4]), .TRIM3(trim[3]), .TRIM2(trim[2]),
+        .TRIM1(trim[1]), .TRIM0(trim[0]), .CLK(clocks[1])
+    );
+
+    tunrosc #(.CORNER("ff_hot")) osc_ff_hot (
+        .EN(osc_enable && selected == 2), .TRIM4(trim[4]), .TRIM3(trim[3]), .TRIM2(trim[2]),
+        .TRIM1(trim[1]), .TRIM0(trim[0]), .CLK(clocks[2])
+    );
+
+    assign osc_clk = clocks[selected];
 
     always begin
         wait (ref_enable);
@@ -69,36 +83,21 @@ module tb_trim_search;
                            when, trim, result, busy, done, error));
     endtask
 
-    // oscillator law
-    task automatic read_law();
-        string path, line, name;
-        int fd, fields;
-        real p0, slope, bow;
+    // corner laws at 1.8 V and 27 C, and the selected oscillator with its die
+    function automatic real law_mhz(input int corner, input int code);
+        case (corner)
+            0: return 1000.0 / osc_tt.law_ns(code);
+            1: return 1000.0 / osc_ss_cold.law_ns(code);
+            default: return 1000.0 / osc_ff_hot.law_ns(code);
+        endcase
+    endfunction
 
-        if (!$value$plusargs("law=%s", path))
-            $fatal(1, "no oscillator law given (+law=FILE)");
-        fd = $fopen(path, "r");
-        if (fd == 0)
-            $fatal(1, "cannot open oscillator law %s", path);
-        while ($fgets(line, fd) != 0) begin
-            fields = $sscanf(line, "%s %f %f %f", name, p0, slope, bow);
-            if (fields <= 0 || name.substr(0, 0) == "#")
-                continue;
-            if (fields != 4 || corners == MAX_CORNERS || !(p0 > 0.0))
-                $fatal(1, "%s: cannot read line '%s'", path, line);
-            corner_name[corners] = name;
-            law_p0[corners] = p0;
-            law_slope[corners] = slope;
-            law_bow[corners] = bow;
-            corners++;
-        end
-        $fclose(fd);
-        if (corners == 0)
-            $fatal(1, "%s holds no corner", path);
-    endtask
-
-    function automatic real law_mhz(input int corner, input real code);
-        return 1000.0 / (law_p0[corner] * (1.0 + law_slope[corner] * code + law_bow[corner] * code * code));
+    function automatic real osc_mhz(input int code);
+        case (selected)
+            0: return 1000.0 / osc_tt.period_ns(code);
+            1: return 1000.0 / osc_ss_cold.period_ns(code);
+            default: return 1000.0 / osc_ff_hot.period_ns(code);
+        endcase
     endfunction
 
     // die factor that puts 10 MHz at a fraction of the step from a code to the next
@@ -111,13 +110,18 @@ module tb_trim_search;
     endfunction
 
     task automatic use_die(input int corner, input real die);
-        osc.configure(law_p0[corner], law_slope[corner], law_bow[corner], die);
+        selected = corner;
+        case (corner)
+            0: osc_tt.die = die;
+            1: osc_ss_cold.die = die;
+            default: osc_ff_hot.die = die;
+        endcase
     endtask
 
     // distance of a code from 10 MHz, in counts of the window
     function automatic real counts_off(input int code);
-        return TARGET * ((osc.frequency_mhz(code) > TARGET_MHZ)
-            ? osc.frequency_mhz(code) / TARGET_MHZ - 1.0 : 1.0 - osc.frequency_mhz(code) / TARGET_MHZ);
+        return TARGET * ((osc_mhz(code) > TARGET_MHZ)
+            ? osc_mhz(code) / TARGET_MHZ - 1.0 : 1.0 - osc_mhz(code) / TARGET_MHZ);
     endfunction
 
     // stimulus
@@ -226,8 +230,6 @@ module tb_trim_search;
         real duration;
         string label;
 
-        read_law();
-
         // reset with both clocks absent
         #10 pulse_reset("reset, both clocks absent");
         #200;
@@ -266,7 +268,7 @@ module tb_trim_search;
         end
 
         // nearest code over each corner and die
-        for (int corner = 0; corner < corners; corner++) begin
+        for (int corner = 0; corner < CORNERS; corner++) begin
             use_die(corner, law_mhz(corner, 31) / TARGET_MHZ * 0.95);
             search($sformatf("%s, fast at every code", corner_name[corner]), duration);
             if (result !== 5'd31) fail($sformatf("%s, fast at every code: code %0d", corner_name[corner], result));
