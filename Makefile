@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout model layout-report sim logic flow test check-netlists pytest signoff plots crossings clean
+.PHONY: all netlists layout model layout-report sim logic flow xschem test check-netlists pytest signoff plots crossings clean
 
 all: netlists layout model
 
@@ -61,8 +61,12 @@ logic:
 flow:
 	bash flow/run.sh
 
+# function testbench drawn in xschem, on the schematic at tt
+xschem:
+	$(PYTHON) xschem/tunrosc_tb.py build/xschem
+
 # tests and sign-off
-test: check-netlists pytest layout model signoff
+test: check-netlists pytest xschem layout model signoff
 
 check-netlists:
 	mkdir -p build/check
