@@ -202,10 +202,10 @@ Third round
      - The logic bench cannot read the model bench's fits from another run
        folder, so it would crash.
      - blocks logic
-     - The behavioural oscillator (tb/osc_model.sv) reads P0, a and b for each
-       corner from tests/cases/oscillator_law.txt, copied from the model
-       bench's runs and labelled so, and multiplies them by die factors past
-       both ends of the trim range.
+     - The testbench clocks the search from tunrosc's Verilog view
+       (model/tunrosc.v), whose fitted set for each corner is copied from the
+       model bench's runs and labelled so, with die factors past both ends of
+       the trim range.
      - logic bench, row logic, and the fault search_picks_c_minus_1
    * - L5
      - The reference clock stops mid-search and TRIM stays on the trial code,

@@ -4,8 +4,10 @@ current_design trim_search
 
 # clocks
 create_clock -name ref_clk -period 6.4 [get_ports ref_clk]
-# Fastest oscillator period, code 0 at the fast corner (14 MHz), not the trimmed 10 MHz.
-create_clock -name osc_clk -period 71.4 [get_ports osc_clk]
+# The declared oscillator period is the fastest the part can run (code 0 over the
+# whole supply and temperature box), not the trimmed 10 MHz.
+source $::env(TUNROSC_ROOT)/flow/osc_clock.tcl
+create_clock -name osc_clk -period $osc_clk_period [get_ports osc_clk]
 
 # Every register crossing between the clocks passes a two-flop synchroniser
 # (request, window, stall and its acknowledge), and both cross-domain clears are

@@ -70,24 +70,24 @@ module tunrosc #(
     // from an empty law at time zero.
     initial begin
         // fitted sets, p0 in ns
-        // tt is the Verilog-A model's default set, from the model bench of an earlier
-        // sign-off run (revision 3124256). ss_cold and ff_hot are the datasheet's
-        // sets, from the model bench of the full sign-off run on the extracted layout.
+        // Every set is from the model bench on the extracted layout of revision
+        // 9b5d113 (signoff sim at each corner); tt is also the Verilog-A model's
+        // default set, and the datasheet's table lists all three.
         case (CORNER)
             "tt": begin
-                p0 = 81.967;  a = 0.016572;  b = -3.4344e-5;
-                v1 = -0.12512;  v2 = 0.55079;  t1 = 4.3979e-4;  t2 = 3.4645e-6;
-                x = 1.9843e-3;  cv = 4.5098e-3;
+                p0 = 83.254;  a = 0.013935;  b = -2.7135e-05;
+                v1 = -0.1111;  v2 = 0.55153;  t1 = 0.00044249;  t2 = 3.4973e-06;
+                x = 0.0020099;  cv = 0.0038222;
             end
             "ss_cold": begin
-                p0 = 94.1195;  a = 0.016105;  b = -4.4492e-5;
-                v1 = -0.20338;  v2 = 0.65041;  t1 = 3.5373e-4;  t2 = 3.7665e-6;
-                x = 2.3788e-3;  cv = 5.0085e-3;
+                p0 = 95.542;  a = 0.013576;  b = -3.7416e-05;
+                v1 = -0.18823;  v2 = 0.64734;  t1 = 0.00035615;  t2 = 3.7959e-06;
+                x = 0.0023957;  cv = 0.0042992;
             end
             "ff_hot": begin
-                p0 = 70.3747;  a = 0.016847;  b = -2.9567e-5;
-                v1 = -0.062035;  v2 = 0.44797;  t1 = 5.1616e-4;  t2 = 3.0487e-6;
-                x = 1.5725e-3;  cv = 4.0462e-3;
+                p0 = 71.615;  a = 0.014156;  b = -2.2565e-05;
+                v1 = -0.048889;  v2 = 0.44825;  t1 = 0.00051907;  t2 = 3.0821e-06;
+                x = 0.0015921;  cv = 0.0034213;
             end
         endcase
 

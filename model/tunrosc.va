@@ -14,15 +14,15 @@ module tunrosc(VDD, VSS, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, CLK);
     // because the trim spans more of the period at a high supply, where the MOS
     // share of each stage delay is smaller. The defaults are the typical corner's
     // fit from the model bench on the extracted layout; each corner has its own set.
-    parameter real p0 = 81.967e-9 from (0:inf);     // period at code 0, vnom and tnom (s)
-    parameter real a = 0.016572;                    // linear code term (1/code)
-    parameter real b = -3.4344e-5;                  // quadratic code term (1/code^2)
-    parameter real v1 = -0.12512;                   // supply slope (1/V)
-    parameter real v2 = 0.55079;                    // supply curvature (1/V^2)
-    parameter real t1 = 4.3979e-4;                  // temperature slope (1/K)
-    parameter real t2 = 3.4645e-6;                  // temperature curvature (1/K^2)
-    parameter real x = 1.9843e-3;                   // supply times temperature (1/(V K))
-    parameter real cv = 4.5098e-3;                  // code times supply (1/(code V))
+    parameter real p0 = 83.254e-9 from (0:inf); // period at code 0, vnom and tnom (s)
+    parameter real a = 0.013935;                // linear code term (1/code)
+    parameter real b = -2.7135e-05;             // quadratic code term (1/code^2)
+    parameter real v1 = -0.1111;                // supply slope (1/V)
+    parameter real v2 = 0.55153;                // supply curvature (1/V^2)
+    parameter real t1 = 0.00044249;             // temperature slope (1/K)
+    parameter real t2 = 3.4973e-06;             // temperature curvature (1/K^2)
+    parameter real x = 0.0020099;               // supply times temperature (1/(V K))
+    parameter real cv = 0.0038222;              // code times supply (1/(code V))
     parameter real vnom = 1.8 from (0:inf);
     parameter real tnom = 27.0;
 

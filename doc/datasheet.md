@@ -176,34 +176,35 @@ period. It then simulates the model at those 13 points and at 4 check points
 that were not fitted (codes 4 and 27 at 1.62 V and -40 C and at 1.98 V and
 105 C), and reports the largest |f_model / f_transistors - 1| over all 17.
 
-The fitted parameters and the model's agreement, from the model bench in the
-full sign-off run on the extracted layout (each corner's set is also written to
-model_parameters.spice in its run folder):
+The fitted parameters and the model's agreement below are from the model
+bench on the extracted layout of revision 9b5d113, run with `signoff sim` at
+each corner (each corner's set is also written to model_parameters.spice in its
+run folder). These are the sets that the Verilog-A model's defaults (tt) and
+the Verilog view carry. The full sign-off run refits them at every corner, and
+its figures are in the results table.
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| p0 | 81.886 | 94.1195 | 70.3747 | ns |
-| a | 0.016569 | 0.016105 | 0.016847 | 1/code |
-| b | -3.4071e-05 | -4.4492e-05 | -2.9567e-05 | 1/code^2 |
-| v1 | -0.12533 | -0.20338 | -0.062035 | 1/V |
-| v2 | 0.55199 | 0.65041 | 0.44797 | 1/V^2 |
-| t1 | 0.0004396 | 0.00035373 | 0.00051616 | 1/K |
-| t2 | 3.4686e-06 | 3.7665e-06 | 3.0487e-06 | 1/K^2 |
-| x | 0.0019892 | 0.0023788 | 0.0015725 | 1/(V K) |
-| cv | 0.0045089 | 0.0050085 | 0.0040462 | 1/(code V) |
-| largest error, all 17 points | 1.23 % | 1.24 % | 1.14 % | |
-| largest error, 13 fit points | 1.23 % | 1.17 % | 1.14 % | |
+| p0 | 83.254 | 95.542 | 71.615 | ns |
+| a | 0.013935 | 0.013576 | 0.014156 | 1/code |
+| b | -2.7135e-05 | -3.7416e-05 | -2.2565e-05 | 1/code^2 |
+| v1 | -0.1111 | -0.18823 | -0.048889 | 1/V |
+| v2 | 0.55153 | 0.64734 | 0.44825 | 1/V^2 |
+| t1 | 0.00044249 | 0.00035615 | 0.00051907 | 1/K |
+| t2 | 3.4973e-06 | 3.7959e-06 | 3.0821e-06 | 1/K^2 |
+| x | 0.0020099 | 0.0023957 | 0.0015921 | 1/(V K) |
+| cv | 0.0038222 | 0.0042992 | 0.0034213 | 1/(code V) |
+| largest error, all 17 points | 1.21 % | 1.28 % | 1.13 % | |
+| largest error, 13 fit points | 1.21 % | 1.15 % | 1.13 % | |
 | worst point | code 16, 1.62 V, 27 C | code 4, 1.98 V, 105 C | code 16, 1.62 V, 27 C | |
 
 A corner's set is used as a model card, for example at tt:
 
-    .model tunrosc_tt tunrosc p0=81.886n a=0.016569 b=-3.4071e-05 v1=-0.12533
-    + v2=0.55199 t1=0.0004396 t2=3.4686e-06 x=0.0019892 cv=0.0045089
+    .model tunrosc_tt tunrosc p0=83.254n a=0.013935 b=-2.7135e-05 v1=-0.1111
+    + v2=0.55153 t1=0.00044249 t2=3.4973e-06 x=0.0020099 cv=0.0038222
     ntunrosc vdd vss en trim4 trim3 trim2 trim1 trim0 clk tunrosc_tt
 
-The model's defaults are the tt set of an earlier full sign-off run of this
-layout (revision 3124256, before a change of three riser positions), within
-0.1 % of the table's p0. A run should cap the time step at about a
+The model's defaults are the table's tt set. A run should cap the time step at about a
 fiftieth of the period (2 ns), because the phase node is linear in time and the
 solver would otherwise step across a CLK edge. The model draws irun
 (9.46 uA, the extracted layout at tt) from VDD while EN is high and istop

@@ -506,3 +506,33 @@ same logic had used ss_100C_1v60, and at 1.6 V these cells are slower cold
 than hot. flow/config.mk now leaves adder mapping to ABC and lets repair_timing
 swap in parallel-prefix adders (SWAP_ARITH_OPERATORS in hierarchical mode), and
 the same RTL met setup with 0.162 ns to spare.
+
+## Trim step at the limit on mismatch samples
+
+The signed-off trim had a largest step of 1.73 to 1.86 % at the three corners
+(1.83 % at tt in a steps run of commit 7f4f89f), and on the 20 mismatch samples
+it reached 1.96 % at tt, with mean plus three sigma at 2.01 % at tt and 2.03 %
+with ff_hot's models. That misses the plan's 1.8 % budget at ff on 18 of the 20
+samples. There were two causes. The span f(0)/f(31) was 1.50 at tt and 1.51 at
+ff_hot, wider than the range ends need, and the step at code 0 of a binary
+series trim is about (span - 1) / 31. Also, the period flattens as the string
+grows (its slope at code 0 is about 1.14 times the mean step at tt), so the
+first LSB step carries the most even with exact binary weights.
+
+The fix cut the span to about 1.42 at tt and 1.43 at ff_hot and set the bit
+weights a little light at the LSB end (0.975, 0.982, 0.991, 1.0 and 1.005 times
+binary, the pattern that a quadratic fit of the period in the bits gives as the
+lowest largest step). R_c went from eight 31.6 um units to eight 32.57 um units,
+so that f(code 0) at the ff_highrc_hot crossing (1.62 V, 105 C) sits 1 % above
+10.1 MHz and f(code 31) at ff_hot 1 % below 9.9 MHz.
+
+The first pair of sweeps missed. It took the bit lengths from the old ones with
+about 1 um of head resistance a unit held fixed, but the weights followed the
+lengths almost in proportion, so the low bits came out light and bits 3 and 4
+heavy. The carry from code 15 to 16 then stepped 1.93 % at tt and 2.07 % at
+ss_cold. A straight line of each bit's weight against its length through three
+32-code sweeps at tt (the old lengths and the two missed sets) then gave the
+lengths 1.036, 2.534, 5.618, 12.457 and 14.542 um, with weights within 1.6 % of
+the pattern at tt. Steps runs of that design read a largest step of 1.469 %
+(tt), 1.464 % (ss_cold) and 1.502 % (ff_hot), and the ends at the four
+crossings stay inside their bounds (lowest f(0) 10.20 MHz at ff_highrc_hot).

@@ -86,7 +86,7 @@ The two clocks are asynchronous groups. Every signal that crosses between them g
 
 ## Verification
 
-The logic bench (benches/logic.py, run by hand with `make logic`) compiles tb/ and the RTL with Icarus and runs the testbench. It prints the testbench's failure count, the timed search and the CPU time of Icarus. A behavioural oscillator (tb/osc_model.sv) follows P(c) = P0 (1 + a c + b c^2) times a die factor, with the corner parameters read from tests/cases/oscillator_law.txt. Those were copied from the model bench's runs on the extracted layout (the file's first line names them). The bench cannot read the model bench's run folders itself, because a sign-off run empties them and runs the logic bench on its own.
+The logic bench (benches/logic.py, run by hand with `make logic`) compiles tb/ and the RTL with Icarus and runs the testbench. It prints the testbench's failure count, the timed search and the CPU time of Icarus. The oscillator is tunrosc's own Verilog view (model/tunrosc.v), one instance for each corner's fitted set, with its die factor set by the testbench. The view carries the Verilog-A model's period law and parameter sets, which come from the model bench's runs on the extracted layout, so the law sits in one place. The bench cannot read the model bench's run folders itself, because a sign-off run empties them and runs the logic bench on its own.
 
 The testbench checks the following, and prints a line for each failure:
 
@@ -95,4 +95,4 @@ The testbench checks the following, and prints a line for each failure:
 - reset with both clocks absent, with either one absent, and in a search gives the reset state with no x or z on any output;
 - load writes result and trim follows it, load is ignored in a search, and load clears an error.
 
-The fault tests/faults/search_picks_c_minus_1.patch makes the last step store c - 1 where c + 1 is nearer. It gives 33 failures in `make logic` on a patched copy, where the design gives none.
+The fault tests/faults/search_picks_c_minus_1.patch makes the last step store c - 1 where c + 1 is nearer. It gives 29 failures in `make logic` on a patched copy, where the design gives none.
