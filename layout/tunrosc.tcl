@@ -449,7 +449,6 @@ foreach bit {0 1 2 3 4} {
     set bottom [expr {[row_n 0] - 0.33 - 0.2}]
     vwire metal3 [expr {$x - 0.5}] $bottom [expr {$y_n + 1.3 + 0.2}] 0.4
     vwire metal3 [expr {$x + 0.5}] $bottom [expr {$y_n + 2.6 + 0.41 + 0.2}] 0.4
-    label_at TRIM$bit metal3 [expr {$x + 0.5}] [expr {$y_n + 2.6 + 0.35}]
 }
 
 # ---------------------------------------------------------------- taps
@@ -907,12 +906,84 @@ foreach {x y} [list [expr {[lindex $trim_ring 2] - 0.6}] [expr {$trim_top + 0.94
     stack $vss_strap $y
 }
 
+# Grid straps on fourth metal, VSS then VDD, in the empty column right of the
+# top strip and above the middle strip, clear of the buffer input (n2) below.
+# Each stands on the strip rail that feeds it, with its vias at the foot only,
+# so the strap above them stays one rectangle and becomes the LEF pin.
+set grid_width 1.4
+set vss_grid [expr {$column_x(buf_in) + 1.4}]
+set vdd_grid [expr {$vss_grid + $grid_width + 0.5}]
+set right_edge [expr {$vdd_grid + $grid_width / 2}]
+set top_edge [lindex $coupling_ring 3]
+# The implant round the trim ring's taps reaches 0.13 um past it in the GDS.
+set bottom_edge [expr {[lindex $trim_ring 1] - 0.13}]
+
+proc foot {x y} {
+    global grid_width
+    rect metal3 [expr {$x - $grid_width / 2 + 0.15}] [expr {$y - 0.2}] [expr {$x + $grid_width / 2 - 0.15}] [expr {$y + 0.2}]
+    foreach dx {-0.35 0.35} {
+        via2 [expr {$x + $dx}] $y
+        via3 [expr {$x + $dx}] $y
+    }
+}
+
+set vss_foot [dict get $level_of top vss]
+set vdd_foot [dict get $level_of middle vdd]
+hwire metal2 [dict get $level_of top right] [expr {$vss_grid + $grid_width / 2}] $vss_foot 0.4
+hwire metal2 [dict get $level_of middle right] $right_edge $vdd_foot 0.4
+foreach x [list $vss_grid $vdd_grid] y [list $vss_foot $vdd_foot] {
+    foot $x $y
+    vwire metal4 $x [expr {$y - 0.3}] $top_edge $grid_width
+}
+
+# ---------------------------------------------------------------- pins
+
+# Signal pins sit at the cell edge: EN and TRIM4 to TRIM0 on fourth metal at the
+# bottom, CLK on third metal at the right. Each ends in a stub wider than its
+# wire, so Magic writes the stub alone as the pin.
+proc stub {net layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label_at $net $layer [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
+}
+
+# EN from D straight down past the first strip
+lassign $pin_d x y
+set y [expr {$cells_y - 0.72}]
+via2 $x $y
+via3 $x $y
+rect metal3 [expr {$x - 0.2}] [expr {$y - 0.31}] [expr {$x + 0.2}] [expr {$y + 0.31}]
+vwire metal4 $x $bottom_edge $y 0.3
+stub EN metal4 [expr {$x - 0.2}] $bottom_edge [expr {$x + 0.2}] [expr {$bottom_edge + 1.0}]
+
+# CLK from the sharpener's drop right to the edge
+stub CLK metal3 $output_x(sharpen) [expr {$clock_y + 1.7}] $right_edge [expr {$clock_y + 2.2}]
+
+# The ring closes round the switch rows, so every bit line must cross it to
+# reach an edge, and each leaves through the trim array. It drops on fourth
+# metal from row 0's VSS rail between two top heads where no bar passes, runs
+# across the bodies of one unit of its bit in every string, and leaves between
+# two bottom heads where no bar passes. Bit 0 finds no clear gap beside n3's
+# riser, so it goes straight down at slot 3.5 over the first tap bar of string 0
+# and the first bottom bars of strings 1 and 2, all near the drivers.
+set hop_y [lindex [row_rails 0] 0]
+foreach bit {0 1 2 3 4} {
+    set line_x [expr {[switch_x $bit] + 0.5}]
+    set top_x [trim_x [expr {$bit ? 6 * $bit + 2.5 : 3.5}]]
+    set bottom_x [trim_x [expr {$bit ? 6 * $bit + 5.5 : 3.5}]]
+    set jog_y [expr {$trim_top - $head - [lindex $unit_lengths [expr {2 * $bit + 1}] 1] / 2}]
+    vwire metal3 $line_x [expr {$hop_y - 0.2}] [expr {[row_n 0] - 0.53}] 0.4
+    via3 $line_x $hop_y
+    hwire metal4 [expr {min($top_x, $line_x) - 0.15}] [expr {max($top_x, $line_x) + 0.15}] $hop_y 0.4
+    vwire metal4 $top_x [expr {$jog_y - 0.15}] $hop_y 0.3
+    hwire metal4 [expr {min($top_x, $bottom_x) - 0.15}] [expr {max($top_x, $bottom_x) + 0.15}] $jog_y 0.3
+    vwire metal4 $bottom_x $bottom_edge $jog_y 0.3
+    stub TRIM$bit metal4 [expr {$bottom_x - 0.2}] $bottom_edge [expr {$bottom_x + 0.2}] [expr {$bottom_edge + 1.0}]
+}
+
 # ---------------------------------------------------------------- labels
 
-label_at VDD metal3 $vdd_strap [expr {$coupling_bottom - 1.0}]
-label_at VSS metal3 $vss_strap [expr {$coupling_bottom - 1.0}]
-label_at EN metal2 [lindex $pin_d 0] [expr {$cells_y - 0.7}]
-label_at CLK metal4 [expr {[lindex $pin_a 0] + 0.6}] $clock_y
+label_at VDD metal4 $vdd_grid [expr {($vdd_foot + $top_edge) / 2}]
+label_at VSS metal4 $vss_grid [expr {($vss_foot + $top_edge) / 2}]
 set index 0
 foreach net {VDD VSS EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CLK} {
     port $net make [incr index]
