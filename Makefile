@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout model layout-report sim logic flow test check-netlists pytest signoff plots crossings clean
+.PHONY: all netlists layout model views layout-report sim logic flow test check-netlists pytest signoff plots crossings clean
 
 all: netlists layout model
 
@@ -35,6 +35,38 @@ build/model/tunrosc.osdi: model/tunrosc.va
 	mkdir -p build/model
 	openvaf model/tunrosc.va -o $@
 
+# LEF and Liberty views of the drawn cell
+KIT_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+VIEW_INPUTS := build/views/tunrosc.lef build/model/tunrosc.osdi benches/pincap.sp benches/standby.sp \
+	tunrosc/liberty.py flow/osc_clock.tcl signoff/tunrosc.toml
+
+views: build/views/tunrosc.lef build/views/tunrosc_slow.lib build/views/tunrosc_fast.lib
+
+build/views/tunrosc.lef: build/layout/tunrosc.gds layout/lef.tcl
+	mkdir -p build/views
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lef.tcl </dev/null >build/views/lef.log 2>&1
+	@if [ ! -s $@ ] || grep -q "^Error" build/views/lef.log; then \
+		grep -m 5 "rror" build/views/lef.log; echo "views: Magic did not write $@" >&2; exit 1; fi
+
+# Each flow corner takes the transistor corner nearest its kit Liberty.
+build/views/tunrosc_slow.lib: VIEW_CORNER := ss_cold
+build/views/tunrosc_slow.lib: KIT_CORNER := ss_n40C_1v60
+build/views/tunrosc_fast.lib: VIEW_CORNER := ff_hot
+build/views/tunrosc_fast.lib: KIT_CORNER := ff_n40C_1v95
+
+# signoff sim also exits non-zero for a row it cannot judge, and at ss_cold the
+# standby row's 0.2 nA reads to it as a unit slip. So its status only gets a
+# message, and the generator fails on any run that printed no figures.
+build/views/tunrosc_%.lib: $(VIEW_INPUTS)
+	rm -f $@
+	signoff sim signoff/tunrosc.toml pincap standby --corner $(VIEW_CORNER) -j 1 \
+		--out build/views/$(VIEW_CORNER) >build/views/$(VIEW_CORNER).log 2>&1 \
+		|| echo "views: signoff sim at $(VIEW_CORNER) exited non-zero, see build/views/$(VIEW_CORNER).log"
+	$(PYTHON) -m tunrosc.liberty --run build/views/$(VIEW_CORNER) --corner $(VIEW_CORNER) \
+		--lef build/views/tunrosc.lef --kit-liberty $(KIT_LIBERTY)/sky130_fd_sc_hd__$(KIT_CORNER).lib \
+		--clock flow/osc_clock.tcl --output $@
+
 # layout picture and ring-node capacitance table for the datasheet
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
@@ -62,7 +94,7 @@ flow:
 	bash flow/run.sh
 
 # tests and sign-off
-test: check-netlists pytest layout model signoff
+test: check-netlists views pytest layout model signoff
 
 check-netlists:
 	mkdir -p build/check
@@ -72,7 +104,7 @@ check-netlists:
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: layout model
+signoff: layout model views
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; exit $$status

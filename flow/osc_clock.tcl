@@ -1,0 +1,2 @@
+# oscillator clock period to declare, ns
+set osc_clk_period 71.4
