@@ -98,7 +98,7 @@ xschem:
 	$(PYTHON) xschem/tunrosc_tb.py build/xschem
 
 # tests and sign-off
-.PHONY: all netlists layout model views layout-report sim logic flow xschem test check-netlists pytest signoff plots crossings mismatch-steps clean
+test: check-netlists views pytest xschem layout model signoff
 
 check-netlists:
 	mkdir -p build/check
