@@ -55,14 +55,11 @@ build/views/tunrosc_slow.lib: KIT_CORNER := ss_n40C_1v60
 build/views/tunrosc_fast.lib: VIEW_CORNER := ff_hot
 build/views/tunrosc_fast.lib: KIT_CORNER := ff_n40C_1v95
 
-# signoff sim also exits non-zero for a row it cannot judge, and at ss_cold the
-# standby row's 0.2 nA reads to it as a unit slip. So its status only gets a
-# message, and the generator fails on any run that printed no figures.
 build/views/tunrosc_%.lib: $(VIEW_INPUTS)
 	rm -f $@
 	signoff sim signoff/tunrosc.toml pincap standby --corner $(VIEW_CORNER) -j 1 \
 		--out build/views/$(VIEW_CORNER) >build/views/$(VIEW_CORNER).log 2>&1 \
-		|| echo "views: signoff sim at $(VIEW_CORNER) exited non-zero, see build/views/$(VIEW_CORNER).log"
+		|| { tail -n 5 build/views/$(VIEW_CORNER).log; echo "views: signoff sim failed at $(VIEW_CORNER)" >&2; exit 1; }
 	$(PYTHON) -m tunrosc.liberty --run build/views/$(VIEW_CORNER) --corner $(VIEW_CORNER) \
 		--lef build/views/tunrosc.lef --kit-liberty $(KIT_LIBERTY)/sky130_fd_sc_hd__$(KIT_CORNER).lib \
 		--clock flow/osc_clock.tcl --output $@
