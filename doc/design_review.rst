@@ -327,3 +327,89 @@ channels; D1 to D5 from a reading of the revised plan against the limits.
      - Codes 0 and 31 are swept over the same five supplies as the trimmed
        code.
      - drift bench
+
+Fifth round
+-----------
+
+Held after the whole specification was signed off on the extracted layout
+(commit 7f4f89f). R1 to R3 come from runs of that design: the steps bench on
+the 20 mismatch samples at tt and with ff_hot's models, the recorded crossings
+and the code-change row. E1, E2 and E5 come from a reading of the plan for the
+margin and the views against the limits, the stock flow's power grid script and
+the kit's technology files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The largest trim step on the mismatch samples reached 1.96 % at tt, with
+       mean plus three sigma at 2.01 % (tt) and 2.03 % (ff_hot's models),
+       against the 2 % limit and the plan's 1.8 % budget. The step at code 0
+       is about (span - 1) / 31, and the span was 1.51 at ff_hot.
+     - about one die in a few hundred misses the step limit
+     - Span cut to 1.42 (tt) and 1.43 (ff_hot) and the bits refitted with the
+       low bits a little light (doc/failures.md). The largest step of the
+       steps bench is now MISMATCH_NOMINAL, and on the mismatch samples
+       MISMATCH_RESULT.
+     - row trim_step at every corner; row trim_step_mismatch (the carry
+       transitions on 20 samples, trim bench); `make mismatch-steps`,
+       recorded in doc/mismatch_steps.md
+   * - R2
+     - The lowest f(code 0) is at the ff_highrc_hot crossing (10.40 MHz), not
+       at a sign-off corner, so a span cut judged at the corners alone could
+       take that crossing under 10.1 MHz.
+     - would leave a die that no code trims
+     - R_c set from the crossing: f(code 0) there is 10.20 MHz and f(code 31)
+       at ff_hot 9.80 MHz, each 1 % inside its bound. CROSSINGS_RESULT
+     - `make crossings` on the final design, doc/crossings.md
+   * - R3
+     - The shortest CLK pulse while TRIM flips was 36.18 ns at ff_hot against
+       the 35 ns row.
+     - thin margin
+     - The longer R_c that the span cut needs lengthens the code-0 period at
+       ff_hot: the pulse reads 36.91 ns there (codechange bench with signoff
+       sim on revision 9b5d113), 0.7 ns more than before.
+     - codechange bench, row code_change_pulse
+   * - E1
+     - VDD and VSS were only on 0.5 um third-metal straps, which the stock
+       sky130hd grid cannot reach (it connects a macro where its fifth-metal
+       stripes cross fourth-metal pins), and a top route on fifth metal over
+       a ring node would couple about 0.115 fF a um.
+     - blocks integration, risks a double edge
+     - Fourth-metal straps 1.4 um wide and 39.4 and 42.3 um tall in an edge
+       column that no ring node crosses, as the LEF's power pins. The LEF
+       obstructs first to fourth metal over the whole cell but the pins, and
+       fifth metal but the strap column. The straps add under 0.001 fF to any
+       ring node; the TRIM pins' routes to the edge add up to 0.07 fF to a
+       tap (`make layout-report` before and after).
+     - sign-off's lef, DRC and LVS checks in signoff/tunrosc_layout.toml;
+       every row on the new extraction
+   * - E2
+     - The step row as a full 32-code sweep on 20 samples would cost about
+       5,300 CPU-seconds, more than CI can take on two cores.
+     - blocks CI on a two-core machine
+     - The trim bench measures the carry transitions (codes 0 to 4, 7, 8, 15
+       and 16) in the process that it already runs for each sample, which
+       adds about 50 CPU-seconds a sample. The full sweep is the make target
+       mismatch-steps.
+     - the CPU line that .ci/run prints
+   * - E5
+     - The SDC declared osc_clk at 71.4 ns, but ff_hot's fitted law gave about
+       67.8 ns at code 0, 1.98 V and -40 C, so timing was judged on a clock
+       slower than the part. A clock tree rooted at CLK across a halo would
+       load it past its rating.
+     - timing judged on too slow a clock; CLK overloaded
+     - One period from the three corners' fitted laws over the whole box, less
+       three sigma of the die spread and the model's error: 67.3 ns, written
+       by flow/clock_period.py to flow/osc_clock.tcl, which the SDC sources;
+       the Liberty states it on CLK. CLK's max_capacitance in the Liberty is
+       one flip-flop pin and 10 fF, and the datasheet asks for a dont_touch
+       buffer against the pin.
+     - trim search flow at 67.3 ns (flow bench, rows flow_setup and
+       flow_hold)

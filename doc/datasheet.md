@@ -300,6 +300,111 @@ code-0 period at 1.98 V and 105 C. Re-balancing the ring for supply pushing
 flattened the supply curve and left the resistor's temperature coefficient, so
 that margin is now 1.2 ns, against 2.1 ns before.
 
+## Integration
+
+tunrosc comes with the views that an SoC flow needs. Each is built from the
+sources by `make views`, `make model` or `make layout`, and none is committed.
+
+| View | File | Made by |
+|---|---|---|
+| layout | build/layout/tunrosc.gds | `make layout`, Magic from layout/tunrosc.tcl |
+| abstract | build/views/tunrosc.lef | `make views`, Magic's `lef write` on that GDS (layout/lef.tcl) |
+| timing and power, slow | build/views/tunrosc_slow.lib | `make views`, tunrosc/liberty.py from the pincap and standby benches at ss_cold |
+| timing and power, fast | build/views/tunrosc_fast.lib | `make views`, tunrosc/liberty.py from the pincap and standby benches at ff_hot |
+| behavioural, Verilog | model/tunrosc.v | written by hand, the model's law with each corner's fitted set |
+| behavioural, Verilog-A | build/model/tunrosc.osdi | `make model`, OpenVAF from model/tunrosc.va |
+| schematic symbol | xschem/tunrosc.sym | written by hand, with the example bench xschem/tunrosc_tb.sch |
+
+The LEF is a CLASS BLOCK of 118.48 by 83.35 um. Its pins sit at the cell's
+edges, given here from the cell's lower left corner:
+
+| Pin | Use | Layer | Place (um) | Antenna area (um2) | Capacitance, slow / fast (fF) |
+|---|---|---|---|---|---|
+| VDD | power | met4 | x 117.08 to 118.48, y 40.89 to 83.22 | | |
+| VSS | ground | met4 | x 115.18 to 116.58, y 43.84 to 83.22 | | |
+| EN | input | met4 | bottom edge, x 110.59 to 110.99 | gate 0.159 | 4.07 / 4.32 |
+| TRIM4 | input | met4 | bottom edge, x 15.48 to 15.88 | gate 0.315 | 11.67 / 12.08 |
+| TRIM3 | input | met4 | bottom edge, x 27.48 to 27.88 | gate 0.315 | 11.41 / 11.82 |
+| TRIM2 | input | met4 | bottom edge, x 39.48 to 39.88 | gate 0.315 | 11.42 / 11.83 |
+| TRIM1 | input | met4 | bottom edge, x 51.48 to 51.88 | gate 0.315 | 11.46 / 11.87 |
+| TRIM0 | input | met4 | bottom edge, x 67.48 to 67.88 | gate 0.315 | 11.46 / 11.87 |
+| CLK | output | met3 | right edge, y 31.48 to 31.98 | gate 0.126, diffusion 0.365 | |
+
+The input capacitance is the charge that a pin takes over one 0 to VDD edge,
+divided by VDD, from the pincap bench on the extracted layout with the ring
+parked (`make views` on revision 56691b5). A TRIM pin drives its bit inverter
+and one gate of each of the three trim strings' transmission gates, and its
+fourth-metal line crosses the trim array to reach the bottom edge.
+
+Every layer from li1 to met4 is obstructed over the whole cell except at the
+pins. On met5 only the column above the supply straps is open. A top-level
+wire on met5 over a ring node would couple about 0.115 fF a um into it, so
+met5 must not cross the rest of the cell.
+
+### Power
+
+VDD and VSS are fourth-metal straps 1.4 um wide and 42.3 and 39.4 um tall in a
+column at the right edge, which no ring node crosses. The stock sky130hd power
+grid connects a macro only where its fifth-metal stripes (1.6 um wide at a
+27.2 um pitch) cross the macro's fourth-metal pins (`add_pdn_connect -layers
+{met4 met5}`), and a strap taller than one pitch is crossed by at least one
+stripe wherever the macro is placed. The straps join the cell's third-metal
+supply straps through the second-metal rails of the stage strips. The
+standby current sets the Liberty's cell_leakage_power: 0.477 nW at ss_cold and
+616 nW at ff_hot, where the fast corner's leakage at 105 C dominates.
+
+### The clock to declare
+
+CLK is a clock that the integrator declares on the macro's pin. Its period for
+timing must be the shortest the part can make, which is code 0 anywhere in the
+supply and temperature box, not the trimmed 10 MHz. The model bench's fitted
+laws of the three corners (revision 9b5d113, extracted layout) give their
+shortest period at code 0 at ff_hot, 1.975 V and -40 C: 69.15 ns. Less three
+sigma of the die spread (0.435 % sigma over mean on the 20 mismatch samples at
+tt) and the model's largest error against the transistors (1.28 %), that is
+
+    69.15 ns / ((1 + 3 x 0.00435) (1 + 0.0128)) = 67.3 ns (14.9 MHz)
+
+flow/clock_period.py writes this figure to flow/osc_clock.tcl, which the trim
+search's SDC sources, and the Liberty carries it as a comment on CLK:
+
+    source flow/osc_clock.tcl
+    create_clock -name osc_clk -period $osc_clk_period [get_pins u_osc/CLK]
+
+### Load on CLK
+
+CLK is rated for one sky130_fd_sc_hd flip-flop clock pin and 10 fF of wire,
+which the Liberty states as max_capacitance (11.5 fF slow, 11.9 fF fast). A
+clock tree would root at the pin across the macro's halo, so place one
+dont_touch clock buffer of the kit against the CLK pin, keep the halo narrow on
+that side, and start the tree at the buffer's output.
+
+### Instantiation
+
+In Verilog, for simulation with model/tunrosc.v and as a black box from the
+Liberty in synthesis:
+
+```
+tunrosc u_osc (
+`ifdef USE_POWER_PINS
+    .VDD(vccd1), .VSS(vssd1),
+`endif
+    .EN(osc_enable),
+    .TRIM4(trim[4]), .TRIM3(trim[3]), .TRIM2(trim[2]), .TRIM1(trim[1]), .TRIM0(trim[0]),
+    .CLK(osc_clk)
+);
+```
+
+The Verilog view takes the parameter CORNER ("tt", "ss_cold" or "ff_hot") for
+its fitted set, and its real variables vdd, temperature and die can be set by a
+testbench while it runs (for example `u_osc.vdd = 1.62;`). CLK is X while a
+supply pin is off its rail.
+
+In xschem, place xschem/tunrosc.sym, whose pins follow the subckt's port order,
+and include the ip/ netlists beside the kit's models and standard cells, as
+xschem/tunrosc_tb.sch does. xschem/README.md has the steps, and `make xschem`
+netlists and runs that bench at tt on the schematic.
+
 ## Electrical characteristics
 
 Every figure is from the extracted layout unless its status says otherwise. Where
