@@ -16,10 +16,13 @@ buffer and a sharpening inverter turn the fastest ring node into CLK for one
 sky130_fd_sc_hd flip-flop.
 
 Beside the oscillator come a Verilog-A model of it (model/tunrosc.va) whose
-period law is fitted at each corner to the extracted layout, and the production
+period law is fitted at each corner to the extracted layout, a Verilog view
+with the same law (model/tunrosc.v), the LEF and Liberty views that an SoC flow
+places it from, an xschem symbol with an example bench, and the production
 trim search (rtl/trim_search.sv), which finds the code nearest 10 MHz against
 the 156.25 MHz reference clock and goes through the stock OpenROAD flow for
-sky130hd.
+sky130hd. doc/datasheet.md has an Integration section with the pins, the power
+connection and the clock period to declare (67.3 ns).
 
 ```
                  TRIM[4:0] to all three trim strings
@@ -46,8 +49,12 @@ EN ->+---------------+ EN_L +-------------v---+    +------------+
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | |
 | EN | input | high runs the oscillator; low parks every node and holds CLK low after the current high phase |
-| TRIM4 to TRIM0 | input | trim code, static while running; a higher code lowers the frequency |
+| TRIM4 to TRIM0 | input | trim code; a higher code lowers the frequency, and a change while running gives no short pulse |
 | CLK | output | rail to rail, for one flip-flop clock pin and about 10 fF of wire |
+
+VDD and VSS are fourth-metal straps at the cell's right edge, where the stock
+sky130hd grid's fifth-metal stripes drop onto them. EN and TRIM4 to TRIM0 leave
+at the bottom edge on fourth metal, and CLK at the right edge on third metal.
 
 ## Results
 
@@ -101,7 +108,7 @@ The tests, the netlist check and sign-off of every configuration in signoff/:
 
     make test
 
-Both need ngspice 45, Magic 8.3, netgen, KLayout, OpenVAF, Icarus Verilog 13,
+Both need ngspice 45, Magic 8.3, netgen, KLayout, OpenVAF, Icarus Verilog 13, xschem 3.4,
 Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME,
 Python 3.11 with numpy and pytest, the sky130A PDK under $PDK_ROOT and
 `signoff`, the project's sign-off tool, which judges every specification row at
@@ -118,7 +125,15 @@ The datasheet curves in doc/figures/ are drawn from the last full sign-off run
 with `make plots`, which also needs matplotlib, and its tables by corner with
 `python3 doc/tables.py`. `make model`, `make logic` and `make flow` build the
 Verilog-A model, run the trim search's Icarus bench and run its OpenROAD flow
-on their own.
+on their own. `make views` writes the LEF and the slow and fast Liberty into
+build/views, and `make xschem` netlists the xschem bench in batch and runs it
+at tt on the schematic. Both are part of `make test`.
+
+Two sweeps are too long for CI and are run by hand, with their results
+recorded: `make mismatch-steps` sweeps all 32 codes on the 20 mismatch samples
+at tt and with ff_hot's models (about 3 hours of CPU, doc/mismatch_steps.md),
+and `make crossings CROSSINGS_FLAGS=-j3` runs the shortest bench of each
+behaviour at the four corner crossings (doc/crossings.md).
 
 `make layout-report` prints the ring nodes' extracted capacitance and their
 worst coupled pairs against the plan's budgets and redraws the layout picture.
@@ -134,10 +149,11 @@ not run it.
 | benches/ | ngspice decks and the command benches for searches and sweeps |
 | tunrosc/ | measurement, trim-code and model-fit code, with its tests in tests/ |
 | tests/faults/ | planted faults, each a patch that the sign-off run applies to a copy |
-| layout/ | the Magic script that draws the whole oscillator |
-| model/ | the Verilog-A model, compiled by `make model` |
+| layout/ | the Magic scripts that draw the whole oscillator and write its LEF |
+| model/ | the Verilog-A model, compiled by `make model`, and the Verilog view |
 | rtl/ | the production trim search in SystemVerilog |
-| tb/ | its Icarus testbench and behavioural oscillator |
-| flow/ | the OpenROAD flow script and constraints of the trim search |
+| tb/ | Icarus testbenches of the trim search and of the Verilog view |
+| xschem/ | the xschem symbol and the function bench drawn in xschem |
+| flow/ | the OpenROAD flow script and constraints of the trim search, and the clock period to declare |
 | signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review table, design failure notes and the corner crossings |
