@@ -28,11 +28,13 @@ def junction(width):
 # closed switches and taps make the bits weigh unequally, so each bit's length is
 # set from 32-code sweeps of the extracted layout at tt (1.8 V, 27 C). A linear
 # fit of the period in the five bits gives each bit's weight, and each length is
-# solved from the weights of three sweeps with different lengths. The period
-# flattens as the string grows, so the largest frequency step is 0 to 1 unless
-# the low bits are a little light: the weights aimed at are 0.975, 0.982, 0.991,
-# 1.0 and 1.005 times binary, which evens the steps at the low codes.
-BIT_LENGTHS = {0: 1.036, 1: 2.534, 2: 5.618, 3: 12.457, 4: 14.542}
+# solved from a straight line of weight against length through three sweeps.
+# The period flattens as the string grows, which makes the step from code 0 the
+# largest, and mismatch spreads the carries into bits 3 and 4 most. So bits 0
+# to 2 are a little heavy and bit 4 a little light against binary: the weights
+# were chosen for the lowest mean plus three sigma of the largest step over
+# 4,000 dies drawn from the bit weights' spread on the 20 mismatch samples.
+BIT_LENGTHS = {0: 1.069, 1: 2.600, 2: 5.658, 3: 12.441, 4: 14.449}
 
 
 def netlist(unit_length, switch_n, switch_p, order="lsb_first", bit_lengths=BIT_LENGTHS):
