@@ -536,3 +536,23 @@ lengths 1.036, 2.534, 5.618, 12.457 and 14.542 um, with weights within 1.6 % of
 the pattern at tt. Steps runs of that design read a largest step of 1.469 %
 (tt), 1.464 % (ss_cold) and 1.502 % (ff_hot), and the ends at the four
 crossings stay inside their bounds (lowest f(0) 10.20 MHz at ff_highrc_hot).
+
+## Carry steps spread on the mismatch samples
+
+The first balanced set of bit lengths (1.036, 2.534, 5.618, 12.457 and
+14.542 um, commit 9b5d113) met the nominal target with a largest step of 1.47 %
+at tt, but `make mismatch-steps` at tt read mean plus three sigma of 1.807 %
+over the 20 samples, against the plan's 1.8 %. The largest step of a die was
+the carry from code 15 to 16 on 6 of the 20 samples and from 7 to 8 on 3, up
+to 1.755 %. Fitting each sample's period linearly in the bits gave the spread
+of the bit weights: 0.029, 0.042, 0.055, 0.081 and 0.146 ns sigma for bits 0 to
+4, against 1.10 to 18.1 ns of weight. The carries into the large bits spread
+the most, so with the nominal steps all equal the worst die's largest step was
+a carry. 4,000 dies drawn from those spreads (with their correlations) gave
+mean plus three sigma of 1.74 %. The weights that lower it most with the span
+held add 0.029, 0.059 and 0.035 ns to bits 0 to 2 and take 0.012 and 0.112 ns
+from bits 3 and 4, which makes the nominal steps at the low codes a little
+larger (1.50 % at tt by that model) and the carries smaller, and gives 1.62 %
+over the drawn dies. The lengths follow from the weight-against-length lines
+of the bit refit: 1.069, 2.600, 5.658, 12.441 and 14.449 um. The model was
+fitted and judged on draws, not on the 20 fixed samples, which stay the check.
