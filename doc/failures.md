@@ -554,5 +554,7 @@ held add 0.029, 0.059 and 0.035 ns to bits 0 to 2 and take 0.012 and 0.112 ns
 from bits 3 and 4, which makes the nominal steps at the low codes a little
 larger (1.50 % at tt by that model) and the carries smaller, and gives 1.62 %
 over the drawn dies. The lengths follow from the weight-against-length lines
-of the bit refit: 1.069, 2.600, 5.658, 12.441 and 14.449 um. The model was
-fitted and judged on draws, not on the 20 fixed samples, which stay the check.
+of the bit refit: 1.069, 2.600, 5.658, 12.441 and 14.449 um. The weights were
+chosen on the drawn dies rather than on the 20 samples one by one, but the
+spreads that the draws follow come from those same 20 samples, so the recorded
+run on them is not an independent check of the choice.
