@@ -52,8 +52,8 @@ Each ring stage has four parts. One hvt pfet MOS capacitor (4/2 um) loads the
 stage input. A short input inverter (0.63/0.25 um n, 0.42/0.25 um p) turns the
 slow RC ramp into an edge, a sharpening inverter makes the edge fast, and a
 minimum-length driver (0.42/0.15 um n, 0.84/0.15 um p) drives the trim string
-and R_c into the next stage. R_c is eight res_high_po units of 31.6 um, about
-259 kohm. The first stage is a NAND whose second input is the latched enable,
+and R_c into the next stage. R_c is eight res_high_po units of 32.57 um, about
+267 kohm. The first stage is a NAND whose second input is the latched enable,
 so a low EN parks n1 high and every node after it at a defined level.
 
 The inverters' own delay still falls as VDD rises. The MOS capacitor
@@ -83,11 +83,23 @@ five bits of 2, 2, 2, 2 and 4 units. Each bit is shorted by a minimum
 transmission gate (0.42/0.15 um) when its TRIM bit is low, so code 0 is the
 fastest. All three strings share TRIM[4:0]. The string is placed LSB first from
 the driver, so the closed switches sit where their channel capacitance loads
-nothing. Each bit has its own unit length (1.296, 2.954, 6.462, 14.337 and
-16.934 um for bits 0 to 4). Every unit carries contact heads of about
+nothing. Each bit has its own unit length (1.069, 2.600, 5.658, 12.441 and
+14.449 um for bits 0 to 4). Every unit carries contact heads of about
 0.96 kohm, and a bit near the driver weighs more delay per ohm than one near
 R_c, so the lengths are fitted from 32-code sweeps of the extracted layout at
-tt, ss_cold and ff_hot to give even period steps.
+tt.
+
+Two effects decide the largest step. The period flattens a little as the
+string grows, so with exact binary weights the step from code 0 to 1 would be
+the largest. Mismatch spreads the carries into bits 3 and 4 the most (on the
+20 mismatch samples the bit weights spread by 0.029, 0.042, 0.055, 0.081 and
+0.146 ns sigma for bits 0 to 4), so on a die with all nominal steps equal the
+largest step is usually a carry. The lengths therefore make bits 0 to 2 about
+2.7, 2.7 and 0.8 % heavier and bit 4 about 0.6 % lighter than binary, which
+evens the worst die's steps (doc/failures.md has the sweeps). The span
+f(0)/f(31) is about 1.42, which is what the range ends need: f(code 0) stays
+1 % above 10.1 MHz at the slowest crossing and f(code 31) 1 % below 9.9 MHz at
+ff_hot.
 
 The steps and trim benches of the full sign-off run give, at 1.8 V and 27 C on
 the extracted layout:
@@ -125,7 +137,7 @@ signoff/tunrosc.toml switches --corner C` at each corner, outside CI:
 | ff_hot | 9.9 / 11.9 | 28.5 / 24.7 | 2.42 / 3.00 | 9.80 / 7.91 | 4.12 |
 
 The pfet half is the weak one, and at ss_cold near 0.75 VDD the closed string
-adds about a quarter of R_c (259 kohm) to a stage on the rising edge. It weighs
+adds about a quarter of R_c (267 kohm) to a stage on the rising edge. It weighs
 most at code 0, where it is in series with the least resistance. The switches
 stay minimum because each um of width puts about 1 fF on both of a gate's taps
 and its charge into the supply current, and code 0 at ss_cold already meets
@@ -506,7 +518,7 @@ for compensation, and set the frequency with R_c instead of L.
 
 Resistor. The source uses unsalicided N+ poly. We use the kit's res_high_po at
 0.35 um width (about 995 ohm a um, 317 ohm per square, and 0.96 kohm of contact
-heads a unit), which gives R_c of about 259 kohm in eight 31.6 um units (371
+heads a unit), which gives R_c of about 267 kohm in eight 32.57 um units (371
 kohm in eight 50 um units on the first schematic, and 71 kohm on the first
 drawn layout, whose routing channels carried three times the wiring of this
 one). Its process spread is covered by the trim range.
@@ -527,8 +539,9 @@ The whole oscillator is drawn by layout/tunrosc.tcl in Magic from the kit's
 device generators and the kit's or2b_1, dlxtn_1 and tap cells (`make layout`,
 which writes build/layout/tunrosc.gds). Devices stand at coordinates that the
 script computes and every wire is drawn from pin to pin, with no routing
-channel and no track assignment. The cell is 117.9 by 84.5 um, 10,001 um2 by
-the sign-off's count, within the 150 by 150 um of the plan. Magic's and KLayout's DRC find no error and netgen matches it to
+channel and no track assignment. The cell is 118.48 by 83.35 um (9,875 um2 in
+the LEF), within the 150 by 150 um of the plan. A column at the right edge
+holds the fourth-metal supply straps, which no ring node crosses. Magic's and KLayout's DRC find no error and netgen matches it to
 the schematic (`signoff run signoff/tunrosc_layout.toml`).
 
 The trim array is the bottom row of resistors. The three strings are
