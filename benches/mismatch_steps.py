@@ -83,7 +83,7 @@ def simulate(config, corner, jobs):
     return command, samples
 
 
-def document(results, started, finished):
+def document(results, started, finished, revision):
     lines = [
         "# Trim steps on mismatch samples",
         "",
@@ -116,7 +116,7 @@ def document(results, started, finished):
                          f"{figures['span']:.4f} |")
 
     lines += ["", "## Runs", "",
-              f"`make mismatch-steps` made these figures between {started} and {finished}. It copies "
+              f"`make mismatch-steps` made these figures on revision {revision} between {started} and {finished}. It copies "
               f"signoff/tunrosc.toml to {BUILD}/tunrosc.toml with one more row, which puts the steps "
               f"bench on {SAMPLES} samples, and runs:", ""]
     for corner, (command, _) in results.items():
@@ -136,10 +136,12 @@ def main():
     if check.returncode != 0:
         sys.exit(f"{config} does not validate:\n{check.stdout}{check.stderr}")
 
+    described = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    revision = described.stdout.strip() or "unknown (not a git checkout)"
     started = datetime.now().astimezone().strftime("%Y-%m-%d %H:%M %Z")
     results = {corner: simulate(config, corner, options.jobs) for corner in CORNERS}
     finished = datetime.now().astimezone().strftime("%Y-%m-%d %H:%M %Z")
-    (ROOT / DOC).write_text(document(results, started, finished))
+    (ROOT / DOC).write_text(document(results, started, finished, revision))
     print(f"mismatch-steps: wrote {DOC}")
 
 

@@ -80,5 +80,6 @@ def test_document_states_the_statistics(tmp_path):
         "tt_sample_2": bench_output(law(7, 1.7)),
     })
     samples = mismatch_steps.sample_figures(folder)
-    text = mismatch_steps.document({"tt": (["signoff", "sim"], samples)}, "start", "end")
+    text = mismatch_steps.document({"tt": (["signoff", "sim"], samples)}, "start", "end", "abc1234")
     assert "| tt | 2 | 1.500 % | 1.700 % | 1.600 % | 0.141 % | 2.024 % | missed (1.8 %) |" in text
+    assert "on revision abc1234 between start and end" in text

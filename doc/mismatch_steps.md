@@ -54,7 +54,7 @@ The largest frequency step of the trim decides whether a die can always be trimm
 
 ## Runs
 
-`make mismatch-steps` made these figures between 2026-12-26 07:53 UTC and 2026-12-26 08:33 UTC. It copies signoff/tunrosc.toml to build/mismatch_steps/tunrosc.toml with one more row, which puts the steps bench on 20 samples, and runs:
+`make mismatch-steps` made these figures on revision 02035ab between 2026-12-26 07:53 UTC and 2026-12-26 08:33 UTC. It copies signoff/tunrosc.toml to build/mismatch_steps/tunrosc.toml with one more row, which puts the steps bench on 20 samples, and runs:
 
     signoff sim build/mismatch_steps/tunrosc.toml steps --corner tt --samples 20 -j 5 --out build/mismatch_steps/tt
     signoff sim build/mismatch_steps/tunrosc.toml steps --corner ff_hot --samples 20 -j 5 --out build/mismatch_steps/ff_hot
