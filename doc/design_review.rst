@@ -354,9 +354,11 @@ the kit's technology files.
        is about (span - 1) / 31, and the span was 1.51 at ff_hot.
      - about one die in a few hundred misses the step limit
      - Span cut to 1.42 (tt) and 1.43 (ff_hot) and the bits refitted with the
-       low bits a little light (doc/failures.md). The largest step of the
-       steps bench is now MISMATCH_NOMINAL, and on the mismatch samples
-       MISMATCH_RESULT.
+       low bits a little heavy and bit 4 a little light, for the mismatch
+       spread of the carries (doc/failures.md). The steps bench reads a
+       largest step of 1.507 % (tt), 1.412 % (ss_cold) and 1.539 % (ff_hot)
+       on revision 02035ab, and on the 20 mismatch samples mean plus three
+       sigma is 1.638 % at tt and 1.669 % with ff_hot's models.
      - row trim_step at every corner; row trim_step_mismatch (the carry
        transitions on 20 samples, trim bench); `make mismatch-steps`,
        recorded in doc/mismatch_steps.md
@@ -406,10 +408,10 @@ the kit's technology files.
        load it past its rating.
      - timing judged on too slow a clock; CLK overloaded
      - One period from the three corners' fitted laws over the whole box, less
-       three sigma of the die spread and the model's error: 67.3 ns, written
+       three sigma of the die spread and the model's error: 67.2 ns, written
        by flow/clock_period.py to flow/osc_clock.tcl, which the SDC sources;
        the Liberty states it on CLK. CLK's max_capacitance in the Liberty is
        one flip-flop pin and 10 fF, and the datasheet asks for a dont_touch
        buffer against the pin.
-     - trim search flow at 67.3 ns (flow bench, rows flow_setup and
+     - trim search flow at 67.2 ns (flow bench, rows flow_setup and
        flow_hold)

@@ -70,24 +70,24 @@ module tunrosc #(
     // from an empty law at time zero.
     initial begin
         // fitted sets, p0 in ns
-        // Every set is from the model bench on the extracted layout of revision
-        // 9b5d113 (signoff sim at each corner); tt is also the Verilog-A model's
+        // Every set is from the model bench on the extracted layout in the full
+        // sign-off run of revision 0a015bd; tt is also the Verilog-A model's
         // default set, and the datasheet's table lists all three.
         case (CORNER)
             "tt": begin
-                p0 = 83.254;  a = 0.013935;  b = -2.7135e-05;
-                v1 = -0.1111;  v2 = 0.55153;  t1 = 0.00044249;  t2 = 3.4973e-06;
-                x = 0.0020099;  cv = 0.0038222;
+                p0 = 83.316;  a = 0.013742;  b = -2.1205e-05;
+                v1 = -0.1117;  v2 = 0.55155;  t1 = 0.00044254;  t2 = 3.4979e-06;
+                x = 0.0020088;  cv = 0.0038299;
             end
             "ss_cold": begin
-                p0 = 95.542;  a = 0.013576;  b = -3.7416e-05;
-                v1 = -0.18823;  v2 = 0.64734;  t1 = 0.00035615;  t2 = 3.7959e-06;
-                x = 0.0023957;  cv = 0.0042992;
+                p0 = 95.619;  a = 0.013395;  b = -3.201e-05;
+                v1 = -0.18952;  v2 = 0.6465;  t1 = 0.00035639;  t2 = 3.7901e-06;
+                x = 0.0023925;  cv = 0.0043458;
             end
             "ff_hot": begin
-                p0 = 71.615;  a = 0.014156;  b = -2.2565e-05;
-                v1 = -0.048889;  v2 = 0.44825;  t1 = 0.00051907;  t2 = 3.0821e-06;
-                x = 0.0015921;  cv = 0.0034213;
+                p0 = 71.665;  a = 0.013961;  b = -1.6481e-05;
+                v1 = -0.049343;  v2 = 0.44868;  t1 = 0.00051914;  t2 = 3.0813e-06;
+                x = 0.0015922;  cv = 0.0034183;
             end
         endcase
 

@@ -3,7 +3,7 @@
 tunrosc is a 10 MHz always-on housekeeping clock for an optical-link transceiver
 on SKY130. It keeps the watchdog, the link-status polling and the digital
 diagnostics clocked while the reference clock and the PLL are powered down. On
-its extracted layout it draws 9.46 uA at the typical corner, against the
+its extracted layout it draws 9.61 uA at the typical corner, against the
 15 uA that the specification allows, and every row of the specification is met
 at every corner (see Results).
 
@@ -22,7 +22,7 @@ places it from, an xschem symbol with an example bench, and the production
 trim search (rtl/trim_search.sv), which finds the code nearest 10 MHz against
 the 156.25 MHz reference clock and goes through the stock OpenROAD flow for
 sky130hd. doc/datasheet.md has an Integration section with the pins, the power
-connection and the clock period to declare (67.3 ns).
+connection and the clock period to declare (67.2 ns).
 
 ```
                  TRIM[4:0] to all three trim strings
@@ -67,33 +67,34 @@ capacitances.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
-| clock divided by the load flip-flop, typical corner | at least 1.98, at most 2.02 | 2 | tt |  | met, extracted layout |
-| clock divided by the load flip-flop, over supply and temperature | at least 1.98, at most 2.02 | 2.0002 | ff_hot temp=105 vdd=1.98 | 1.9999 to 2.0002 | met, extracted layout |
-| frequency error at mid code before trim | at most 10 % | 3.0179 % | tt |  | met, extracted layout |
-| error of the best trim code from 10 MHz, 1.8 V and 27 C | at most 1 % | 0.361 % | tt temp=27 vdd=1.8 | 0.2174 to 0.361 | met, extracted layout |
-| error of the best trim code on mismatch samples, 1.8 V and 27 C | at most 1 % | 0.5977 % | tt temp=27 vdd=1.8 sample 17 | 0.0321 to 0.5977 | met, extracted layout |
-| peak-to-peak frequency change over 1.62 to 1.98 V at 27 C, trim fixed | at most 8 % | 4.6932 % | ss_cold temp=27 vdd=1.8 | 1.4637 to 4.6932 | met, extracted layout |
-| largest departure from the trimmed frequency over supply and temperature, trim fixed | at most 20 % | 8.6221 % | ff_hot temp=27 vdd=1.8 | 7.4743 to 8.6221 | met, extracted layout |
-| supply current with buffer and load, mid code | at most 15 uA | 9.4647 uA | tt |  | met, extracted layout |
-| enable to first full-swing clock edge | at most 1000 ns | 25.137 ns | ss_cold temp=-40 vdd=1.62 | 17.042 to 25.137 | met, extracted layout |
-| time from the last full-swing clock edge to the end of a 4 us run | at most 400 ns | 55.043 ns | ss_cold temp=105 vdd=1.62 | 3.073 to 55.043 | met, extracted layout |
-| buffered duty cycle | at least 40 %, at most 60 % | 47.608 % | ff_hot temp=105 vdd=1.98 | 47.608 to 51.111 | met, extracted layout |
-| Verilog-A model frequency against the transistors | at most 3 % | 1.2352 % | ss_cold | 1.1421 to 1.2352 | met, model against the extracted layout |
+| clock divided by the load flip-flop, typical corner | at least 1.98, at most 2.02 | 1.9999 | tt |  | met, extracted layout |
+| clock divided by the load flip-flop, over supply and temperature | at least 1.98, at most 2.02 | 1.9998 | tt temp=-40 vdd=1.98 | 1.9998 to 2.0001 | met, extracted layout |
+| frequency error at mid code before trim | at most 10 % | 1.3961 % | tt |  | met, extracted layout |
+| error of the best trim code from 10 MHz, 1.8 V and 27 C | at most 1 % | 0.3993 % | ss_cold temp=27 vdd=1.8 | 0.203 to 0.3993 | met, extracted layout |
+| error of the best trim code on mismatch samples, 1.8 V and 27 C | at most 1 % | 0.5212 % | tt temp=27 vdd=1.8 sample 14 | 0.0238 to 0.5212 | met, extracted layout |
+| peak-to-peak frequency change over 1.62 to 1.98 V at 27 C, trim fixed | at most 8 % | 4.3601 % | ss_cold temp=27 vdd=1.8 | 1.6284 to 4.3601 | met, extracted layout |
+| largest departure from the trimmed frequency over supply and temperature, trim fixed | at most 20 % | 8.7315 % | ff_hot temp=27 vdd=1.8 | 7.6158 to 8.7315 | met, extracted layout |
+| supply current with buffer and load, mid code | at most 15 uA | 9.6065 uA | tt |  | met, extracted layout |
+| enable to first full-swing clock edge | at most 1000 ns | 24.748 ns | ss_cold temp=-40 vdd=1.62 | 16.91 to 24.748 | met, extracted layout |
+| time from the last full-swing clock edge to the end of a 4 us run | at most 400 ns | 61.9 ns | ss_cold temp=105 vdd=1.62 | 6.592 to 61.9 | met, extracted layout |
+| buffered duty cycle | at least 40 %, at most 60 % | 47.641 % | ff_hot temp=105 vdd=1.98 | 47.641 to 51.015 | met, extracted layout |
+| Verilog-A model frequency against the transistors | at most 3 % | 1.2127 % | tt | 1.1277 to 1.2127 | met, model against the extracted layout |
 | failed checks of the trim logic bench and reset test | at most 0 | 0 | one run, no corner |  | met, Icarus |
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | 0.162 ns | one run, no corner |  | met, OpenROAD flow |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.1 ns | one run, no corner |  | met, OpenROAD flow |
 | routing and antenna violations after detailed routing | at most 0 | 0 | one run, no corner |  | met, OpenROAD flow |
-| frequency sigma over mean on mismatch samples, mid code, before trim | at most 0.02 | 0.0029786 | tt, sigma/mean of 20 samples |  | met, extracted layout (stretch) |
-| rms period jitter, an estimate from .noise | at most 0.1 % | 0.04816 % | ff_hot | 0.02272 to 0.04816 | met, extracted layout (stretch) |
-| peak-to-peak frequency change over 1.62 to 1.98 V at 27 C at trim codes 0 and 31 | at most 8 % | 5.5216 % | ss_cold temp=27 vdd=1.8 | 3.0039 to 5.5216 | met, extracted layout |
-| largest frequency step over the 31 code changes, 1.8 V and 27 C | at most 2 % | 1.8611 % | ff_hot temp=27 vdd=1.8 | 1.7261 to 1.8611 | met, extracted layout |
-| shortest CLK high pulse while EN falls at every phase of a period | at least 35 ns | 46.553 ns | ff_hot | 46.553 to 62.293 | met, extracted layout |
-| supply current with EN low, ring parked after running, mid code | at most 1 uA | 0.31116 uA | ff_hot | 0.00023045 to 0.31116 | met, extracted layout |
+| frequency sigma over mean on mismatch samples, mid code, before trim | at most 0.02 | 0.0053396 | tt, sigma/mean of 20 samples |  | met, extracted layout (stretch) |
+| rms period jitter, an estimate from .noise | at most 0.1 % | 0.03907 % | ff_hot | 0.0229 to 0.03907 | met, extracted layout (stretch) |
+| peak-to-peak frequency change over 1.62 to 1.98 V at 27 C at trim codes 0 and 31 | at most 8 % | 5.0748 % | ss_cold temp=27 vdd=1.8 | 2.9634 to 5.0748 | met, extracted layout |
+| largest frequency step over the 31 code changes, 1.8 V and 27 C | at most 2 % | 1.5392 % | ff_hot temp=27 vdd=1.8 | 1.4118 to 1.5392 | met, extracted layout |
+| largest frequency step over the carry transitions (0 to 1, into bits 1 to 4) on mismatch samples, 1.8 V and 27 C | at most 2 % | 1.5977 % | tt temp=27 vdd=1.8 sample 2 | 1.4868 to 1.5977 | met, extracted layout |
+| shortest CLK high pulse while EN falls at every phase of a period | at least 35 ns | 45.821 ns | ff_hot | 45.821 to 61.215 | met, extracted layout |
+| supply current with EN low, ring parked after running, mid code | at most 1 uA | 0.31115 uA | ff_hot | 0.00031284 to 0.31115 | met, extracted layout |
 | load flip-flop toggles that differ from the full CLK pulses, EN falling at every phase | at most 0 | 0 | tt |  | met, extracted layout |
-| shortest CLK pulse while all five TRIM bits flip at every phase of a period | at least 35 ns | 36.176 ns | ff_hot | 36.176 to 50.011 | met, extracted layout |
+| shortest CLK pulse while all five TRIM bits flip at every phase of a period | at least 35 ns | 36.905 ns | ff_hot | 36.905 to 50.824 | met, extracted layout |
 | load flip-flop toggles that differ from the full CLK rises while all five TRIM bits flip | at most 0 | 0 | tt |  | met, extracted layout |
-| supply current with buffer and load, mid code, schematic | at most 15 uA | 7.8039 uA | tt |  | met, schematic |
-| clock divided by the load flip-flop, extracted layout of the whole oscillator, at each corner | at least 1.98, at most 2.02 | 2.0001 | tt | 2 to 2.0001 | met, extracted layout |
+| supply current with buffer and load, mid code, schematic | at most 15 uA | 7.8475 uA | tt |  | met, schematic |
+| clock divided by the load flip-flop, extracted layout of the whole oscillator, at each corner | at least 1.98, at most 2.02 | 1.9999 | ff_hot | 1.9999 to 2 | met, extracted layout |
 
 ## Running it
 
@@ -117,9 +118,10 @@ build/layout/tunrosc.gds, and every sign-off row of the oscillator is judged on
 its extracted netlist. Only a run whose last line is SIGNOFF PASS is signed off.
 signoff/pending lists what is still open, each with its reason, and while a row
 stands there the run ends SIGNOFF OPEN. Today the list is empty and every
-configuration ends SIGNOFF PASS. `make test` takes about 19 minutes on
-8 cores and about 6,800 CPU-seconds, of which the OpenROAD flow of the trim
-search takes about 300.
+configuration ends SIGNOFF PASS. In the clean-clone `.ci/run` of revision
+0a015bd, `make test` took 27 minutes on 8 cores (with another sweep running
+beside it) and 8,222 CPU-seconds, of which the trim bench took about 2,800 and
+the OpenROAD flow of the trim search about 420.
 
 The datasheet curves in doc/figures/ are drawn from the last full sign-off run
 with `make plots`, which also needs matplotlib, and its tables by corner with

@@ -106,16 +106,30 @@ the extracted layout:
 
 | Corner | f(code 0) | f(code 16) | f(code 31) | f(0)/f(31) | Largest step | Code nearest 10 MHz | Its error |
 |---|---|---|---|---|---|---|---|
-| tt | 12.29 MHz | 9.70 MHz | 8.20 MHz | 1.499 | 1.83 % | 14 | 0.36 % |
-| ss_cold | 10.69 MHz | 8.51 MHz | 7.25 MHz | 1.473 | 1.73 % | 4 | 0.22 % |
-| ff_hot | 14.29 MHz | 11.23 MHz | 9.46 MHz | 1.511 | 1.86 % | 26 | 0.32 % |
+| tt | 12.07 MHz | 9.86 MHz | 8.49 MHz | 1.422 | 1.51 % | 15 | 0.28 % |
+| ss_cold | 10.52 MHz | 8.66 MHz | 7.52 MHz | 1.399 | 1.41 % | 4 | 0.40 % |
+| ff_hot | 14.03 MHz | 11.42 MHz | 9.80 MHz | 1.432 | 1.54 % | 29 | 0.20 % |
 
-On the 20 fixed-seed mismatch samples at tt the trim bench chose code 13 six
-times and code 14 fourteen times, and the largest error was 0.60 %. The ends of
-the range leave 6.9 % at ss_cold (f(0) above 10 MHz) and 5.4 % at ff_hot (f(31)
-below 10 MHz) for the spread that the three corners do not cover.
-doc/crossings.md has the crossings of process, resistors, supply and
-temperature that no corner holds.
+The largest step is the one from code 0 to 1 at every corner. On the 20
+fixed-seed mismatch samples at tt the trim bench chose code 14 six times, 15
+twelve times and 16 twice, and the largest error was 0.52 %. The same run
+measures the carry transitions (0 to 1, 1 to 2, 3 to 4, 7 to 8 and 15 to 16) of
+every sample, and the largest of them was 1.60 % (row trim_step_mismatch).
+
+`make mismatch-steps` sweeps all 32 codes on those samples at tt and with
+ff_hot's models, which takes about 3 hours of CPU and so stays out of CI. Its
+recorded run (doc/mismatch_steps.md, revision 02035ab, the design of this
+datasheet) gives each die's largest step:
+
+| Models | Smallest | Largest | Mean | Sigma | Mean plus three sigma |
+|---|---|---|---|---|---|
+| tt | 1.487 % | 1.598 % | 1.541 % | 0.032 % | 1.638 % |
+| ff_hot | 1.519 % | 1.633 % | 1.569 % | 0.033 % | 1.669 % |
+
+The ends of the range leave 4.0 % at ss_cold (f(0) above 10.1 MHz) and 1.1 %
+at ff_hot (f(31) below 9.9 MHz) at 1.8 V and 27 C. The tightest end is at a
+crossing that no corner holds, ff transistors with high resistors at 1.62 V and
+105 C, where f(0) is CROSSING_F0. doc/crossings.md has every crossing.
 
 ![Frequency against trim code](figures/frequency_code.png)
 
@@ -141,8 +155,8 @@ adds about a quarter of R_c (267 kohm) to a stage on the rising edge. It weighs
 most at code 0, where it is in series with the least resistance. The switches
 stay minimum because each um of width puts about 1 fF on both of a gate's taps
 and its charge into the supply current, and code 0 at ss_cold already meets
-its pushing row with 2.5 % to spare. The difference between the two halves
-shows in the duty cycle, which stays within 47.6 to 51.1 %.
+its pushing row with 2.9 % to spare. The difference between the two halves
+shows in the duty cycle, which stays within 47.6 to 51.0 %.
 
 ## Standby
 
@@ -154,8 +168,8 @@ the full sign-off run. At ff_hot the leakage of the 105 C fast corner dominates.
 
 | Corner | Standby current | CLK while parked |
 |---|---|---|
-| tt | 1.32 nA | 0.59 uV |
-| ss_cold | 0.23 nA | 0.026 uV |
+| tt | 1.24 nA | 0.61 uV |
+| ss_cold | 0.31 nA | 0.053 uV |
 | ff_hot | 311 nA | 0.17 mV |
 
 The project's own row holds the standby current to at most 1 uA at every
@@ -189,38 +203,37 @@ that were not fitted (codes 4 and 27 at 1.62 V and -40 C and at 1.98 V and
 105 C), and reports the largest |f_model / f_transistors - 1| over all 17.
 
 The fitted parameters and the model's agreement below are from the model
-bench on the extracted layout of revision 9b5d113, run with `signoff sim` at
-each corner (each corner's set is also written to model_parameters.spice in its
-run folder). These are the sets that the Verilog-A model's defaults (tt) and
-the Verilog view carry. The full sign-off run refits them at every corner, and
-its figures are in the results table.
+bench in the full sign-off run of revision 0a015bd on the extracted layout
+(each corner's set is also written to model_parameters.spice in its run
+folder). These are the sets that the Verilog-A model's defaults (tt) and the
+Verilog view carry. Every sign-off run refits them at each corner.
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| p0 | 83.254 | 95.542 | 71.615 | ns |
-| a | 0.013935 | 0.013576 | 0.014156 | 1/code |
-| b | -2.7135e-05 | -3.7416e-05 | -2.2565e-05 | 1/code^2 |
-| v1 | -0.1111 | -0.18823 | -0.048889 | 1/V |
-| v2 | 0.55153 | 0.64734 | 0.44825 | 1/V^2 |
-| t1 | 0.00044249 | 0.00035615 | 0.00051907 | 1/K |
-| t2 | 3.4973e-06 | 3.7959e-06 | 3.0821e-06 | 1/K^2 |
-| x | 0.0020099 | 0.0023957 | 0.0015921 | 1/(V K) |
-| cv | 0.0038222 | 0.0042992 | 0.0034213 | 1/(code V) |
-| largest error, all 17 points | 1.21 % | 1.28 % | 1.13 % | |
+| p0 | 83.316 | 95.619 | 71.665 | ns |
+| a | 0.013742 | 0.013395 | 0.013961 | 1/code |
+| b | -2.1205e-05 | -3.201e-05 | -1.6481e-05 | 1/code^2 |
+| v1 | -0.1117 | -0.18952 | -0.049343 | 1/V |
+| v2 | 0.55155 | 0.6465 | 0.44868 | 1/V^2 |
+| t1 | 0.00044254 | 0.00035639 | 0.00051914 | 1/K |
+| t2 | 3.4979e-06 | 3.7901e-06 | 3.0813e-06 | 1/K^2 |
+| x | 0.0020088 | 0.0023925 | 0.0015922 | 1/(V K) |
+| cv | 0.0038299 | 0.0043458 | 0.0034183 | 1/(code V) |
+| largest error, all 17 points | 1.21 % | 1.16 % | 1.13 % | |
 | largest error, 13 fit points | 1.21 % | 1.15 % | 1.13 % | |
 | worst point | code 16, 1.62 V, 27 C | code 4, 1.98 V, 105 C | code 16, 1.62 V, 27 C | |
 
 A corner's set is used as a model card, for example at tt:
 
-    .model tunrosc_tt tunrosc p0=83.254n a=0.013935 b=-2.7135e-05 v1=-0.1111
-    + v2=0.55153 t1=0.00044249 t2=3.4973e-06 x=0.0020099 cv=0.0038222
+    .model tunrosc_tt tunrosc p0=83.316n a=0.013742 b=-2.1205e-05 v1=-0.1117
+    + v2=0.55155 t1=0.00044254 t2=3.4979e-06 x=0.0020088 cv=0.0038299
     ntunrosc vdd vss en trim4 trim3 trim2 trim1 trim0 clk tunrosc_tt
 
 The model's defaults are the table's tt set. A run should cap the time step at about a
 fiftieth of the period (2 ns), because the phase node is linear in time and the
 solver would otherwise step across a CLK edge. The model draws irun
-(9.46 uA, the extracted layout at tt) from VDD while EN is high and istop
-(1.3 nA) while it is low, and the charge of its CLK load comes from VSS rather
+(9.61 uA, the extracted layout at tt) from VDD while EN is high and istop
+(1.24 nA) while it is low, and the charge of its CLK load comes from VSS rather
 than VDD.
 
 ![Model against the extracted layout](figures/model.png)
@@ -301,16 +314,17 @@ In the full sign-off run on the extracted layout:
 
 | Corner | Shortest pulse | Toggle errors | Flips | Largest phase gap |
 |---|---|---|---|---|
-| tt | 40.0 ns (low, after a 31 to 0 flip at phase 0.48) | 0 | 117 | 2.14 ns |
-| ss_cold | 50.0 ns (low, after a 31 to 0 flip at phase 0.45) | 0 | 140 | 2.16 ns |
-| ff_hot | 36.2 ns (high, after a 31 to 0 flip at phase 0.81) | 0 | 111 | 2.15 ns |
+| tt | 40.9 ns (high, after a 31 to 0 flip at phase 0.83) | 0 | 114 | 2.15 ns |
+| ss_cold | 50.8 ns (low, after a 31 to 0 flip at phase 0.47) | 0 | 136 | 2.17 ns |
+| ff_hot | 36.9 ns (high, after a 31 to 0 flip at phase 0.80) | 0 | 108 | 2.11 ns |
 
-The shortest pulse follows a flip to code 0 and is 0.5 to 1.4 ns shorter than
-half the code-0 period that the bench measures at each corner (81.0, 101.9 and
-75.2 ns at tt, ss_cold and ff_hot), so its margin at ff_hot is set by the
+The shortest pulse follows a flip to code 0 and is 0.3 to 1.4 ns shorter than
+half the code-0 period that the bench measures at each corner (82.5, 103.3 and
+76.7 ns at tt, ss_cold and ff_hot), so its margin at ff_hot is set by the
 code-0 period at 1.98 V and 105 C. Re-balancing the ring for supply pushing
-flattened the supply curve and left the resistor's temperature coefficient, so
-that margin is now 1.2 ns, against 2.1 ns before.
+flattened the supply curve and left the resistor's temperature coefficient.
+The longer R_c of the trim-span cut lengthened that period again, and the
+margin is now 1.9 ns, against 1.2 ns before the cut.
 
 ## Integration
 
@@ -370,12 +384,13 @@ standby current sets the Liberty's cell_leakage_power: 0.477 nW at ss_cold and
 CLK is a clock that the integrator declares on the macro's pin. Its period for
 timing must be the shortest the part can make, which is code 0 anywhere in the
 supply and temperature box, not the trimmed 10 MHz. The model bench's fitted
-laws of the three corners (revision 9b5d113, extracted layout) give their
-shortest period at code 0 at ff_hot, 1.975 V and -40 C: 69.15 ns. Less three
-sigma of the die spread (0.435 % sigma over mean on the 20 mismatch samples at
-tt) and the model's largest error against the transistors (1.28 %), that is
+laws of the three corners (the full sign-off run of revision 0a015bd, extracted
+layout) give their shortest period at code 0 at ff_hot, 1.975 V and -40 C:
+69.19 ns. Less three sigma of the die spread (0.534 % sigma over mean on the
+20 mismatch samples at tt) and the model's largest error against the
+transistors (1.21 %), that is
 
-    69.15 ns / ((1 + 3 x 0.00435) (1 + 0.0128)) = 67.3 ns (14.9 MHz)
+    69.19 ns / ((1 + 3 x 0.00534) (1 + 0.0121)) = 67.2 ns (14.9 MHz)
 
 flow/clock_period.py writes this figure to flow/osc_clock.tcl, which the trim
 search's SDC sources, and the Liberty carries it as a comment on CLK:
@@ -425,33 +440,34 @@ sweeps around it as the row asks.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
-| clock divided by the load flip-flop, typical corner | at least 1.98, at most 2.02 | 2 | tt |  | met, extracted layout |
-| clock divided by the load flip-flop, over supply and temperature | at least 1.98, at most 2.02 | 2.0002 | ff_hot temp=105 vdd=1.98 | 1.9999 to 2.0002 | met, extracted layout |
-| frequency error at mid code before trim | at most 10 % | 3.0179 % | tt |  | met, extracted layout |
-| error of the best trim code from 10 MHz, 1.8 V and 27 C | at most 1 % | 0.361 % | tt temp=27 vdd=1.8 | 0.2174 to 0.361 | met, extracted layout |
-| error of the best trim code on mismatch samples, 1.8 V and 27 C | at most 1 % | 0.5977 % | tt temp=27 vdd=1.8 sample 17 | 0.0321 to 0.5977 | met, extracted layout |
-| peak-to-peak frequency change over 1.62 to 1.98 V at 27 C, trim fixed | at most 8 % | 4.6932 % | ss_cold temp=27 vdd=1.8 | 1.4637 to 4.6932 | met, extracted layout |
-| largest departure from the trimmed frequency over supply and temperature, trim fixed | at most 20 % | 8.6221 % | ff_hot temp=27 vdd=1.8 | 7.4743 to 8.6221 | met, extracted layout |
-| supply current with buffer and load, mid code | at most 15 uA | 9.4647 uA | tt |  | met, extracted layout |
-| enable to first full-swing clock edge | at most 1000 ns | 25.137 ns | ss_cold temp=-40 vdd=1.62 | 17.042 to 25.137 | met, extracted layout |
-| time from the last full-swing clock edge to the end of a 4 us run | at most 400 ns | 55.043 ns | ss_cold temp=105 vdd=1.62 | 3.073 to 55.043 | met, extracted layout |
-| buffered duty cycle | at least 40 %, at most 60 % | 47.608 % | ff_hot temp=105 vdd=1.98 | 47.608 to 51.111 | met, extracted layout |
-| Verilog-A model frequency against the transistors | at most 3 % | 1.2352 % | ss_cold | 1.1421 to 1.2352 | met, model against the extracted layout |
+| clock divided by the load flip-flop, typical corner | at least 1.98, at most 2.02 | 1.9999 | tt |  | met, extracted layout |
+| clock divided by the load flip-flop, over supply and temperature | at least 1.98, at most 2.02 | 1.9998 | tt temp=-40 vdd=1.98 | 1.9998 to 2.0001 | met, extracted layout |
+| frequency error at mid code before trim | at most 10 % | 1.3961 % | tt |  | met, extracted layout |
+| error of the best trim code from 10 MHz, 1.8 V and 27 C | at most 1 % | 0.3993 % | ss_cold temp=27 vdd=1.8 | 0.203 to 0.3993 | met, extracted layout |
+| error of the best trim code on mismatch samples, 1.8 V and 27 C | at most 1 % | 0.5212 % | tt temp=27 vdd=1.8 sample 14 | 0.0238 to 0.5212 | met, extracted layout |
+| peak-to-peak frequency change over 1.62 to 1.98 V at 27 C, trim fixed | at most 8 % | 4.3601 % | ss_cold temp=27 vdd=1.8 | 1.6284 to 4.3601 | met, extracted layout |
+| largest departure from the trimmed frequency over supply and temperature, trim fixed | at most 20 % | 8.7315 % | ff_hot temp=27 vdd=1.8 | 7.6158 to 8.7315 | met, extracted layout |
+| supply current with buffer and load, mid code | at most 15 uA | 9.6065 uA | tt |  | met, extracted layout |
+| enable to first full-swing clock edge | at most 1000 ns | 24.748 ns | ss_cold temp=-40 vdd=1.62 | 16.91 to 24.748 | met, extracted layout |
+| time from the last full-swing clock edge to the end of a 4 us run | at most 400 ns | 61.9 ns | ss_cold temp=105 vdd=1.62 | 6.592 to 61.9 | met, extracted layout |
+| buffered duty cycle | at least 40 %, at most 60 % | 47.641 % | ff_hot temp=105 vdd=1.98 | 47.641 to 51.015 | met, extracted layout |
+| Verilog-A model frequency against the transistors | at most 3 % | 1.2127 % | tt | 1.1277 to 1.2127 | met, model against the extracted layout |
 | failed checks of the trim logic bench and reset test | at most 0 | 0 | one run, no corner |  | met, Icarus |
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | 0.162 ns | one run, no corner |  | met, OpenROAD flow |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.1 ns | one run, no corner |  | met, OpenROAD flow |
 | routing and antenna violations after detailed routing | at most 0 | 0 | one run, no corner |  | met, OpenROAD flow |
-| frequency sigma over mean on mismatch samples, mid code, before trim | at most 0.02 | 0.0029786 | tt, sigma/mean of 20 samples |  | met, extracted layout (stretch) |
-| rms period jitter, an estimate from .noise | at most 0.1 % | 0.04816 % | ff_hot | 0.02272 to 0.04816 | met, extracted layout (stretch) |
-| peak-to-peak frequency change over 1.62 to 1.98 V at 27 C at trim codes 0 and 31 | at most 8 % | 5.5216 % | ss_cold temp=27 vdd=1.8 | 3.0039 to 5.5216 | met, extracted layout |
-| largest frequency step over the 31 code changes, 1.8 V and 27 C | at most 2 % | 1.8611 % | ff_hot temp=27 vdd=1.8 | 1.7261 to 1.8611 | met, extracted layout |
-| shortest CLK high pulse while EN falls at every phase of a period | at least 35 ns | 46.553 ns | ff_hot | 46.553 to 62.293 | met, extracted layout |
-| supply current with EN low, ring parked after running, mid code | at most 1 uA | 0.31116 uA | ff_hot | 0.00023045 to 0.31116 | met, extracted layout |
+| frequency sigma over mean on mismatch samples, mid code, before trim | at most 0.02 | 0.0053396 | tt, sigma/mean of 20 samples |  | met, extracted layout (stretch) |
+| rms period jitter, an estimate from .noise | at most 0.1 % | 0.03907 % | ff_hot | 0.0229 to 0.03907 | met, extracted layout (stretch) |
+| peak-to-peak frequency change over 1.62 to 1.98 V at 27 C at trim codes 0 and 31 | at most 8 % | 5.0748 % | ss_cold temp=27 vdd=1.8 | 2.9634 to 5.0748 | met, extracted layout |
+| largest frequency step over the 31 code changes, 1.8 V and 27 C | at most 2 % | 1.5392 % | ff_hot temp=27 vdd=1.8 | 1.4118 to 1.5392 | met, extracted layout |
+| largest frequency step over the carry transitions (0 to 1, into bits 1 to 4) on mismatch samples, 1.8 V and 27 C | at most 2 % | 1.5977 % | tt temp=27 vdd=1.8 sample 2 | 1.4868 to 1.5977 | met, extracted layout |
+| shortest CLK high pulse while EN falls at every phase of a period | at least 35 ns | 45.821 ns | ff_hot | 45.821 to 61.215 | met, extracted layout |
+| supply current with EN low, ring parked after running, mid code | at most 1 uA | 0.31115 uA | ff_hot | 0.00031284 to 0.31115 | met, extracted layout |
 | load flip-flop toggles that differ from the full CLK pulses, EN falling at every phase | at most 0 | 0 | tt |  | met, extracted layout |
-| shortest CLK pulse while all five TRIM bits flip at every phase of a period | at least 35 ns | 36.176 ns | ff_hot | 36.176 to 50.011 | met, extracted layout |
+| shortest CLK pulse while all five TRIM bits flip at every phase of a period | at least 35 ns | 36.905 ns | ff_hot | 36.905 to 50.824 | met, extracted layout |
 | load flip-flop toggles that differ from the full CLK rises while all five TRIM bits flip | at most 0 | 0 | tt |  | met, extracted layout |
-| supply current with buffer and load, mid code, schematic | at most 15 uA | 7.8039 uA | tt |  | met, schematic |
-| clock divided by the load flip-flop, extracted layout of the whole oscillator, at each corner | at least 1.98, at most 2.02 | 2.0001 | tt | 2 to 2.0001 | met, extracted layout |
+| supply current with buffer and load, mid code, schematic | at most 15 uA | 7.8475 uA | tt |  | met, schematic |
+| clock divided by the load flip-flop, extracted layout of the whole oscillator, at each corner | at least 1.98, at most 2.02 | 1.9999 | ff_hot | 1.9999 to 2 | met, extracted layout |
 
 The same rows by corner, each cell the least to the greatest value that the
 run printed at that corner (over supply and temperature points or mismatch
@@ -461,33 +477,34 @@ values.csv files.
 
 | Row | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt |  | 2 |  |  |
-| function |  | 2 to 2.0001 | 2 to 2.0001 | 1.9999 to 2.0002 |
-| pretrim | % | 3.0179 |  |  |
-| trim | % | 0.361 | 0.2174 | 0.317 |
-| trim_mismatch | % | 0.0321 to 0.5977 |  |  |
-| supply_pushing | % | 1.4637 | 4.6932 | 3.4131 |
-| drift | % | 7.4743 | 8.0599 | 8.6221 |
-| idd | uA | 9.4647 |  |  |
-| startup | ns | 19.406 to 22.152 | 21.714 to 25.137 | 17.042 to 19.517 |
-| keeps_running | ns | 3.073 to 54.244 | 15.414 to 55.043 | 3.17 to 44.945 |
-| duty | % | 47.908 to 50.793 | 48.179 to 51.111 | 47.608 to 50.455 |
-| model | % | 1.2299 | 1.2352 | 1.1421 |
+| function_tt |  | 1.9999 |  |  |
+| function |  | 1.9998 to 2.0001 | 1.9999 to 2.0001 | 1.9999 to 2 |
+| pretrim | % | 1.3961 |  |  |
+| trim | % | 0.2832 | 0.3993 | 0.203 |
+| trim_mismatch | % | 0.0238 to 0.5212 |  |  |
+| supply_pushing | % | 1.6284 | 4.3601 | 3.7402 |
+| drift | % | 7.6158 | 7.8091 | 8.7315 |
+| idd | uA | 9.6065 |  |  |
+| startup | ns | 19.098 to 21.841 | 21.437 to 24.748 | 16.91 to 19.255 |
+| keeps_running | ns | 6.592 to 48.215 | 21.905 to 61.9 | 10.119 to 29.96 |
+| duty | % | 47.932 to 50.699 | 48.213 to 51.015 | 47.641 to 50.366 |
+| model | % | 1.2127 | 1.1576 | 1.1277 |
 | logic |  | 0 |  |  |
 | flow_setup | ns | 0.162 |  |  |
 | flow_hold | ns | 0.1 |  |  |
 | flow_violations |  | 0 |  |  |
-| sigma_untrimmed |  | 0.0029786 |  |  |
-| jitter | % | 0.03205 | 0.02272 | 0.04816 |
-| supply_pushing_ends | % | 3.0039 | 5.5216 | 4.0562 |
-| trim_step | % | 1.8276 | 1.7261 | 1.8611 |
-| disable_pulse | ns | 51.005 | 62.293 | 46.553 |
-| standby | uA | 0.001321 | 0.00023045 | 0.31116 |
+| sigma_untrimmed |  | 0.0053396 |  |  |
+| jitter | % | 0.03117 | 0.0229 | 0.03907 |
+| supply_pushing_ends | % | 2.9634 | 5.0748 | 4.0036 |
+| trim_step | % | 1.5066 | 1.4118 | 1.5392 |
+| trim_step_mismatch | % | 1.4868 to 1.5977 |  |  |
+| disable_pulse | ns | 50.163 | 61.215 | 45.821 |
+| standby | uA | 0.0012448 | 0.00031284 | 0.31115 |
 | disable_toggles |  | 0 | 0 | 0 |
-| code_change_pulse | ns | 40.021 | 50.011 | 36.176 |
+| code_change_pulse | ns | 40.949 | 50.824 | 36.905 |
 | code_change_toggles |  | 0 | 0 | 0 |
-| function_layout |  | 2.0001 | 2 | 2.0001 |
-| idd_schematic | uA | 7.8039 |  |  |
+| function_layout |  | 2 | 2 | 1.9999 |
+| idd_schematic | uA | 7.8475 |  |  |
 
 signoff prints "on the schematic" beside the rows of the plain decks because
 the decks' own driver and load cells (sky130_fd_sc_hd__buf_1 and dfxbp_1) are
@@ -562,9 +579,9 @@ so no two of them run side by side on one layer.
 
 ![Layout](figures/layout.png)
 
-Capacitance of the ring nodes in the extracted netlist (`make layout-report`,
-the sum of every extracted capacitor on the net) against the plan's budgets,
-and the worst coupled pairs of ring nodes:
+Capacitance of the ring nodes in the extracted netlist (`make layout-report` on
+revision 0a015bd, the sum of every extracted capacitor on the net) against the
+plan's budgets, and the worst coupled pairs of ring nodes:
 
 | Net | Kind | Extracted (fF) | Budget (fF) | Met |
 |---|---|---|---|---|
@@ -578,25 +595,25 @@ and the worst coupled pairs of ring nodes:
 | stage1_in | stage input | 9.91 | 5 | no |
 | stage2_in | stage input | 8.20 | 5 | no |
 | stage3_in | stage input | 7.47 | 5 | no |
-| n1 | driver output | 7.83 | 8 | yes |
-| n2 | driver output | 9.57 | 8 | no |
-| n3 | driver output | 9.19 | 8 | no |
-| xtrim1_t2 | trim tap | 5.42 | 3 | no |
-| xtrim1_t4 | trim tap | 5.48 | 3 | no |
-| xtrim1_t6 | trim tap | 5.49 | 3 | no |
-| xtrim1_t8 | trim tap | 5.86 | 3 | no |
-| trim1_out | trim tap | 5.27 | 3 | no |
-| xtrim2_t2 | trim tap | 6.09 | 3 | no |
-| xtrim2_t4 | trim tap | 6.20 | 3 | no |
-| xtrim2_t6 | trim tap | 6.20 | 3 | no |
-| xtrim2_t8 | trim tap | 6.56 | 3 | no |
+| n1 | driver output | 7.84 | 8 | yes |
+| n2 | driver output | 9.58 | 8 | no |
+| n3 | driver output | 9.22 | 8 | no |
+| xtrim1_t2 | trim tap | 5.49 | 3 | no |
+| xtrim1_t4 | trim tap | 5.54 | 3 | no |
+| xtrim1_t6 | trim tap | 5.53 | 3 | no |
+| xtrim1_t8 | trim tap | 5.90 | 3 | no |
+| trim1_out | trim tap | 5.26 | 3 | no |
+| xtrim2_t2 | trim tap | 6.11 | 3 | no |
+| xtrim2_t4 | trim tap | 6.22 | 3 | no |
+| xtrim2_t6 | trim tap | 6.22 | 3 | no |
+| xtrim2_t8 | trim tap | 6.58 | 3 | no |
 | trim2_out | trim tap | 5.40 | 3 | no |
-| xtrim3_t2 | trim tap | 6.39 | 3 | no |
-| xtrim3_t4 | trim tap | 6.51 | 3 | no |
-| xtrim3_t6 | trim tap | 6.52 | 3 | no |
-| xtrim3_t8 | trim tap | 6.85 | 3 | no |
+| xtrim3_t2 | trim tap | 6.42 | 3 | no |
+| xtrim3_t4 | trim tap | 6.54 | 3 | no |
+| xtrim3_t6 | trim tap | 6.54 | 3 | no |
+| xtrim3_t8 | trim tap | 6.87 | 3 | no |
 | trim3_out | trim tap | 6.18 | 3 | no |
-| clk_b | buffer output | 3.50 |  |  |
+| clk_b | buffer output | 3.51 |  |  |
 | en_latched | latched enable | 6.77 |  |  |
 
 | Net | Net | Coupling (fF) | Budget (fF) | Met |
