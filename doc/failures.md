@@ -558,3 +558,16 @@ of the bit refit: 1.069, 2.600, 5.658, 12.441 and 14.449 um. The weights were
 chosen on the drawn dies rather than on the 20 samples one by one, but the
 spreads that the draws follow come from those same 20 samples, so the recorded
 run on them is not an independent check of the choice.
+
+## View traps
+
+- Magic's LEF of the saved .mag had no antenna areas, because the layout
+  script saves the top cell alone and the generated devices are missing from
+  it. layout/lef.tcl reads the GDS instead.
+- `signoff sim` of the standby bench at ss_cold alone exited non-zero: a worst
+  figure of 0.00023 uA reads to it as a unit slip. The current is real (a
+  fraction of a nA of leakage), so the bench lists standby_ua in as_printed,
+  and `make views` now fails on any non-zero exit of its bench runs.
+- xschem exits 0 when a symbol is missing and writes "IS MISSING" into the
+  netlist, and exits 10 when a net has no driver. The xschem runner and its
+  test check the netlist's text and the exit code both.
