@@ -80,11 +80,33 @@ def corner_block(crossing):
     return "\n".join(lines) + "\n"
 
 
+# The trim bench runs where its sign-off row does, at 1.8 V and 27 C, so its end
+# codes say whether a die of the crossing's process can be trimmed there.
+TRIM_ROW = """
+[[spec]]
+name = "trim_at_crossing"
+about = "error of the best trim code from 10 MHz at 1.8 V and 27 C, the crossing's process"
+figure = "trim.error_pct"
+unit = "%"
+max = 1
+at = {vdd = 1.8, temp = 27}
+"""
+
+
+def without_samples(project_text):
+    """The project's text less its rows on mismatch samples, which the crossings do not run."""
+    blocks = re.split(r"(?m)^(?=\[)", project_text)
+    kept = [block for block in blocks
+            if not (block.startswith("[[spec]]") and re.search(r"(?m)^samples\s*=", block))]
+    return "".join(kept)
+
+
 def configuration(project_text, locked, crossings=CROSSINGS):
     """The project's configuration with the crossings in place of the locked corners."""
     includes = re.findall(r"^include\s*=.*\n", project_text, re.M)
     if len(includes) != 1:
         raise OutputError(f"{PROJECT} has {len(includes)} include lines, 1 was expected")
+    project_text = without_samples(project_text) + TRIM_ROW
 
     # The include carries the locked corners, and an included corner can't be
     # overridden, so the kind, kit and reason are copied out of it instead.
@@ -120,9 +142,9 @@ def read_figures(text):
 
 
 def summary(stdout, bench, corner):
-    """signoff sim's own line for one bench at one corner, after its prefix."""
-    prefix = f"{bench} {corner}: "
-    lines = [line[len(prefix):].strip() for line in stdout.splitlines() if line.startswith(prefix)]
+    """signoff sim's own line for one bench at one corner, after its prefix and any row conditions."""
+    prefix = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}(?: temp=\S+ vdd=\S+)?: (.*)$")
+    lines = [match.group(1).strip() for match in map(prefix.match, stdout.splitlines()) if match]
     if len(lines) != 1:
         raise OutputError(f"signoff sim printed {len(lines)} lines for {bench} at {corner}, 1 was expected")
     return lines[0]
@@ -306,9 +328,10 @@ def document(runs, command, started, finished, schematic, layout):
         "",
         "## Crossings",
         "",
-        "Every bench runs at the crossing's own supply and temperature. That includes the trim "
-        "bench, whose sign-off row sits at 1.8 V and 27 C, so its end codes here show the trim "
-        "range at the crossing itself.",
+        "Every bench runs at the crossing's own supply and temperature, except the trim bench. "
+        "That one runs at 1.8 V and 27 C, where its sign-off row and a production trim sit, with "
+        "the crossing's transistors, resistors and capacitors, so its end codes show whether a "
+        "die of that process can be trimmed. No bench runs mismatch samples here.",
         "",
         "| Crossing | Process | Resistors and capacitors | VDD (V) | Temperature (C) |",
         "|---|---|---|---|---|",

@@ -72,8 +72,8 @@ vlevel_bit0 bit0_level 0 {0.5*vdd}
 ebit0_near bit0_drive bit0_level step 0 0.5
 ebit0_far bit0_far bit0_level step 0 -0.5
 vsense_bit0 bit0_drive bit0_near 0
-xbit0_r1 bit0_near bit0_tap 0 sky130_fd_pr__res_high_po_0p35 l=1.069
-xbit0_r2 bit0_tap bit0_far 0 sky130_fd_pr__res_high_po_0p35 l=1.069
+xbit0_r1 bit0_near bit0_tap 0 sky130_fd_pr__res_high_po_0p35 l=1.123
+xbit0_r2 bit0_tap bit0_far 0 sky130_fd_pr__res_high_po_0p35 l=1.123
 
 .control
 dc vstep -2m 2m 2m

@@ -21,7 +21,7 @@ xmid_p edge edge_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 
 * Minimum L: a long-L driver's R_on and gate load moved with VDD and pushed the frequency
 * 8.4 % at ss. The sharpening inverter gives it a fast edge, so its crowbar is short.
 * R_on at ss, 1.62 V is 2.6 / 4.2 kohm (n, -40 / 105 C) and 6.3 / 5.9 kohm (p),
-* under a tenth of R_c (about 267 kohm).
+* under a tenth of R_c (about 276 kohm).
 xdrv_n out edge VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdrv_p out edge VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

@@ -34,7 +34,7 @@ def junction(width):
 # to 2 are a little heavy and bit 4 a little light against binary: the weights
 # were chosen for the lowest mean plus three sigma of the largest step over
 # 4,000 dies drawn from the bit weights' spread on the 20 mismatch samples.
-BIT_LENGTHS = {0: 1.069, 1: 2.600, 2: 5.658, 3: 12.441, 4: 14.449}
+BIT_LENGTHS = {0: 1.123, 1: 2.706, 2: 5.876, 3: 12.933, 4: 15.078}
 
 
 def netlist(unit_length, switch_n, switch_p, order="lsb_first", bit_lengths=BIT_LENGTHS):

@@ -182,3 +182,26 @@ def test_document_lists_failures_and_misses():
     assert "| fs_hot | trim | | | | failed: 10 MHz not bracketed after three passes | fs_hot/trim |" in text
     assert "- fs_hot/trim failed to run" in text
     assert "schematic" in text
+
+
+def test_configuration_drops_sample_rows_and_puts_trim_at_nominal():
+    project = (ROOT / crossings.PROJECT).read_text()
+    locked = tomllib.loads((ROOT / crossings.LOCKED).read_text())
+    config = tomllib.loads(crossings.configuration(project, locked))
+    assert not [row for row in config["spec"] if "samples" in row]
+    assert any("samples" in row for row in tomllib.loads(
+        project.replace('include = "signoff/tunrosc.limits.toml"', ""))["spec"])
+    trim = [row for row in config["spec"] if row["figure"].startswith("trim.")]
+    assert trim == [row for row in config["spec"] if row["name"] == "trim_at_crossing"]
+    assert trim[0]["at"] == {"vdd": 1.8, "temp": 27}
+
+
+def test_summary_takes_a_row_at_its_own_conditions():
+    stdout = ("trim sf_cold temp=27 vdd=1.8: error_pct=0.2, code=6\n"
+              "row trim_at_crossing, met: 0.2 % (at most 1) at sf_cold temp=27 vdd=1.8\n")
+    assert crossings.summary(stdout, "trim", "sf_cold") == "error_pct=0.2, code=6"
+    with pytest.raises(OutputError, match="0 lines"):
+        crossings.summary(stdout, "trim", "fs_hot")
+    mismatch = "trim sf_cold temp=27 vdd=1.8 mismatch: error_pct=0.1..0.3\n"
+    with pytest.raises(OutputError, match="0 lines"):
+        crossings.summary(mismatch, "trim", "sf_cold")
