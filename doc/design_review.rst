@@ -353,12 +353,12 @@ the kit's technology files.
        against the 2 % limit and the plan's 1.8 % budget. The step at code 0
        is about (span - 1) / 31, and the span was 1.51 at ff_hot.
      - about one die in a few hundred misses the step limit
-     - Span cut to 1.42 (tt) and 1.43 (ff_hot) and the bits refitted with the
+     - Span cut to 1.43 (tt) and 1.44 (ff_hot) and the bits refitted with the
        low bits a little heavy and bit 4 a little light, for the mismatch
        spread of the carries (doc/failures.md). The steps bench reads a
-       largest step of 1.507 % (tt), 1.412 % (ss_cold) and 1.539 % (ff_hot)
-       on revision 02035ab, and on the 20 mismatch samples mean plus three
-       sigma is 1.638 % at tt and 1.669 % with ff_hot's models.
+       largest step of 1.53 % (tt), 1.44 % (ss_cold) and 1.56 % (ff_hot),
+       and on the 20 mismatch samples mean plus three sigma is MISMATCH_TT at
+       tt and MISMATCH_FF with ff_hot's models.
      - row trim_step at every corner; row trim_step_mismatch (the carry
        transitions on 20 samples, trim bench); `make mismatch-steps`,
        recorded in doc/mismatch_steps.md
@@ -367,16 +367,22 @@ the kit's technology files.
        at a sign-off corner, so a span cut judged at the corners alone could
        take that crossing under 10.1 MHz.
      - would leave a die that no code trims
-     - R_c set from the crossing: f(code 0) there is 10.20 MHz and f(code 31)
-       at ff_hot 9.80 MHz, each 1 % inside its bound. CROSSINGS_RESULT
-     - `make crossings` on the final design, doc/crossings.md
+     - The ends are held where a production trim runs, at 1.8 V and 27 C,
+       with every corner's and every crossing's transistors and passives.
+       There the slowest code 0 is at ss_cold (10.20 MHz) and the fastest code
+       31 with ss transistors and low resistors (9.78 MHz), each 1 % inside its
+       bound, after a first centring on the crossings' own supplies and
+       temperatures had left that crossing at 10.12 MHz (doc/failures.md).
+       At 1.62 V and 105 C, where no trim is made, code 0 of the ff and high
+       resistor crossing runs at 9.88 MHz.
+     - `make crossings` on the final design, whose trim bench runs at 1.8 V
+       and 27 C (doc/crossings.md)
    * - R3
      - The shortest CLK pulse while TRIM flips was 36.18 ns at ff_hot against
        the 35 ns row.
      - thin margin
      - The longer R_c that the span cut needs lengthens the code-0 period at
-       ff_hot: the pulse reads 36.91 ns there (codechange bench with signoff
-       sim on revision 9b5d113), 0.7 ns more than before.
+       ff_hot: the pulse reads CODECHANGE_FF there in the full sign-off run.
      - codechange bench, row code_change_pulse
    * - E1
      - VDD and VSS were only on 0.5 um third-metal straps, which the stock

@@ -52,8 +52,8 @@ Each ring stage has four parts. One hvt pfet MOS capacitor (4/2 um) loads the
 stage input. A short input inverter (0.63/0.25 um n, 0.42/0.25 um p) turns the
 slow RC ramp into an edge, a sharpening inverter makes the edge fast, and a
 minimum-length driver (0.42/0.15 um n, 0.84/0.15 um p) drives the trim string
-and R_c into the next stage. R_c is eight res_high_po units of 32.57 um, about
-267 kohm. The first stage is a NAND whose second input is the latched enable,
+and R_c into the next stage. R_c is eight res_high_po units of 33.74 um, about
+276 kohm. The first stage is a NAND whose second input is the latched enable,
 so a low EN parks n1 high and every node after it at a defined level.
 
 The inverters' own delay still falls as VDD rises. The MOS capacitor
@@ -83,8 +83,8 @@ five bits of 2, 2, 2, 2 and 4 units. Each bit is shorted by a minimum
 transmission gate (0.42/0.15 um) when its TRIM bit is low, so code 0 is the
 fastest. All three strings share TRIM[4:0]. The string is placed LSB first from
 the driver, so the closed switches sit where their channel capacitance loads
-nothing. Each bit has its own unit length (1.069, 2.600, 5.658, 12.441 and
-14.449 um for bits 0 to 4). Every unit carries contact heads of about
+nothing. Each bit has its own unit length (1.123, 2.706, 5.876, 12.933 and
+15.078 um for bits 0 to 4). Every unit carries contact heads of about
 0.96 kohm, and a bit near the driver weighs more delay per ohm than one near
 R_c, so the lengths are fitted from 32-code sweeps of the extracted layout at
 tt.
@@ -96,40 +96,37 @@ the largest. Mismatch spreads the carries into bits 3 and 4 the most (on the
 0.146 ns sigma for bits 0 to 4), so on a die with all nominal steps equal the
 largest step is usually a carry. The lengths therefore make bits 0 to 2 about
 2.7, 2.7 and 0.8 % heavier and bit 4 about 0.6 % lighter than binary, which
-evens the worst die's steps (doc/failures.md has the sweeps). The span
-f(0)/f(31) is about 1.42, which is what the range ends need: f(code 0) stays
-1 % above 10.1 MHz at the slowest crossing and f(code 31) 1 % below 9.9 MHz at
-ff_hot.
+evens the worst die's steps (doc/failures.md has the sweeps).
+
+The span f(0)/f(31) is about 1.43, which is what the range ends need where a
+production trim runs, at 1.8 V and 27 C. There the slowest code 0 is at
+ss_cold and the fastest code 31 is with ss transistors and low resistors, a
+crossing that no corner holds, whose span is the smallest because slow
+transistors make the inverters a larger share of the period. The ends sit
+1 % inside their bounds at both.
 
 The steps and trim benches of the full sign-off run give, at 1.8 V and 27 C on
 the extracted layout:
 
 | Corner | f(code 0) | f(code 16) | f(code 31) | f(0)/f(31) | Largest step | Code nearest 10 MHz | Its error |
 |---|---|---|---|---|---|---|---|
-| tt | 12.07 MHz | 9.86 MHz | 8.49 MHz | 1.422 | 1.51 % | 15 | 0.28 % |
-| ss_cold | 10.52 MHz | 8.66 MHz | 7.52 MHz | 1.399 | 1.41 % | 4 | 0.40 % |
-| ff_hot | 14.03 MHz | 11.42 MHz | 9.80 MHz | 1.432 | 1.54 % | 29 | 0.20 % |
+@@TRIMTABLE@@
 
-The largest step is the one from code 0 to 1 at every corner. On the 20
-fixed-seed mismatch samples at tt the trim bench chose code 14 six times, 15
-twelve times and 16 twice, and the largest error was 0.52 %. The same run
-measures the carry transitions (0 to 1, 1 to 2, 3 to 4, 7 to 8 and 15 to 16) of
-every sample, and the largest of them was 1.60 % (row trim_step_mismatch).
+The largest step is the one from code 0 to 1 at tt and ff_hot and from 1 to 2
+at ss_cold. @@MISMATCHTRIM@@
 
 `make mismatch-steps` sweeps all 32 codes on those samples at tt and with
 ff_hot's models, which takes about 3 hours of CPU and so stays out of CI. Its
-recorded run (doc/mismatch_steps.md, revision 02035ab, the design of this
+recorded run (doc/mismatch_steps.md, revision 726ab33, the design of this
 datasheet) gives each die's largest step:
 
 | Models | Smallest | Largest | Mean | Sigma | Mean plus three sigma |
 |---|---|---|---|---|---|
-| tt | 1.487 % | 1.598 % | 1.541 % | 0.032 % | 1.638 % |
-| ff_hot | 1.519 % | 1.633 % | 1.569 % | 0.033 % | 1.669 % |
+@@MISMATCHTABLE@@
 
-The ends of the range leave 4.0 % at ss_cold (f(0) above 10.1 MHz) and 1.1 %
-at ff_hot (f(31) below 9.9 MHz) at 1.8 V and 27 C. The tightest end is at a
-crossing that no corner holds, ff transistors with high resistors at 1.62 V and
-105 C, where f(0) is CROSSING_F0. doc/crossings.md has every crossing.
+At 1.8 V and 27 C the ends leave @@ENDS@@. doc/crossings.md has every
+crossing, and at 1.62 V and 105 C, where no trim is made, code 0 of ff
+transistors with high resistors runs at 9.88 MHz.
 
 ![Frequency against trim code](figures/frequency_code.png)
 
@@ -151,7 +148,7 @@ signoff/tunrosc.toml switches --corner C` at each corner, outside CI:
 | ff_hot | 9.9 / 11.9 | 28.5 / 24.7 | 2.42 / 3.00 | 9.80 / 7.91 | 4.12 |
 
 The pfet half is the weak one, and at ss_cold near 0.75 VDD the closed string
-adds about a quarter of R_c (267 kohm) to a stage on the rising edge. It weighs
+adds about a quarter of R_c (276 kohm) to a stage on the rising edge. It weighs
 most at code 0, where it is in series with the least resistance. The switches
 stay minimum because each um of width puts about 1 fF on both of a gate's taps
 and its charge into the supply current, and code 0 at ss_cold already meets
@@ -535,7 +532,7 @@ for compensation, and set the frequency with R_c instead of L.
 
 Resistor. The source uses unsalicided N+ poly. We use the kit's res_high_po at
 0.35 um width (about 995 ohm a um, 317 ohm per square, and 0.96 kohm of contact
-heads a unit), which gives R_c of about 267 kohm in eight 32.57 um units (371
+heads a unit), which gives R_c of about 276 kohm in eight 33.74 um units (371
 kohm in eight 50 um units on the first schematic, and 71 kohm on the first
 drawn layout, whose routing channels carried three times the wiring of this
 one). Its process spread is covered by the trim range.

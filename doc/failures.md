@@ -571,3 +571,30 @@ run on them is not an independent check of the choice.
 - xschem exits 0 when a symbol is missing and writes "IS MISSING" into the
   netlist, and exits 10 when a net has no driver. The xschem runner and its
   test check the netlist's text and the exit code both.
+
+## Trim range ends at the process crossings
+
+The span cut was first centred on the crossings as `make crossings` had run
+them, each bench at the crossing's own supply and temperature, so R_c of
+eight 32.57 um units was chosen to hold f(code 0) of ff transistors with high
+resistors at 1.62 V and 105 C at 10.20 MHz. A production trim runs at 1.8 V and
+27 C, though, and the sign-off configuration's new mismatch row took the trim
+bench there at the crossings too. With ss transistors and low resistors at
+1.8 V and 27 C, code 31 ran at 10.12 MHz (10.03 to 10.24 MHz on the 20 samples),
+so such a die could not be trimmed, and the trim error reached 2.41 % on one
+sample. The old span of 1.50 had covered it (about 9.8 MHz). At 1.8 V and 27 C
+the slowest code 0 is at ss_cold and the fastest code 31 with ss transistors
+and low resistors, whose span is the smallest (1.34) because slow transistors
+make the inverters a larger share of the period.
+
+R_c alone could not fix it: each percent of R_c lowered f(31) there by 0.57 %
+and f(0) at ss_cold by 0.78 % (ends runs at 32.57 and 33.6 um). R_c went to
+eight 33.74 um units (3.6 % more) and every trim weight to 4.2 % more (bit
+lengths 1.123, 2.706, 5.876, 12.933 and 15.078 um), which puts
+f(code 0) at ss_cold at 10.20 MHz and f(code 31) of that crossing at 9.78 MHz,
+each 1 % inside its bound, with the largest nominal step at 1.53 % (tt),
+1.44 % (ss_cold) and 1.56 % (ff_hot). The crossings now run the trim bench at
+1.8 V and 27 C with no mismatch samples. The price is that at 1.62 V and 105 C
+code 0 of ff transistors with high resistors runs at 9.88 MHz (an ends run on
+this design), below 10.1 MHz, a condition at which no trim is made; the drift
+row covers the frequency there.
