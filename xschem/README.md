@@ -66,13 +66,13 @@ two pins swapped (tests/cases/xschem_swapped.sym).
 
 ## Results
 
-These figures come from `make xschem` on revision 56691b5, on the schematic,
+These figures come from `make xschem` on revision 726ab33, on the schematic,
 that is, the ip/ netlists with no layout parasitics, at tt, 1.8 V and 27 C.
 
 | Figure | Value |
 |---|---|
-| CLK frequency | 16.738 MHz |
-| divide ratio of the load flip-flop | 1.9999 |
+| CLK frequency | 16.149 MHz |
+| divide ratio of the load flip-flop | 2.0001 |
 
 The schematic has none of the wiring capacitance that extraction adds to the
 drawn ring, so its CLK runs well above the 10 MHz that the trimmed layout
