@@ -59,11 +59,10 @@ so a low EN parks n1 high and every node after it at a defined level.
 The inverters' own delay still falls as VDD rises. The MOS capacitor
 compensates it. Its gate capacitance rises once the swing passes the threshold
 voltage, so the RC part of the delay grows with VDD, and the two trends cancel
-over 1.62 to 1.98 V at 27 C to within 1.5 % at tt, 4.7 % at ss_cold and 3.4 %
-at ff_hot at the code that trims each corner to 10 MHz. The balance holds
-across the trim range. Code 0, where the inverters are the largest share of
-the period, moves 5.5 % at ss_cold, and code 31, where the resistors are,
-moves 4.1 % at ff_hot. The gate area was traded against R_c until those two
+over 1.62 to 1.98 V at 27 C to within @@PUSH@@ at the code that trims each
+corner to 10 MHz. The balance holds across the trim range. Code 0, where the
+inverters are the largest share of the period, moves @@PUSH0@@, and code 31,
+where the resistors are, moves @@PUSH31@@. The gate area was traded against R_c until those two
 ends came out alike, and the current fell with the gate area (doc/failures.md
 has the sweeps).
 
@@ -269,12 +268,13 @@ its cycles and clears busy and the trial select without a reference edge, so
 TRIM goes back to the stored code within about 33 us. Both cases raise done and
 error and leave the stored code unchanged.
 
-The logic bench (Icarus, `make logic`) runs 45 searches over the three
-corners' laws from tests/cases/oscillator_law.txt, which are copied from the
-model bench, with dies fast or slow at every code and 10 MHz placed at 0.1,
-0.5 and 0.9 of a step near codes 0, 16 and 31. It also stops each clock in
+The logic bench (Icarus, `make logic`) runs 45 searches with the search
+clocked by tunrosc's Verilog view (model/tunrosc.v), one instance for each
+corner's fitted set, with dies fast or slow at every code and 10 MHz placed at
+0.1, 0.5 and 0.9 of a step near codes 0, 16 and 31. It also stops each clock in
 every trial of a search and runs a reset test that fails on any unknown
-output. It reported 0 failures in the full sign-off run, with 5 s of Icarus CPU time.
+output. It reported 0 failures in the full sign-off run, with @@ICARUS@@ s of
+Icarus CPU time.
 
 The logic goes through the stock OpenROAD flow for sky130hd by one script
 (flow/run.sh, `make flow`), timed at the slow (ss_n40C_1v60) and fast
@@ -290,7 +290,7 @@ In the full sign-off run (`flow` bench, rtl/trim_search.sv of this revision):
 | routing DRC and antenna violations | 0 |
 | logic cells | 1852 |
 | die | 182.82 by 182.82 um |
-| run time | 313 s, one thread |
+| run time | @@FLOWTIME@@ s, one thread |
 
 The setup slack is thin. The worst path is a subtraction in the comparison of
 c and c + 1 at the slow corner, and the hold slack is the flow's hold margin.
