@@ -142,17 +142,18 @@ signoff/tunrosc.toml switches --corner C` at each corner, outside CI:
 
 | Corner | String at 0.1 / 0.25 VDD (kohm) | String at 0.75 / 0.9 VDD (kohm) | One gate at 0.1 / 0.25 VDD (kohm) | One gate at 0.75 / 0.9 VDD (kohm) | Bit-0 resistors (kohm) |
 |---|---|---|---|---|---|
-| tt | 10.9 / 14.3 | 38.3 / 30.7 | 2.65 / 3.71 | 14.9 / 10.5 | 4.51 |
-| ss_cold | 12.9 / 20.9 | 60.3 / 40.7 | 3.20 / 5.91 | 32.1 / 15.7 | 4.86 |
-| ff_hot | 9.9 / 11.9 | 28.5 / 24.7 | 2.42 / 3.00 | 9.80 / 7.91 | 4.12 |
+| tt | 10.7 / 14.1 | 37.0 / 29.8 | 2.65 / 3.71 | 14.9 / 10.5 | 4.16 |
+| ss_cold | 12.7 / 20.5 | 57.6 / 39.3 | 3.20 / 5.91 | 32.1 / 15.7 | 4.50 |
+| ff_hot | 9.8 / 11.7 | 27.7 / 24.1 | 2.42 / 3.00 | 9.80 / 7.91 | 3.80 |
 
-The pfet half is the weak one, and at ss_cold near 0.75 VDD the closed string
-adds about a quarter of R_c (276 kohm) to a stage on the rising edge. It weighs
-most at code 0, where it is in series with the least resistance. The switches
-stay minimum because each um of width puts about 1 fF on both of a gate's taps
-and its charge into the supply current, and code 0 at ss_cold already meets
-its pushing row with 2.9 % to spare. The difference between the two halves
-shows in the duty cycle, which stays within 47.6 to 51.0 %.
+These are from `signoff sim` on revision 726ab33. The pfet half is the weak
+one, and at ss_cold near 0.75 VDD the closed string adds about a fifth of R_c
+(276 kohm) to a stage on the rising edge. It weighs most at code 0, where it is
+in series with the least resistance. The switches stay minimum because each um
+of width puts about 1 fF on both of a gate's taps and its charge into the
+supply current, and code 0 at ss_cold already meets its pushing row with 2.9 %
+to spare. The difference between the two halves shows in the duty cycle, which
+stays within 47.6 to 51.0 %.
 
 ## Standby
 
