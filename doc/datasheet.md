@@ -151,9 +151,9 @@ one, and at ss_cold near 0.75 VDD the closed string adds about a fifth of R_c
 (276 kohm) to a stage on the rising edge. It weighs most at code 0, where it is
 in series with the least resistance. The switches stay minimum because each um
 of width puts about 1 fF on both of a gate's taps and its charge into the
-supply current, and code 0 at ss_cold already meets its pushing row with 2.9 %
+supply current, and code 0 at ss_cold already meets its pushing row with @@SPARE@@
 to spare. The difference between the two halves shows in the duty cycle, which
-stays within 47.6 to 51.0 %.
+stays within @@DUTY@@.
 
 ## Standby
 
