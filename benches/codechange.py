@@ -20,7 +20,7 @@ BITS = 5
 PAIRS = ((15, 16), (0, 31))
 
 # flip schedule
-SPACING = 2.0 * NS
+SPACING = 1.8 * NS
 LEAD = 1 * NS
 MAX_GAP = 2.5 * NS
 HOLD = 3

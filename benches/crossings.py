@@ -229,6 +229,14 @@ def verdict(bench, name, value):
 
 # running
 
+def run_folders(bench_folder, crossing):
+    """The run folder of one bench at one crossing: named for the crossing, with a row's conditions if it has them."""
+    if not bench_folder.is_dir():
+        return []
+    named = re.compile(rf"{re.escape(crossing)}(?:_temp_[-0-9.]+_vdd_[0-9.]+)?")
+    return [folder for folder in sorted(bench_folder.iterdir()) if named.fullmatch(folder.name)]
+
+
 def simulate(config, crossing, bench, schematic):
     folder = BUILD / "runs" / crossing / bench
     command = ["signoff", "sim", str(config), bench, "--corner", crossing, "-j", "1", "--out", str(folder)]
@@ -254,14 +262,14 @@ def simulate(config, crossing, bench, schematic):
     (ROOT / folder).mkdir(parents=True, exist_ok=True)
     (ROOT / folder / "sim.log").write_text(result.stdout + result.stderr)
 
-    bench_folder = ROOT / folder / "spec" / bench / crossing
-    logs = [bench_folder / log for log in BENCH_LOGS if (bench_folder / log).is_file()]
+    logs = [log_folder / log for log_folder in run_folders(ROOT / folder / "spec" / bench, crossing)
+            for log in BENCH_LOGS if (log_folder / log).is_file()]
     log_text = "\n".join(log.read_text(errors="replace") for log in logs)
     run.netlist = netlist(result.stdout)
     run.figures, run.error = outcome(result.returncode, result.stdout, result.stderr, bench,
                                      crossing, log_text)
     if not run.error and not logs:
-        run.error = f"no bench log in {bench_folder}"
+        run.error = f"no bench log in {ROOT / folder / 'spec' / bench}"
         run.figures = []
     print(f"{run.name}: {run.error or 'ran'} ({run.cpu_seconds:.0f} s CPU)", flush=True)
     return run

@@ -205,3 +205,12 @@ def test_summary_takes_a_row_at_its_own_conditions():
     mismatch = "trim sf_cold temp=27 vdd=1.8 mismatch: error_pct=0.1..0.3\n"
     with pytest.raises(OutputError, match="0 lines"):
         crossings.summary(mismatch, "trim", "sf_cold")
+
+
+def test_run_folder_with_or_without_conditions(tmp_path):
+    for name in ("sf_cold", "fs_hot_temp_27_vdd_1.8", "sf_cold_extra", "ss_lowrc_cold_temp_27_vdd_1.8_sample_1"):
+        (tmp_path / name).mkdir()
+    assert [folder.name for folder in crossings.run_folders(tmp_path, "sf_cold")] == ["sf_cold"]
+    assert [folder.name for folder in crossings.run_folders(tmp_path, "fs_hot")] == ["fs_hot_temp_27_vdd_1.8"]
+    assert crossings.run_folders(tmp_path, "ss_lowrc_cold") == []
+    assert crossings.run_folders(tmp_path / "missing", "sf_cold") == []

@@ -598,3 +598,13 @@ each 1 % inside its bound, with the largest nominal step at 1.53 % (tt),
 code 0 of ff transistors with high resistors runs at 9.88 MHz (an ends run on
 this design), below 10.1 MHz, a condition at which no trim is made; the drift
 row covers the frequency there.
+
+## Code-change flips too sparse at a crossing
+
+After the span cut, the code-change bench refused its own run at the
+ff_highrc_hot crossing (1.62 V, 105 C): the flips between codes 0 and 31 left a
+phase gap of 2.67 ns, over its 2.5 ns bound. There code 0 and code 31 run at
+100.9 and 148.7 ns, the widest ratio of any run, and the loop's lead
+correction missed by more than the 0.5 ns that the 2.0 ns spacing left. The
+spacing is now 1.8 ns, which adds about a tenth more flips, and the same
+crossing gives a largest gap of 1.96 ns.
