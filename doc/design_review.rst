@@ -382,7 +382,8 @@ the kit's technology files.
        the 35 ns row.
      - thin margin
      - The longer R_c that the span cut needs lengthens the code-0 period at
-       ff_hot: the pulse reads CODECHANGE_FF there in the full sign-off run.
+       ff_hot: the pulse reads 37.96 ns there in the full sign-off run of
+       revision 83f4f6e, 1.8 ns more than before.
      - codechange bench, row code_change_pulse
    * - E1
      - VDD and VSS were only on 0.5 um third-metal straps, which the stock
@@ -390,7 +391,7 @@ the kit's technology files.
        stripes cross fourth-metal pins), and a top route on fifth metal over
        a ring node would couple about 0.115 fF a um.
      - blocks integration, risks a double edge
-     - Fourth-metal straps 1.4 um wide and 39.4 and 42.3 um tall in an edge
+     - Fourth-metal straps 1.4 um wide and 40.6 and 43.5 um tall in an edge
        column that no ring node crosses, as the LEF's power pins. The LEF
        obstructs first to fourth metal over the whole cell but the pins, and
        fifth metal but the strap column. The straps add under 0.001 fF to any
@@ -415,10 +416,10 @@ the kit's technology files.
        load it past its rating.
      - timing judged on too slow a clock; CLK overloaded
      - One period from the three corners' fitted laws over the whole box, less
-       three sigma of the die spread and the model's error: 67.2 ns, written
+       three sigma of the die spread and the model's error: 69.3 ns, written
        by flow/clock_period.py to flow/osc_clock.tcl, which the SDC sources;
        the Liberty states it on CLK. CLK's max_capacitance in the Liberty is
        one flip-flop pin and 10 fF, and the datasheet asks for a dont_touch
        buffer against the pin.
-     - trim search flow at 67.2 ns (flow bench, rows flow_setup and
+     - trim search flow at 69.3 ns (flow bench, rows flow_setup and
        flow_hold)

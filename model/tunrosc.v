@@ -71,23 +71,23 @@ module tunrosc #(
     initial begin
         // fitted sets, p0 in ns
         // Every set is from the model bench on the extracted layout in the full
-        // sign-off run of revision 0a015bd; tt is also the Verilog-A model's
+        // sign-off run of revision 83f4f6e; tt is also the Verilog-A model's
         // default set, and the datasheet's table lists all three.
         case (CORNER)
             "tt": begin
-                p0 = 83.316;  a = 0.013742;  b = -2.1205e-05;
-                v1 = -0.1117;  v2 = 0.55155;  t1 = 0.00044254;  t2 = 3.4979e-06;
-                x = 0.0020088;  cv = 0.0038299;
+                p0 = 85.863;  a = 0.01402;  b = -2.2345e-05;
+                v1 = -0.10663;  v2 = 0.54814;  t1 = 0.00044947;  t2 = 3.4921e-06;
+                x = 0.0019952;  cv = 0.0038096;
             end
             "ss_cold": begin
-                p0 = 95.619;  a = 0.013395;  b = -3.201e-05;
-                v1 = -0.18952;  v2 = 0.6465;  t1 = 0.00035639;  t2 = 3.7901e-06;
-                x = 0.0023925;  cv = 0.0043458;
+                p0 = 98.566;  a = 0.013674;  b = -3.2945e-05;
+                v1 = -0.18406;  v2 = 0.64449;  t1 = 0.00036276;  t2 = 3.7971e-06;
+                x = 0.0023847;  cv = 0.0043099;
             end
             "ff_hot": begin
-                p0 = 71.665;  a = 0.013961;  b = -1.6481e-05;
-                v1 = -0.049343;  v2 = 0.44868;  t1 = 0.00051914;  t2 = 3.0813e-06;
-                x = 0.0015922;  cv = 0.0034183;
+                p0 = 73.823;  a = 0.014235;  b = -1.769e-05;
+                v1 = -0.044511;  v2 = 0.44501;  t1 = 0.00052645;  t2 = 3.0665e-06;
+                x = 0.0015761;  cv = 0.0034009;
             end
         endcase
 

@@ -14,15 +14,15 @@ module tunrosc(VDD, VSS, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, CLK);
     // because the trim spans more of the period at a high supply, where the MOS
     // share of each stage delay is smaller. The defaults are the typical corner's
     // fit from the model bench on the extracted layout; each corner has its own set.
-    parameter real p0 = 83.316e-9 from (0:inf); // period at code 0, vnom and tnom (s)
-    parameter real a = 0.013742;                // linear code term (1/code)
-    parameter real b = -2.1205e-05;             // quadratic code term (1/code^2)
-    parameter real v1 = -0.1117;                // supply slope (1/V)
-    parameter real v2 = 0.55155;                // supply curvature (1/V^2)
-    parameter real t1 = 0.00044254;             // temperature slope (1/K)
-    parameter real t2 = 3.4979e-06;             // temperature curvature (1/K^2)
-    parameter real x = 0.0020088;               // supply times temperature (1/(V K))
-    parameter real cv = 0.0038299;              // code times supply (1/(code V))
+    parameter real p0 = 85.863e-9 from (0:inf); // period at code 0, vnom and tnom (s)
+    parameter real a = 0.01402;                 // linear code term (1/code)
+    parameter real b = -2.2345e-05;             // quadratic code term (1/code^2)
+    parameter real v1 = -0.10663;               // supply slope (1/V)
+    parameter real v2 = 0.54814;                // supply curvature (1/V^2)
+    parameter real t1 = 0.00044947;             // temperature slope (1/K)
+    parameter real t2 = 3.4921e-06;             // temperature curvature (1/K^2)
+    parameter real x = 0.0019952;               // supply times temperature (1/(V K))
+    parameter real cv = 0.0038096;              // code times supply (1/(code V))
     parameter real vnom = 1.8 from (0:inf);
     parameter real tnom = 27.0;
 
@@ -30,8 +30,8 @@ module tunrosc(VDD, VSS, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, CLK);
     parameter real vsmooth = 0.02 from (0:inf);     // width of the EN and TRIM thresholds (V)
     parameter real sharpness = 8.0 from (0:inf);    // CLK = VDD/2 (1 + tanh(sharpness sin(2 pi phase)))
     parameter real rout = 500.0 from (0:inf);       // CLK output resistance (ohm)
-    parameter real irun = 9.61e-6 from [0:inf);     // supply current while running, tt (A)
-    parameter real istop = 1.24e-9 from [0:inf);    // supply current with EN low (A)
+    parameter real irun = 9.36e-6 from [0:inf);     // supply current while running, tt (A)
+    parameter real istop = 1.33e-9 from [0:inf);    // supply current with EN low (A)
 
     // The phase node holds cycles as volts across a scaled capacitance, so its
     // currents stay near those of the circuit around it.

@@ -280,9 +280,9 @@ def test_missing_field_fails(tmp_path):
 
 def test_model_defaults():
     defaults = model_defaults(ROOT / "model/tunrosc.va")
-    assert defaults["p0"] == pytest.approx(83.316e-9)
-    assert defaults["v1"] == pytest.approx(-0.1117)
-    assert defaults["cv"] == pytest.approx(0.0038299)
+    assert defaults["p0"] == pytest.approx(85.863e-9)
+    assert defaults["v1"] == pytest.approx(-0.10663)
+    assert defaults["cv"] == pytest.approx(0.0038096)
 
 
 def test_model_without_a_default_fails():
@@ -292,9 +292,9 @@ def test_model_without_a_default_fails():
 
 def test_datasheet_sets():
     sets = datasheet_sets(ROOT / "doc/datasheet.md")
-    assert sets["ss_cold"]["p0"] == pytest.approx(95.619e-9)
-    assert sets["ff_hot"]["v1"] == pytest.approx(-0.049343)
-    assert sets["tt"]["b"] == pytest.approx(-2.1205e-05)
+    assert sets["ss_cold"]["p0"] == pytest.approx(98.566e-9)
+    assert sets["ff_hot"]["v1"] == pytest.approx(-0.044511)
+    assert sets["tt"]["b"] == pytest.approx(-2.2345e-05)
 
 
 def test_garbled_datasheet_fails():

@@ -3,7 +3,7 @@
 tunrosc is a 10 MHz always-on housekeeping clock for an optical-link transceiver
 on SKY130. It keeps the watchdog, the link-status polling and the digital
 diagnostics clocked while the reference clock and the PLL are powered down. On
-its extracted layout it draws 9.61 uA at the typical corner, against the
+its extracted layout it draws 9.36 uA at the typical corner, against the
 15 uA that the specification allows, and every row of the specification is met
 at every corner (see Results).
 
@@ -22,7 +22,7 @@ places it from, an xschem symbol with an example bench, and the production
 trim search (rtl/trim_search.sv), which finds the code nearest 10 MHz against
 the 156.25 MHz reference clock and goes through the stock OpenROAD flow for
 sky130hd. doc/datasheet.md has an Integration section with the pins, the power
-connection and the clock period to declare (67.2 ns).
+connection and the clock period to declare (69.3 ns).
 
 ```
                  TRIM[4:0] to all three trim strings
@@ -67,34 +67,34 @@ capacitances.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
-| clock divided by the load flip-flop, typical corner | at least 1.98, at most 2.02 | 1.9999 | tt |  | met, extracted layout |
-| clock divided by the load flip-flop, over supply and temperature | at least 1.98, at most 2.02 | 1.9998 | tt temp=-40 vdd=1.98 | 1.9998 to 2.0001 | met, extracted layout |
-| frequency error at mid code before trim | at most 10 % | 1.3961 % | tt |  | met, extracted layout |
-| error of the best trim code from 10 MHz, 1.8 V and 27 C | at most 1 % | 0.3993 % | ss_cold temp=27 vdd=1.8 | 0.203 to 0.3993 | met, extracted layout |
-| error of the best trim code on mismatch samples, 1.8 V and 27 C | at most 1 % | 0.5212 % | tt temp=27 vdd=1.8 sample 14 | 0.0238 to 0.5212 | met, extracted layout |
-| peak-to-peak frequency change over 1.62 to 1.98 V at 27 C, trim fixed | at most 8 % | 4.3601 % | ss_cold temp=27 vdd=1.8 | 1.6284 to 4.3601 | met, extracted layout |
-| largest departure from the trimmed frequency over supply and temperature, trim fixed | at most 20 % | 8.7315 % | ff_hot temp=27 vdd=1.8 | 7.6158 to 8.7315 | met, extracted layout |
-| supply current with buffer and load, mid code | at most 15 uA | 9.6065 uA | tt |  | met, extracted layout |
-| enable to first full-swing clock edge | at most 1000 ns | 24.748 ns | ss_cold temp=-40 vdd=1.62 | 16.91 to 24.748 | met, extracted layout |
-| time from the last full-swing clock edge to the end of a 4 us run | at most 400 ns | 61.9 ns | ss_cold temp=105 vdd=1.62 | 6.592 to 61.9 | met, extracted layout |
-| buffered duty cycle | at least 40 %, at most 60 % | 47.641 % | ff_hot temp=105 vdd=1.98 | 47.641 to 51.015 | met, extracted layout |
-| Verilog-A model frequency against the transistors | at most 3 % | 1.2127 % | tt | 1.1277 to 1.2127 | met, model against the extracted layout |
+| clock divided by the load flip-flop, typical corner | at least 1.98, at most 2.02 | 2.0001 | tt |  | met, extracted layout |
+| clock divided by the load flip-flop, over supply and temperature | at least 1.98, at most 2.02 | 2.0001 | tt temp=105 vdd=1.98 | 1.9999 to 2.0001 | met, extracted layout |
+| frequency error at mid code before trim | at most 10 % | 4.6528 % | tt |  | met, extracted layout |
+| error of the best trim code from 10 MHz, 1.8 V and 27 C | at most 1 % | 0.5879 % | ss_cold temp=27 vdd=1.8 | 0.1689 to 0.5879 | met, extracted layout |
+| error of the best trim code on mismatch samples, 1.8 V and 27 C | at most 1 % | 0.5562 % | tt temp=27 vdd=1.8 sample 2 | 0.0028 to 0.5562 | met, extracted layout |
+| peak-to-peak frequency change over 1.62 to 1.98 V at 27 C, trim fixed | at most 8 % | 4.7067 % | ss_cold temp=27 vdd=1.8 | 1.4726 to 4.7067 | met, extracted layout |
+| largest departure from the trimmed frequency over supply and temperature, trim fixed | at most 20 % | 8.6763 % | ff_hot temp=27 vdd=1.8 | 7.6243 to 8.6763 | met, extracted layout |
+| supply current with buffer and load, mid code | at most 15 uA | 9.3595 uA | tt |  | met, extracted layout |
+| enable to first full-swing clock edge | at most 1000 ns | 25.501 ns | ss_cold temp=-40 vdd=1.62 | 17.489 to 25.501 | met, extracted layout |
+| time from the last full-swing clock edge to the end of a 4 us run | at most 400 ns | 53.68 ns | ss_cold temp=105 vdd=1.62 | 2.123 to 53.68 | met, extracted layout |
+| buffered duty cycle | at least 40 %, at most 60 % | 47.621 % | ff_hot temp=105 vdd=1.98 | 47.621 to 50.974 | met, extracted layout |
+| Verilog-A model frequency against the transistors | at most 3 % | 1.2224 % | tt | 1.131 to 1.2224 | met, model against the extracted layout |
 | failed checks of the trim logic bench and reset test | at most 0 | 0 | one run, no corner |  | met, Icarus |
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | 0.162 ns | one run, no corner |  | met, OpenROAD flow |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.1 ns | one run, no corner |  | met, OpenROAD flow |
 | routing and antenna violations after detailed routing | at most 0 | 0 | one run, no corner |  | met, OpenROAD flow |
-| frequency sigma over mean on mismatch samples, mid code, before trim | at most 0.02 | 0.0053396 | tt, sigma/mean of 20 samples |  | met, extracted layout (stretch) |
-| rms period jitter, an estimate from .noise | at most 0.1 % | 0.03907 % | ff_hot | 0.0229 to 0.03907 | met, extracted layout (stretch) |
-| peak-to-peak frequency change over 1.62 to 1.98 V at 27 C at trim codes 0 and 31 | at most 8 % | 5.0748 % | ss_cold temp=27 vdd=1.8 | 2.9634 to 5.0748 | met, extracted layout |
-| largest frequency step over the 31 code changes, 1.8 V and 27 C | at most 2 % | 1.5392 % | ff_hot temp=27 vdd=1.8 | 1.4118 to 1.5392 | met, extracted layout |
-| largest frequency step over the carry transitions (0 to 1, into bits 1 to 4) on mismatch samples, 1.8 V and 27 C | at most 2 % | 1.5977 % | tt temp=27 vdd=1.8 sample 2 | 1.4868 to 1.5977 | met, extracted layout |
-| shortest CLK high pulse while EN falls at every phase of a period | at least 35 ns | 45.821 ns | ff_hot | 45.821 to 61.215 | met, extracted layout |
-| supply current with EN low, ring parked after running, mid code | at most 1 uA | 0.31115 uA | ff_hot | 0.00031284 to 0.31115 | met, extracted layout |
+| frequency sigma over mean on mismatch samples, mid code, before trim | at most 0.02 | 0.0050214 | tt, sigma/mean of 20 samples |  | met, extracted layout (stretch) |
+| rms period jitter, an estimate from .noise | at most 0.1 % | 0.04912 % | ff_hot | 0.02277 to 0.04912 | met, extracted layout (stretch) |
+| peak-to-peak frequency change over 1.62 to 1.98 V at 27 C at trim codes 0 and 31 | at most 8 % | 4.9222 % | ss_cold temp=27 vdd=1.8 | 3.0592 to 4.9222 | met, extracted layout |
+| largest frequency step over the 31 code changes, 1.8 V and 27 C | at most 2 % | 1.5605 % | ff_hot temp=27 vdd=1.8 | 1.4414 to 1.5605 | met, extracted layout |
+| largest frequency step over the carry transitions (0 to 1, into bits 1 to 4) on mismatch samples, 1.8 V and 27 C | at most 2 % | 1.6604 % | tt temp=27 vdd=1.8 sample 12 | 1.5131 to 1.6604 | met, extracted layout |
+| shortest CLK high pulse while EN falls at every phase of a period | at least 35 ns | 47.379 ns | ff_hot | 47.379 to 63.203 | met, extracted layout |
+| supply current with EN low, ring parked after running, mid code | at most 1 uA | 0.31116 uA | ff_hot | 0.00022974 to 0.31116 | met, extracted layout |
 | load flip-flop toggles that differ from the full CLK pulses, EN falling at every phase | at most 0 | 0 | tt |  | met, extracted layout |
-| shortest CLK pulse while all five TRIM bits flip at every phase of a period | at least 35 ns | 36.905 ns | ff_hot | 36.905 to 50.824 | met, extracted layout |
+| shortest CLK pulse while all five TRIM bits flip at every phase of a period | at least 35 ns | 37.962 ns | ff_hot | 37.962 to 52.429 | met, extracted layout |
 | load flip-flop toggles that differ from the full CLK rises while all five TRIM bits flip | at most 0 | 0 | tt |  | met, extracted layout |
-| supply current with buffer and load, mid code, schematic | at most 15 uA | 7.8475 uA | tt |  | met, schematic |
-| clock divided by the load flip-flop, extracted layout of the whole oscillator, at each corner | at least 1.98, at most 2.02 | 1.9999 | ff_hot | 1.9999 to 2 | met, extracted layout |
+| supply current with buffer and load, mid code, schematic | at most 15 uA | 7.6689 uA | tt |  | met, schematic |
+| clock divided by the load flip-flop, extracted layout of the whole oscillator, at each corner | at least 1.98, at most 2.02 | 1.9999 | tt | 1.9999 to 2 | met, extracted layout |
 
 ## Running it
 
@@ -119,9 +119,11 @@ its extracted netlist. Only a run whose last line is SIGNOFF PASS is signed off.
 signoff/pending lists what is still open, each with its reason, and while a row
 stands there the run ends SIGNOFF OPEN. Today the list is empty and every
 configuration ends SIGNOFF PASS. In the clean-clone `.ci/run` of revision
-0a015bd, `make test` took 27 minutes on 8 cores (with another sweep running
-beside it) and 8,222 CPU-seconds, of which the trim bench took about 2,800 and
-the OpenROAD flow of the trim search about 420.
+83f4f6e, `make test` took 34 minutes on 8 cores and 8,934 CPU-seconds, with
+`make mismatch-steps` running on five more cores beside it (27 minutes and
+8,222 CPU-seconds in a run of an earlier revision with a lighter load beside
+it). The trim bench takes about a third of that and the OpenROAD flow of the
+trim search about 340 CPU-seconds.
 
 The datasheet curves in doc/figures/ are drawn from the last full sign-off run
 with `make plots`, which also needs matplotlib, and its tables by corner with

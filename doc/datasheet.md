@@ -59,10 +59,11 @@ so a low EN parks n1 high and every node after it at a defined level.
 The inverters' own delay still falls as VDD rises. The MOS capacitor
 compensates it. Its gate capacitance rises once the swing passes the threshold
 voltage, so the RC part of the delay grows with VDD, and the two trends cancel
-over 1.62 to 1.98 V at 27 C to within @@PUSH@@ at the code that trims each
+over 1.62 to 1.98 V at 27 C to within 1.5 % at tt, 4.7 % at ss_cold and 3.4 % at
+ff_hot at the code that trims each
 corner to 10 MHz. The balance holds across the trim range. Code 0, where the
-inverters are the largest share of the period, moves @@PUSH0@@, and code 31,
-where the resistors are, moves @@PUSH31@@. The gate area was traded against R_c until those two
+inverters are the largest share of the period, moves 4.9 % at ss_cold, and code 31,
+where the resistors are, moves 4.1 % at ff_hot. The gate area was traded against R_c until those two
 ends came out alike, and the current fell with the gate area (doc/failures.md
 has the sweeps).
 
@@ -109,10 +110,16 @@ the extracted layout:
 
 | Corner | f(code 0) | f(code 16) | f(code 31) | f(0)/f(31) | Largest step | Code nearest 10 MHz | Its error |
 |---|---|---|---|---|---|---|---|
-@@TRIMTABLE@@
+| tt | 11.72 MHz | 9.53 MHz | 8.20 MHz | 1.430 | 1.53 % | 12 | 0.17 % |
+| ss_cold | 10.20 MHz | 8.37 MHz | 7.25 MHz | 1.408 | 1.44 % | 1 | 0.59 % |
+| ff_hot | 13.62 MHz | 11.04 MHz | 9.46 MHz | 1.440 | 1.56 % | 25 | 0.24 % |
 
 The largest step is the one from code 0 to 1 at tt and ff_hot and from 1 to 2
-at ss_cold. @@MISMATCHTRIM@@
+at ss_cold. On the 20 fixed-seed mismatch
+samples at tt the trim bench chose code 11 five times, 12 fourteen times and 13
+once, and the largest error was 0.56 %. The same run measures the carry
+transitions (0 to 1, 1 to 2, 3 to 4, 7 to 8 and 15 to 16) of every sample, and
+the largest of them was 1.66 % (row trim_step_mismatch).
 
 `make mismatch-steps` sweeps all 32 codes on those samples at tt and with
 ff_hot's models, which takes about 3 hours of CPU and so stays out of CI. Its
@@ -123,7 +130,13 @@ datasheet) gives each die's largest step:
 |---|---|---|---|---|---|
 @@MISMATCHTABLE@@
 
-At 1.8 V and 27 C the ends leave @@ENDS@@. doc/crossings.md has every
+At 1.8 V and 27 C the ends leave 1.0 % at ss_cold (f(0) of 10.20 MHz against 10.1 MHz) and
+4.4 % at ff_hot (f(31) of 9.46 MHz against 9.9 MHz). The fastest code 31 is at
+the crossing of ss transistors with low resistors and capacitors, 9.78 MHz,
+1.2 % inside its bound, and the largest nominal step at a crossing is 1.93 %
+(the carry from 15 to 16 there and the first LSB step with ff transistors and
+high resistors), so a die at those process extremes can step past 2 % with
+mismatch while its trim error stays under 1 %. doc/crossings.md has every
 crossing, and at 1.62 V and 105 C, where no trim is made, code 0 of ff
 transistors with high resistors runs at 9.88 MHz.
 
@@ -151,9 +164,9 @@ one, and at ss_cold near 0.75 VDD the closed string adds about a fifth of R_c
 (276 kohm) to a stage on the rising edge. It weighs most at code 0, where it is
 in series with the least resistance. The switches stay minimum because each um
 of width puts about 1 fF on both of a gate's taps and its charge into the
-supply current, and code 0 at ss_cold already meets its pushing row with @@SPARE@@
+supply current, and code 0 at ss_cold already meets its pushing row with 3.1 %
 to spare. The difference between the two halves shows in the duty cycle, which
-stays within @@DUTY@@.
+stays within 47.6 to 51.0 %.
 
 ## Standby
 
@@ -165,8 +178,8 @@ the full sign-off run. At ff_hot the leakage of the 105 C fast corner dominates.
 
 | Corner | Standby current | CLK while parked |
 |---|---|---|
-| tt | 1.24 nA | 0.61 uV |
-| ss_cold | 0.31 nA | 0.053 uV |
+| tt | 1.33 nA | 0.63 uV |
+| ss_cold | 0.23 nA | 0.011 uV |
 | ff_hot | 311 nA | 0.17 mV |
 
 The project's own row holds the standby current to at most 1 uA at every
@@ -200,37 +213,37 @@ that were not fitted (codes 4 and 27 at 1.62 V and -40 C and at 1.98 V and
 105 C), and reports the largest |f_model / f_transistors - 1| over all 17.
 
 The fitted parameters and the model's agreement below are from the model
-bench in the full sign-off run of revision 0a015bd on the extracted layout
+bench in the full sign-off run of revision 83f4f6e on the extracted layout
 (each corner's set is also written to model_parameters.spice in its run
 folder). These are the sets that the Verilog-A model's defaults (tt) and the
 Verilog view carry. Every sign-off run refits them at each corner.
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| p0 | 83.316 | 95.619 | 71.665 | ns |
-| a | 0.013742 | 0.013395 | 0.013961 | 1/code |
-| b | -2.1205e-05 | -3.201e-05 | -1.6481e-05 | 1/code^2 |
-| v1 | -0.1117 | -0.18952 | -0.049343 | 1/V |
-| v2 | 0.55155 | 0.6465 | 0.44868 | 1/V^2 |
-| t1 | 0.00044254 | 0.00035639 | 0.00051914 | 1/K |
-| t2 | 3.4979e-06 | 3.7901e-06 | 3.0813e-06 | 1/K^2 |
-| x | 0.0020088 | 0.0023925 | 0.0015922 | 1/(V K) |
-| cv | 0.0038299 | 0.0043458 | 0.0034183 | 1/(code V) |
-| largest error, all 17 points | 1.21 % | 1.16 % | 1.13 % | |
-| largest error, 13 fit points | 1.21 % | 1.15 % | 1.13 % | |
+| p0 | 85.863 | 98.566 | 73.823 | ns |
+| a | 0.01402 | 0.013674 | 0.014235 | 1/code |
+| b | -2.2345e-05 | -3.2945e-05 | -1.769e-05 | 1/code^2 |
+| v1 | -0.10663 | -0.18406 | -0.044511 | 1/V |
+| v2 | 0.54814 | 0.64449 | 0.44501 | 1/V^2 |
+| t1 | 0.00044947 | 0.00036276 | 0.00052645 | 1/K |
+| t2 | 3.4921e-06 | 3.7971e-06 | 3.0665e-06 | 1/K^2 |
+| x | 0.0019952 | 0.0023847 | 0.0015761 | 1/(V K) |
+| cv | 0.0038096 | 0.0043099 | 0.0034009 | 1/(code V) |
+| largest error, all 17 points | 1.22 % | 1.18 % | 1.13 % | |
+| largest error, 13 fit points | 1.22 % | 1.16 % | 1.13 % | |
 | worst point | code 16, 1.62 V, 27 C | code 4, 1.98 V, 105 C | code 16, 1.62 V, 27 C | |
 
 A corner's set is used as a model card, for example at tt:
 
-    .model tunrosc_tt tunrosc p0=83.316n a=0.013742 b=-2.1205e-05 v1=-0.1117
-    + v2=0.55155 t1=0.00044254 t2=3.4979e-06 x=0.0020088 cv=0.0038299
+    .model tunrosc_tt tunrosc p0=85.863n a=0.01402 b=-2.2345e-05 v1=-0.10663
+    + v2=0.54814 t1=0.00044947 t2=3.4921e-06 x=0.0019952 cv=0.0038096
     ntunrosc vdd vss en trim4 trim3 trim2 trim1 trim0 clk tunrosc_tt
 
 The model's defaults are the table's tt set. A run should cap the time step at about a
 fiftieth of the period (2 ns), because the phase node is linear in time and the
 solver would otherwise step across a CLK edge. The model draws irun
-(9.61 uA, the extracted layout at tt) from VDD while EN is high and istop
-(1.24 nA) while it is low, and the charge of its CLK load comes from VSS rather
+(9.36 uA, the extracted layout at tt) from VDD while EN is high and istop
+(1.33 nA) while it is low, and the charge of its CLK load comes from VSS rather
 than VDD.
 
 ![Model against the extracted layout](figures/model.png)
@@ -274,7 +287,7 @@ clocked by tunrosc's Verilog view (model/tunrosc.v), one instance for each
 corner's fitted set, with dies fast or slow at every code and 10 MHz placed at
 0.1, 0.5 and 0.9 of a step near codes 0, 16 and 31. It also stops each clock in
 every trial of a search and runs a reset test that fails on any unknown
-output. It reported 0 failures in the full sign-off run, with @@ICARUS@@ s of
+output. It reported 0 failures in the full sign-off run, with 6.4 s of
 Icarus CPU time.
 
 The logic goes through the stock OpenROAD flow for sky130hd by one script
@@ -291,7 +304,7 @@ In the full sign-off run (`flow` bench, rtl/trim_search.sv of this revision):
 | routing DRC and antenna violations | 0 |
 | logic cells | 1852 |
 | die | 182.82 by 182.82 um |
-| run time | @@FLOWTIME@@ s, one thread |
+| run time | 537 s, one thread (341 s of CPU) |
 
 The setup slack is thin. The worst path is a subtraction in the comparison of
 c and c + 1 at the slow corner, and the hold slack is the flow's hold margin.
@@ -303,7 +316,7 @@ never give a short CLK pulse. The code-change bench keeps EN high and flips all
 five TRIM bits through buffer cells, between codes 15 and 16 and between 0 and
 31. It follows the ring edge by edge and places each flip at a chosen phase
 after the last CLK rise, so the flips cover the whole period with gaps of at
-most 2.2 ns. It records the shortest CLK high or low pulse between full-swing
+most 2.0 ns. It records the shortest CLK high or low pulse between full-swing
 edges after the first period, and checks that the load flip-flop toggles
 exactly once on every full CLK rise. The project's own rows hold the pulse to
 at least 35 ns, as for a disable, and the toggle errors to 0.
@@ -312,17 +325,17 @@ In the full sign-off run on the extracted layout:
 
 | Corner | Shortest pulse | Toggle errors | Flips | Largest phase gap |
 |---|---|---|---|---|
-| tt | 40.9 ns (high, after a 31 to 0 flip at phase 0.83) | 0 | 114 | 2.15 ns |
-| ss_cold | 50.8 ns (low, after a 31 to 0 flip at phase 0.47) | 0 | 136 | 2.17 ns |
-| ff_hot | 36.9 ns (high, after a 31 to 0 flip at phase 0.80) | 0 | 108 | 2.11 ns |
+| tt | 42.3 ns (high, after a 31 to 0 flip at phase 0.81) | 0 | 131 | 1.96 ns |
+| ss_cold | 52.4 ns (low, after a 31 to 0 flip at phase 0.46) | 0 | 156 | 1.97 ns |
+| ff_hot | 38.0 ns (high, after a 31 to 0 flip at phase 0.82) | 0 | 124 | 1.98 ns |
 
-The shortest pulse follows a flip to code 0 and is 0.3 to 1.4 ns shorter than
-half the code-0 period that the bench measures at each corner (82.5, 103.3 and
-76.7 ns at tt, ss_cold and ff_hot), so its margin at ff_hot is set by the
+The shortest pulse follows a flip to code 0 and is 0.3 to 1.6 ns shorter than
+half the code-0 period that the bench measures at each corner (85.0, 106.3 and
+79.1 ns at tt, ss_cold and ff_hot), so its margin at ff_hot is set by the
 code-0 period at 1.98 V and 105 C. Re-balancing the ring for supply pushing
 flattened the supply curve and left the resistor's temperature coefficient.
 The longer R_c of the trim-span cut lengthened that period again, and the
-margin is now 1.9 ns, against 1.2 ns before the cut.
+margin is now 3.0 ns, against 1.2 ns before the cut.
 
 ## Integration
 
@@ -339,24 +352,24 @@ sources by `make views`, `make model` or `make layout`, and none is committed.
 | behavioural, Verilog-A | build/model/tunrosc.osdi | `make model`, OpenVAF from model/tunrosc.va |
 | schematic symbol | xschem/tunrosc.sym | written by hand, with the example bench xschem/tunrosc_tb.sch |
 
-The LEF is a CLASS BLOCK of 118.48 by 83.35 um. Its pins sit at the cell's
+The LEF is a CLASS BLOCK of 118.48 by 85.06 um. Its pins sit at the cell's
 edges, given here from the cell's lower left corner:
 
 | Pin | Use | Layer | Place (um) | Antenna area (um2) | Capacitance, slow / fast (fF) |
 |---|---|---|---|---|---|
-| VDD | power | met4 | x 117.08 to 118.48, y 40.89 to 83.22 | | |
-| VSS | ground | met4 | x 115.18 to 116.58, y 43.84 to 83.22 | | |
-| EN | input | met4 | bottom edge, x 110.59 to 110.99 | gate 0.159 | 4.07 / 4.32 |
-| TRIM4 | input | met4 | bottom edge, x 15.48 to 15.88 | gate 0.315 | 11.67 / 12.08 |
-| TRIM3 | input | met4 | bottom edge, x 27.48 to 27.88 | gate 0.315 | 11.41 / 11.82 |
-| TRIM2 | input | met4 | bottom edge, x 39.48 to 39.88 | gate 0.315 | 11.42 / 11.83 |
-| TRIM1 | input | met4 | bottom edge, x 51.48 to 51.88 | gate 0.315 | 11.46 / 11.87 |
-| TRIM0 | input | met4 | bottom edge, x 67.48 to 67.88 | gate 0.315 | 11.46 / 11.87 |
-| CLK | output | met3 | right edge, y 31.48 to 31.98 | gate 0.126, diffusion 0.365 | |
+| VDD | power | met4 | x 117.08 to 118.48, y 41.42 to 84.93 | | |
+| VSS | ground | met4 | x 115.18 to 116.58, y 44.38 to 84.93 | | |
+| EN | input | met4 | bottom edge, x 110.59 to 110.99 | gate 0.159 | 4.11 / 4.36 |
+| TRIM4 | input | met4 | bottom edge, x 15.48 to 15.88 | gate 0.315 | 11.71 / 12.12 |
+| TRIM3 | input | met4 | bottom edge, x 27.48 to 27.88 | gate 0.315 | 11.45 / 11.86 |
+| TRIM2 | input | met4 | bottom edge, x 39.48 to 39.88 | gate 0.315 | 11.46 / 11.87 |
+| TRIM1 | input | met4 | bottom edge, x 51.48 to 51.88 | gate 0.315 | 11.50 / 11.91 |
+| TRIM0 | input | met4 | bottom edge, x 67.48 to 67.88 | gate 0.315 | 11.50 / 11.91 |
+| CLK | output | met3 | right edge, y 32.02 to 32.52 | gate 0.126, diffusion 0.365 | |
 
 The input capacitance is the charge that a pin takes over one 0 to VDD edge,
 divided by VDD, from the pincap bench on the extracted layout with the ring
-parked (`make views` on revision 56691b5). A TRIM pin drives its bit inverter
+parked (`make views` in the clean-clone run of revision 83f4f6e). A TRIM pin drives its bit inverter
 and one gate of each of the three trim strings' transmission gates, and its
 fourth-metal line crosses the trim array to reach the bottom edge.
 
@@ -367,14 +380,14 @@ met5 must not cross the rest of the cell.
 
 ### Power
 
-VDD and VSS are fourth-metal straps 1.4 um wide and 42.3 and 39.4 um tall in a
+VDD and VSS are fourth-metal straps 1.4 um wide and 43.5 and 40.6 um tall in a
 column at the right edge, which no ring node crosses. The stock sky130hd power
 grid connects a macro only where its fifth-metal stripes (1.6 um wide at a
 27.2 um pitch) cross the macro's fourth-metal pins (`add_pdn_connect -layers
 {met4 met5}`), and a strap taller than one pitch is crossed by at least one
 stripe wherever the macro is placed. The straps join the cell's third-metal
 supply straps through the second-metal rails of the stage strips. The
-standby current sets the Liberty's cell_leakage_power: 0.477 nW at ss_cold and
+standby current sets the Liberty's cell_leakage_power: 0.372 nW at ss_cold and
 616 nW at ff_hot, where the fast corner's leakage at 105 C dominates.
 
 ### The clock to declare
@@ -382,13 +395,13 @@ standby current sets the Liberty's cell_leakage_power: 0.477 nW at ss_cold and
 CLK is a clock that the integrator declares on the macro's pin. Its period for
 timing must be the shortest the part can make, which is code 0 anywhere in the
 supply and temperature box, not the trimmed 10 MHz. The model bench's fitted
-laws of the three corners (the full sign-off run of revision 0a015bd, extracted
-layout) give their shortest period at code 0 at ff_hot, 1.975 V and -40 C:
-69.19 ns. Less three sigma of the die spread (0.534 % sigma over mean on the
+laws of the three corners (the full sign-off run of revision 83f4f6e, extracted
+layout) give their shortest period at code 0 at ff_hot, 1.970 V and -40 C:
+71.30 ns. Less three sigma of the die spread (0.502 % sigma over mean on the
 20 mismatch samples at tt) and the model's largest error against the
-transistors (1.21 %), that is
+transistors (1.22 %), that is
 
-    69.19 ns / ((1 + 3 x 0.00534) (1 + 0.0121)) = 67.2 ns (14.9 MHz)
+    71.30 ns / ((1 + 3 x 0.00502) (1 + 0.0122)) = 69.3 ns (14.4 MHz)
 
 flow/clock_period.py writes this figure to flow/osc_clock.tcl, which the trim
 search's SDC sources, and the Liberty carries it as a comment on CLK:
@@ -438,34 +451,34 @@ sweeps around it as the row asks.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
-| clock divided by the load flip-flop, typical corner | at least 1.98, at most 2.02 | 1.9999 | tt |  | met, extracted layout |
-| clock divided by the load flip-flop, over supply and temperature | at least 1.98, at most 2.02 | 1.9998 | tt temp=-40 vdd=1.98 | 1.9998 to 2.0001 | met, extracted layout |
-| frequency error at mid code before trim | at most 10 % | 1.3961 % | tt |  | met, extracted layout |
-| error of the best trim code from 10 MHz, 1.8 V and 27 C | at most 1 % | 0.3993 % | ss_cold temp=27 vdd=1.8 | 0.203 to 0.3993 | met, extracted layout |
-| error of the best trim code on mismatch samples, 1.8 V and 27 C | at most 1 % | 0.5212 % | tt temp=27 vdd=1.8 sample 14 | 0.0238 to 0.5212 | met, extracted layout |
-| peak-to-peak frequency change over 1.62 to 1.98 V at 27 C, trim fixed | at most 8 % | 4.3601 % | ss_cold temp=27 vdd=1.8 | 1.6284 to 4.3601 | met, extracted layout |
-| largest departure from the trimmed frequency over supply and temperature, trim fixed | at most 20 % | 8.7315 % | ff_hot temp=27 vdd=1.8 | 7.6158 to 8.7315 | met, extracted layout |
-| supply current with buffer and load, mid code | at most 15 uA | 9.6065 uA | tt |  | met, extracted layout |
-| enable to first full-swing clock edge | at most 1000 ns | 24.748 ns | ss_cold temp=-40 vdd=1.62 | 16.91 to 24.748 | met, extracted layout |
-| time from the last full-swing clock edge to the end of a 4 us run | at most 400 ns | 61.9 ns | ss_cold temp=105 vdd=1.62 | 6.592 to 61.9 | met, extracted layout |
-| buffered duty cycle | at least 40 %, at most 60 % | 47.641 % | ff_hot temp=105 vdd=1.98 | 47.641 to 51.015 | met, extracted layout |
-| Verilog-A model frequency against the transistors | at most 3 % | 1.2127 % | tt | 1.1277 to 1.2127 | met, model against the extracted layout |
+| clock divided by the load flip-flop, typical corner | at least 1.98, at most 2.02 | 2.0001 | tt |  | met, extracted layout |
+| clock divided by the load flip-flop, over supply and temperature | at least 1.98, at most 2.02 | 2.0001 | tt temp=105 vdd=1.98 | 1.9999 to 2.0001 | met, extracted layout |
+| frequency error at mid code before trim | at most 10 % | 4.6528 % | tt |  | met, extracted layout |
+| error of the best trim code from 10 MHz, 1.8 V and 27 C | at most 1 % | 0.5879 % | ss_cold temp=27 vdd=1.8 | 0.1689 to 0.5879 | met, extracted layout |
+| error of the best trim code on mismatch samples, 1.8 V and 27 C | at most 1 % | 0.5562 % | tt temp=27 vdd=1.8 sample 2 | 0.0028 to 0.5562 | met, extracted layout |
+| peak-to-peak frequency change over 1.62 to 1.98 V at 27 C, trim fixed | at most 8 % | 4.7067 % | ss_cold temp=27 vdd=1.8 | 1.4726 to 4.7067 | met, extracted layout |
+| largest departure from the trimmed frequency over supply and temperature, trim fixed | at most 20 % | 8.6763 % | ff_hot temp=27 vdd=1.8 | 7.6243 to 8.6763 | met, extracted layout |
+| supply current with buffer and load, mid code | at most 15 uA | 9.3595 uA | tt |  | met, extracted layout |
+| enable to first full-swing clock edge | at most 1000 ns | 25.501 ns | ss_cold temp=-40 vdd=1.62 | 17.489 to 25.501 | met, extracted layout |
+| time from the last full-swing clock edge to the end of a 4 us run | at most 400 ns | 53.68 ns | ss_cold temp=105 vdd=1.62 | 2.123 to 53.68 | met, extracted layout |
+| buffered duty cycle | at least 40 %, at most 60 % | 47.621 % | ff_hot temp=105 vdd=1.98 | 47.621 to 50.974 | met, extracted layout |
+| Verilog-A model frequency against the transistors | at most 3 % | 1.2224 % | tt | 1.131 to 1.2224 | met, model against the extracted layout |
 | failed checks of the trim logic bench and reset test | at most 0 | 0 | one run, no corner |  | met, Icarus |
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | 0.162 ns | one run, no corner |  | met, OpenROAD flow |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.1 ns | one run, no corner |  | met, OpenROAD flow |
 | routing and antenna violations after detailed routing | at most 0 | 0 | one run, no corner |  | met, OpenROAD flow |
-| frequency sigma over mean on mismatch samples, mid code, before trim | at most 0.02 | 0.0053396 | tt, sigma/mean of 20 samples |  | met, extracted layout (stretch) |
-| rms period jitter, an estimate from .noise | at most 0.1 % | 0.03907 % | ff_hot | 0.0229 to 0.03907 | met, extracted layout (stretch) |
-| peak-to-peak frequency change over 1.62 to 1.98 V at 27 C at trim codes 0 and 31 | at most 8 % | 5.0748 % | ss_cold temp=27 vdd=1.8 | 2.9634 to 5.0748 | met, extracted layout |
-| largest frequency step over the 31 code changes, 1.8 V and 27 C | at most 2 % | 1.5392 % | ff_hot temp=27 vdd=1.8 | 1.4118 to 1.5392 | met, extracted layout |
-| largest frequency step over the carry transitions (0 to 1, into bits 1 to 4) on mismatch samples, 1.8 V and 27 C | at most 2 % | 1.5977 % | tt temp=27 vdd=1.8 sample 2 | 1.4868 to 1.5977 | met, extracted layout |
-| shortest CLK high pulse while EN falls at every phase of a period | at least 35 ns | 45.821 ns | ff_hot | 45.821 to 61.215 | met, extracted layout |
-| supply current with EN low, ring parked after running, mid code | at most 1 uA | 0.31115 uA | ff_hot | 0.00031284 to 0.31115 | met, extracted layout |
+| frequency sigma over mean on mismatch samples, mid code, before trim | at most 0.02 | 0.0050214 | tt, sigma/mean of 20 samples |  | met, extracted layout (stretch) |
+| rms period jitter, an estimate from .noise | at most 0.1 % | 0.04912 % | ff_hot | 0.02277 to 0.04912 | met, extracted layout (stretch) |
+| peak-to-peak frequency change over 1.62 to 1.98 V at 27 C at trim codes 0 and 31 | at most 8 % | 4.9222 % | ss_cold temp=27 vdd=1.8 | 3.0592 to 4.9222 | met, extracted layout |
+| largest frequency step over the 31 code changes, 1.8 V and 27 C | at most 2 % | 1.5605 % | ff_hot temp=27 vdd=1.8 | 1.4414 to 1.5605 | met, extracted layout |
+| largest frequency step over the carry transitions (0 to 1, into bits 1 to 4) on mismatch samples, 1.8 V and 27 C | at most 2 % | 1.6604 % | tt temp=27 vdd=1.8 sample 12 | 1.5131 to 1.6604 | met, extracted layout |
+| shortest CLK high pulse while EN falls at every phase of a period | at least 35 ns | 47.379 ns | ff_hot | 47.379 to 63.203 | met, extracted layout |
+| supply current with EN low, ring parked after running, mid code | at most 1 uA | 0.31116 uA | ff_hot | 0.00022974 to 0.31116 | met, extracted layout |
 | load flip-flop toggles that differ from the full CLK pulses, EN falling at every phase | at most 0 | 0 | tt |  | met, extracted layout |
-| shortest CLK pulse while all five TRIM bits flip at every phase of a period | at least 35 ns | 36.905 ns | ff_hot | 36.905 to 50.824 | met, extracted layout |
+| shortest CLK pulse while all five TRIM bits flip at every phase of a period | at least 35 ns | 37.962 ns | ff_hot | 37.962 to 52.429 | met, extracted layout |
 | load flip-flop toggles that differ from the full CLK rises while all five TRIM bits flip | at most 0 | 0 | tt |  | met, extracted layout |
-| supply current with buffer and load, mid code, schematic | at most 15 uA | 7.8475 uA | tt |  | met, schematic |
-| clock divided by the load flip-flop, extracted layout of the whole oscillator, at each corner | at least 1.98, at most 2.02 | 1.9999 | ff_hot | 1.9999 to 2 | met, extracted layout |
+| supply current with buffer and load, mid code, schematic | at most 15 uA | 7.6689 uA | tt |  | met, schematic |
+| clock divided by the load flip-flop, extracted layout of the whole oscillator, at each corner | at least 1.98, at most 2.02 | 1.9999 | tt | 1.9999 to 2 | met, extracted layout |
 
 The same rows by corner, each cell the least to the greatest value that the
 run printed at that corner (over supply and temperature points or mismatch
@@ -475,34 +488,34 @@ values.csv files.
 
 | Row | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt |  | 1.9999 |  |  |
-| function |  | 1.9998 to 2.0001 | 1.9999 to 2.0001 | 1.9999 to 2 |
-| pretrim | % | 1.3961 |  |  |
-| trim | % | 0.2832 | 0.3993 | 0.203 |
-| trim_mismatch | % | 0.0238 to 0.5212 |  |  |
-| supply_pushing | % | 1.6284 | 4.3601 | 3.7402 |
-| drift | % | 7.6158 | 7.8091 | 8.7315 |
-| idd | uA | 9.6065 |  |  |
-| startup | ns | 19.098 to 21.841 | 21.437 to 24.748 | 16.91 to 19.255 |
-| keeps_running | ns | 6.592 to 48.215 | 21.905 to 61.9 | 10.119 to 29.96 |
-| duty | % | 47.932 to 50.699 | 48.213 to 51.015 | 47.641 to 50.366 |
-| model | % | 1.2127 | 1.1576 | 1.1277 |
+| function_tt |  | 2.0001 |  |  |
+| function |  | 1.9999 to 2.0001 | 2 to 2 | 2 to 2.0001 |
+| pretrim | % | 4.6528 |  |  |
+| trim | % | 0.1689 | 0.5879 | 0.2396 |
+| trim_mismatch | % | 0.0028 to 0.5562 |  |  |
+| supply_pushing | % | 1.4726 | 4.7067 | 3.4173 |
+| drift | % | 7.6243 | 8.0164 | 8.6763 |
+| idd | uA | 9.3595 |  |  |
+| startup | ns | 19.759 to 22.582 | 22.181 to 25.501 | 17.489 to 19.9 |
+| keeps_running | ns | 2.123 to 50.783 | 6.99 to 53.68 | 10.853 to 40.09 |
+| duty | % | 47.911 to 50.66 | 48.191 to 50.974 | 47.621 to 50.334 |
+| model | % | 1.2224 | 1.1759 | 1.131 |
 | logic |  | 0 |  |  |
 | flow_setup | ns | 0.162 |  |  |
 | flow_hold | ns | 0.1 |  |  |
 | flow_violations |  | 0 |  |  |
-| sigma_untrimmed |  | 0.0053396 |  |  |
-| jitter | % | 0.03117 | 0.0229 | 0.03907 |
-| supply_pushing_ends | % | 2.9634 | 5.0748 | 4.0036 |
-| trim_step | % | 1.5066 | 1.4118 | 1.5392 |
-| trim_step_mismatch | % | 1.4868 to 1.5977 |  |  |
-| disable_pulse | ns | 50.163 | 61.215 | 45.821 |
-| standby | uA | 0.0012448 | 0.00031284 | 0.31115 |
+| sigma_untrimmed |  | 0.0050214 |  |  |
+| jitter | % | 0.03185 | 0.02277 | 0.04912 |
+| supply_pushing_ends | % | 3.0592 | 4.9222 | 4.1329 |
+| trim_step | % | 1.5286 | 1.4414 | 1.5605 |
+| trim_step_mismatch | % | 1.5131 to 1.6604 |  |  |
+| disable_pulse | ns | 51.842 | 63.203 | 47.379 |
+| standby | uA | 0.0013291 | 0.00022974 | 0.31116 |
 | disable_toggles |  | 0 | 0 | 0 |
-| code_change_pulse | ns | 40.949 | 50.824 | 36.905 |
+| code_change_pulse | ns | 42.256 | 52.429 | 37.962 |
 | code_change_toggles |  | 0 | 0 | 0 |
-| function_layout |  | 2 | 2 | 1.9999 |
-| idd_schematic | uA | 7.8475 |  |  |
+| function_layout |  | 1.9999 | 2 | 2 |
+| idd_schematic | uA | 7.6689 |  |  |
 
 signoff prints "on the schematic" beside the rows of the plain decks because
 the decks' own driver and load cells (sky130_fd_sc_hd__buf_1 and dfxbp_1) are
@@ -554,7 +567,7 @@ The whole oscillator is drawn by layout/tunrosc.tcl in Magic from the kit's
 device generators and the kit's or2b_1, dlxtn_1 and tap cells (`make layout`,
 which writes build/layout/tunrosc.gds). Devices stand at coordinates that the
 script computes and every wire is drawn from pin to pin, with no routing
-channel and no track assignment. The cell is 118.48 by 83.35 um (9,875 um2 in
+channel and no track assignment. The cell is 118.48 by 85.06 um (10,078 um2 in
 the LEF), within the 150 by 150 um of the plan. A column at the right edge
 holds the fourth-metal supply straps, which no ring node crosses. Magic's and KLayout's DRC find no error and netgen matches it to
 the schematic (`signoff run signoff/tunrosc_layout.toml`).
@@ -578,7 +591,7 @@ so no two of them run side by side on one layer.
 ![Layout](figures/layout.png)
 
 Capacitance of the ring nodes in the extracted netlist (`make layout-report` on
-revision 0a015bd, the sum of every extracted capacitor on the net) against the
+revision 83f4f6e, the sum of every extracted capacitor on the net) against the
 plan's budgets, and the worst coupled pairs of ring nodes:
 
 | Net | Kind | Extracted (fF) | Budget (fF) | Met |
@@ -593,7 +606,7 @@ plan's budgets, and the worst coupled pairs of ring nodes:
 | stage1_in | stage input | 9.91 | 5 | no |
 | stage2_in | stage input | 8.20 | 5 | no |
 | stage3_in | stage input | 7.47 | 5 | no |
-| n1 | driver output | 7.84 | 8 | yes |
+| n1 | driver output | 7.83 | 8 | yes |
 | n2 | driver output | 9.58 | 8 | no |
 | n3 | driver output | 9.22 | 8 | no |
 | xtrim1_t2 | trim tap | 5.49 | 3 | no |

@@ -95,4 +95,4 @@ The testbench checks the following, and prints a line for each failure:
 - reset with both clocks absent, with either one absent, and in a search gives the reset state with no x or z on any output;
 - load writes result and trim follows it, load is ignored in a search, and load clears an error.
 
-The fault tests/faults/search_picks_c_minus_1.patch makes the last step store c - 1 where c + 1 is nearer. It gives 31 failures in `make logic` on a patched copy, where the design gives none.
+The fault tests/faults/search_picks_c_minus_1.patch makes the last step store c - 1 where c + 1 is nearer. It gives 36 failures in `make logic` on a patched copy, where the design gives none.
