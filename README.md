@@ -60,10 +60,11 @@ at the bottom edge on fourth metal, and CLK at the right edge on third metal.
 
 All figures are from the extracted layout, simulated in ngspice, by the full
 sign-off run `signoff run signoff/tunrosc.toml` that `.ci/run` made in a clean
-clone of this revision, unless a status says otherwise. The supply current on
+clone of revision 83f4f6e, unless a status says otherwise. The supply current on
 the schematic is from `signoff run signoff/tunrosc_schematic.toml` in the same
-run. doc/datasheet.md has the curves, the trim table, the layout and its node
-capacitances.
+run. Revisions after it changed only documents, the model's default parameter
+sets and the declared clock period, all taken from that run. doc/datasheet.md
+has the curves, the trim table, the layout and its node capacitances.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|

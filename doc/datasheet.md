@@ -10,11 +10,12 @@ than by the transistors.
 
 All figures below are from the extracted layout, simulated in ngspice 45 by the
 full sign-off run `signoff run signoff/tunrosc.toml` that `.ci/run` made in a
-clean clone of this revision, unless a figure says otherwise. The supply current
+clean clone of revision 83f4f6e, unless a figure says otherwise. The supply current
 on the schematic comes from `signoff run signoff/tunrosc_schematic.toml` in the
 same run. The figures of the Verilog-A model are marked as such, and the trim
 search logic's figures come from its Icarus bench and its OpenROAD flow in the
-same run.
+same run. Revisions after it changed only documents, the model's default
+parameter sets and the declared clock period, all taken from that run.
 
 ## Block diagram
 
