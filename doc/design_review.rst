@@ -357,8 +357,9 @@ the kit's technology files.
        low bits a little heavy and bit 4 a little light, for the mismatch
        spread of the carries (doc/failures.md). The steps bench reads a
        largest step of 1.53 % (tt), 1.44 % (ss_cold) and 1.56 % (ff_hot),
-       and on the 20 mismatch samples mean plus three sigma is MISMATCH_TT at
-       tt and MISMATCH_FF with ff_hot's models.
+       and on the 20 mismatch samples mean plus three sigma is 1.687 % at
+       tt and 1.714 % with ff_hot's models (`make mismatch-steps` on
+       revision f99e3bf).
      - row trim_step at every corner; row trim_step_mismatch (the carry
        transitions on 20 samples, trim bench); `make mismatch-steps`,
        recorded in doc/mismatch_steps.md

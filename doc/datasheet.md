@@ -124,12 +124,13 @@ the largest of them was 1.66 % (row trim_step_mismatch).
 
 `make mismatch-steps` sweeps all 32 codes on those samples at tt and with
 ff_hot's models, which takes about 3 hours of CPU and so stays out of CI. Its
-recorded run (doc/mismatch_steps.md, revision 726ab33, the design of this
+recorded run (doc/mismatch_steps.md, revision f99e3bf, the design of this
 datasheet) gives each die's largest step:
 
 | Models | Smallest | Largest | Mean | Sigma | Mean plus three sigma |
 |---|---|---|---|---|---|
-@@MISMATCHTABLE@@
+| tt | 1.513 % | 1.660 % | 1.557 % | 0.043 % | 1.687 % |
+| ff_hot | 1.541 % | 1.681 % | 1.585 % | 0.043 % | 1.714 % |
 
 At 1.8 V and 27 C the ends leave 1.0 % at ss_cold (f(0) of 10.20 MHz against 10.1 MHz) and
 4.4 % at ff_hot (f(31) of 9.46 MHz against 9.9 MHz). The fastest code 31 is at

@@ -593,7 +593,9 @@ eight 33.74 um units (3.6 % more) and every trim weight to 4.2 % more (bit
 lengths 1.123, 2.706, 5.876, 12.933 and 15.078 um), which puts
 f(code 0) at ss_cold at 10.20 MHz and f(code 31) of that crossing at 9.78 MHz,
 each 1 % inside its bound, with the largest nominal step at 1.53 % (tt),
-1.44 % (ss_cold) and 1.56 % (ff_hot). The crossings now run the trim bench at
+1.44 % (ss_cold) and 1.56 % (ff_hot). `make mismatch-steps` on that design
+(revision f99e3bf) reads mean plus three sigma of 1.687 % at tt and 1.714 %
+with ff_hot's models. The crossings now run the trim bench at
 1.8 V and 27 C with no mismatch samples. The price is that at 1.62 V and 105 C
 code 0 of ff transistors with high resistors runs at 9.88 MHz (an ends run on
 this design), below 10.1 MHz, a condition at which no trim is made; the drift

@@ -4,57 +4,57 @@ The largest frequency step of the trim decides whether a die can always be trimm
 
 | Corner | Samples | Smallest | Largest | Mean | Sigma | Mean plus three sigma | Budget |
 |---|---|---|---|---|---|---|---|
-| tt | 20 | 1.487 % | 1.598 % | 1.541 % | 0.032 % | 1.638 % | met (1.8 %) |
-| ff_hot | 20 | 1.519 % | 1.633 % | 1.569 % | 0.033 % | 1.669 % | met (1.8 %) |
+| tt | 20 | 1.513 % | 1.660 % | 1.557 % | 0.043 % | 1.687 % | met (1.8 %) |
+| ff_hot | 20 | 1.541 % | 1.681 % | 1.585 % | 0.043 % | 1.714 % | met (1.8 %) |
 
 ## Samples
 
 | Corner | Sample | Largest step | From code | f(code 0) | f(code 31) | Span |
 |---|---|---|---|---|---|---|
-| tt | 1 | 1.487 % | 0 to 1 | 12.046 MHz | 8.489 MHz | 1.4190 |
-| tt | 2 | 1.598 % | 0 to 1 | 12.207 MHz | 8.584 MHz | 1.4220 |
-| tt | 3 | 1.545 % | 0 to 1 | 11.960 MHz | 8.439 MHz | 1.4172 |
-| tt | 4 | 1.533 % | 0 to 1 | 11.987 MHz | 8.438 MHz | 1.4206 |
-| tt | 5 | 1.596 % | 0 to 1 | 11.994 MHz | 8.421 MHz | 1.4244 |
-| tt | 6 | 1.584 % | 1 to 2 | 12.125 MHz | 8.529 MHz | 1.4217 |
-| tt | 7 | 1.518 % | 0 to 1 | 12.097 MHz | 8.530 MHz | 1.4183 |
-| tt | 8 | 1.511 % | 0 to 1 | 12.111 MHz | 8.512 MHz | 1.4228 |
-| tt | 9 | 1.562 % | 1 to 2 | 12.208 MHz | 8.561 MHz | 1.4261 |
-| tt | 10 | 1.561 % | 1 to 2 | 12.025 MHz | 8.442 MHz | 1.4245 |
-| tt | 11 | 1.534 % | 0 to 1 | 12.059 MHz | 8.467 MHz | 1.4243 |
-| tt | 12 | 1.525 % | 1 to 2 | 12.120 MHz | 8.542 MHz | 1.4188 |
-| tt | 13 | 1.563 % | 0 to 1 | 12.100 MHz | 8.504 MHz | 1.4228 |
-| tt | 14 | 1.511 % | 1 to 2 | 12.042 MHz | 8.485 MHz | 1.4192 |
-| tt | 15 | 1.538 % | 1 to 2 | 12.111 MHz | 8.528 MHz | 1.4201 |
-| tt | 16 | 1.511 % | 0 to 1 | 12.011 MHz | 8.464 MHz | 1.4191 |
-| tt | 17 | 1.548 % | 1 to 2 | 12.063 MHz | 8.510 MHz | 1.4175 |
-| tt | 18 | 1.500 % | 1 to 2 | 12.119 MHz | 8.508 MHz | 1.4245 |
-| tt | 19 | 1.517 % | 1 to 2 | 12.050 MHz | 8.486 MHz | 1.4200 |
-| tt | 20 | 1.579 % | 0 to 1 | 12.144 MHz | 8.568 MHz | 1.4173 |
-| ff_hot | 1 | 1.519 % | 0 to 1 | 14.009 MHz | 9.798 MHz | 1.4297 |
-| ff_hot | 2 | 1.628 % | 0 to 1 | 14.181 MHz | 9.898 MHz | 1.4328 |
-| ff_hot | 3 | 1.577 % | 0 to 1 | 13.913 MHz | 9.740 MHz | 1.4283 |
-| ff_hot | 4 | 1.565 % | 0 to 1 | 13.945 MHz | 9.742 MHz | 1.4315 |
-| ff_hot | 5 | 1.633 % | 0 to 1 | 13.936 MHz | 9.713 MHz | 1.4349 |
-| ff_hot | 6 | 1.606 % | 1 to 2 | 14.080 MHz | 9.829 MHz | 1.4324 |
-| ff_hot | 7 | 1.548 % | 0 to 1 | 14.069 MHz | 9.843 MHz | 1.4294 |
-| ff_hot | 8 | 1.550 % | 0 to 1 | 14.071 MHz | 9.815 MHz | 1.4335 |
-| ff_hot | 9 | 1.587 % | 1 to 2 | 14.178 MHz | 9.870 MHz | 1.4364 |
-| ff_hot | 10 | 1.588 % | 1 to 2 | 13.969 MHz | 9.735 MHz | 1.4349 |
-| ff_hot | 11 | 1.569 % | 0 to 1 | 14.014 MHz | 9.767 MHz | 1.4348 |
-| ff_hot | 12 | 1.550 % | 1 to 2 | 14.102 MHz | 9.865 MHz | 1.4295 |
-| ff_hot | 13 | 1.598 % | 0 to 1 | 14.051 MHz | 9.805 MHz | 1.4330 |
-| ff_hot | 14 | 1.538 % | 1 to 2 | 14.000 MHz | 9.790 MHz | 1.4300 |
-| ff_hot | 15 | 1.556 % | 1 to 2 | 14.074 MHz | 9.836 MHz | 1.4308 |
-| ff_hot | 16 | 1.542 % | 0 to 1 | 13.972 MHz | 9.769 MHz | 1.4302 |
-| ff_hot | 17 | 1.571 % | 1 to 2 | 14.027 MHz | 9.821 MHz | 1.4282 |
-| ff_hot | 18 | 1.522 % | 1 to 2 | 14.071 MHz | 9.807 MHz | 1.4348 |
-| ff_hot | 19 | 1.536 % | 1 to 2 | 14.006 MHz | 9.788 MHz | 1.4309 |
-| ff_hot | 20 | 1.607 % | 0 to 1 | 14.125 MHz | 9.889 MHz | 1.4284 |
+| tt | 1 | 1.559 % | 1 to 2 | 11.678 MHz | 8.178 MHz | 1.4279 |
+| tt | 2 | 1.535 % | 0 to 1 | 11.805 MHz | 8.263 MHz | 1.4287 |
+| tt | 3 | 1.528 % | 1 to 2 | 11.632 MHz | 8.164 MHz | 1.4248 |
+| tt | 4 | 1.560 % | 0 to 1 | 11.596 MHz | 8.133 MHz | 1.4258 |
+| tt | 5 | 1.516 % | 1 to 2 | 11.647 MHz | 8.129 MHz | 1.4328 |
+| tt | 6 | 1.546 % | 0 to 1 | 11.685 MHz | 8.180 MHz | 1.4285 |
+| tt | 7 | 1.638 % | 0 to 1 | 11.671 MHz | 8.172 MHz | 1.4282 |
+| tt | 8 | 1.521 % | 3 to 4 | 11.833 MHz | 8.273 MHz | 1.4304 |
+| tt | 9 | 1.533 % | 0 to 1 | 11.774 MHz | 8.223 MHz | 1.4318 |
+| tt | 10 | 1.513 % | 0 to 1 | 11.746 MHz | 8.228 MHz | 1.4276 |
+| tt | 11 | 1.554 % | 0 to 1 | 11.735 MHz | 8.224 MHz | 1.4268 |
+| tt | 12 | 1.660 % | 1 to 2 | 11.717 MHz | 8.204 MHz | 1.4282 |
+| tt | 13 | 1.561 % | 1 to 2 | 11.650 MHz | 8.146 MHz | 1.4302 |
+| tt | 14 | 1.625 % | 1 to 2 | 11.696 MHz | 8.167 MHz | 1.4320 |
+| tt | 15 | 1.611 % | 0 to 1 | 11.767 MHz | 8.228 MHz | 1.4301 |
+| tt | 16 | 1.560 % | 0 to 1 | 11.632 MHz | 8.143 MHz | 1.4284 |
+| tt | 17 | 1.556 % | 0 to 1 | 11.759 MHz | 8.214 MHz | 1.4316 |
+| tt | 18 | 1.528 % | 1 to 2 | 11.716 MHz | 8.204 MHz | 1.4281 |
+| tt | 19 | 1.528 % | 0 to 1 | 11.699 MHz | 8.154 MHz | 1.4347 |
+| tt | 20 | 1.513 % | 1 to 2 | 11.731 MHz | 8.233 MHz | 1.4249 |
+| ff_hot | 1 | 1.590 % | 1 to 2 | 13.584 MHz | 9.443 MHz | 1.4386 |
+| ff_hot | 2 | 1.559 % | 0 to 1 | 13.711 MHz | 9.525 MHz | 1.4394 |
+| ff_hot | 3 | 1.556 % | 1 to 2 | 13.530 MHz | 9.424 MHz | 1.4358 |
+| ff_hot | 4 | 1.589 % | 0 to 1 | 13.496 MHz | 9.393 MHz | 1.4368 |
+| ff_hot | 5 | 1.548 % | 1 to 2 | 13.543 MHz | 9.386 MHz | 1.4430 |
+| ff_hot | 6 | 1.578 % | 0 to 1 | 13.584 MHz | 9.440 MHz | 1.4390 |
+| ff_hot | 7 | 1.677 % | 0 to 1 | 13.569 MHz | 9.429 MHz | 1.4390 |
+| ff_hot | 8 | 1.541 % | 1 to 2 | 13.762 MHz | 9.551 MHz | 1.4409 |
+| ff_hot | 9 | 1.566 % | 0 to 1 | 13.677 MHz | 9.484 MHz | 1.4421 |
+| ff_hot | 10 | 1.546 % | 0 to 1 | 13.672 MHz | 9.508 MHz | 1.4380 |
+| ff_hot | 11 | 1.583 % | 0 to 1 | 13.637 MHz | 9.487 MHz | 1.4374 |
+| ff_hot | 12 | 1.681 % | 1 to 2 | 13.630 MHz | 9.474 MHz | 1.4386 |
+| ff_hot | 13 | 1.574 % | 1 to 2 | 13.534 MHz | 9.396 MHz | 1.4404 |
+| ff_hot | 14 | 1.649 % | 1 to 2 | 13.596 MHz | 9.427 MHz | 1.4424 |
+| ff_hot | 15 | 1.637 % | 0 to 1 | 13.659 MHz | 9.483 MHz | 1.4402 |
+| ff_hot | 16 | 1.589 % | 0 to 1 | 13.523 MHz | 9.395 MHz | 1.4393 |
+| ff_hot | 17 | 1.588 % | 0 to 1 | 13.670 MHz | 9.483 MHz | 1.4415 |
+| ff_hot | 18 | 1.550 % | 1 to 2 | 13.617 MHz | 9.467 MHz | 1.4384 |
+| ff_hot | 19 | 1.565 % | 0 to 1 | 13.588 MHz | 9.405 MHz | 1.4448 |
+| ff_hot | 20 | 1.542 % | 1 to 2 | 13.660 MHz | 9.516 MHz | 1.4354 |
 
 ## Runs
 
-`make mismatch-steps` made these figures on revision 02035ab between 2026-12-26 07:53 UTC and 2026-12-26 08:33 UTC. It copies signoff/tunrosc.toml to build/mismatch_steps/tunrosc.toml with one more row, which puts the steps bench on 20 samples, and runs:
+`make mismatch-steps` made these figures on revision f99e3bf between 2026-12-26 09:44 UTC and 2026-12-26 10:33 UTC. It copies signoff/tunrosc.toml to build/mismatch_steps/tunrosc.toml with one more row, which puts the steps bench on 20 samples, and runs:
 
     signoff sim build/mismatch_steps/tunrosc.toml steps --corner tt --samples 20 -j 5 --out build/mismatch_steps/tt
     signoff sim build/mismatch_steps/tunrosc.toml steps --corner ff_hot --samples 20 -j 5 --out build/mismatch_steps/ff_hot
