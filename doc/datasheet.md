@@ -116,11 +116,11 @@ the extracted layout:
 | ff_hot | 13.62 MHz | 11.04 MHz | 9.46 MHz | 1.440 | 1.56 % | 25 | 0.24 % |
 
 The largest step is the one from code 0 to 1 at tt and ff_hot and from 1 to 2
-at ss_cold. On the 20 fixed-seed mismatch
-samples at tt the trim bench chose code 11 five times, 12 fourteen times and 13
-once, and the largest error was 0.56 %. The same run measures the carry
-transitions (0 to 1, 1 to 2, 3 to 4, 7 to 8 and 15 to 16) of every sample, and
-the largest of them was 1.66 % (row trim_step_mismatch).
+at ss_cold. On the 20 fixed-seed mismatch samples at tt the trim bench chose
+code 11 five times, 12 fourteen times and 13 once, and the largest error was
+0.56 %. The same run measures the carry transitions (0 to 1, 1 to 2, 3 to 4, 7
+to 8 and 15 to 16) of every sample, and the largest of them was 1.66 % (row
+trim_step_mismatch).
 
 `make mismatch-steps` sweeps all 32 codes on those samples at tt and with
 ff_hot's models, which takes about 3 hours of CPU and so stays out of CI. Its
@@ -132,15 +132,18 @@ datasheet) gives each die's largest step:
 | tt | 1.513 % | 1.660 % | 1.557 % | 0.043 % | 1.687 % |
 | ff_hot | 1.541 % | 1.681 % | 1.585 % | 0.043 % | 1.714 % |
 
-At 1.8 V and 27 C the ends leave 1.0 % at ss_cold (f(0) of 10.20 MHz against 10.1 MHz) and
-4.4 % at ff_hot (f(31) of 9.46 MHz against 9.9 MHz). The fastest code 31 is at
-the crossing of ss transistors with low resistors and capacitors, 9.78 MHz,
-1.2 % inside its bound, and the largest nominal step at a crossing is 1.93 %
-(the carry from 15 to 16 there and the first LSB step with ff transistors and
-high resistors), so a die at those process extremes can step past 2 % with
-mismatch while its trim error stays under 1 %. doc/crossings.md has every
-crossing, and at 1.62 V and 105 C, where no trim is made, code 0 of ff
-transistors with high resistors runs at 9.88 MHz.
+At 1.8 V and 27 C the ends leave 1.0 % at ss_cold (f(0) of 10.20 MHz against
+10.1 MHz) and 4.4 % at ff_hot (f(31) of 9.46 MHz against 9.9 MHz). The fastest
+code 31 is at the crossing of ss transistors with low resistors and capacitors,
+9.78 MHz, 1.2 % inside its bound. The largest nominal step at a crossing is
+1.93 % (the carry from 15 to 16 there, and the first LSB step with ff
+transistors and high resistors), so a die at those process extremes can step
+past 2 % with mismatch. No mismatch run was made at the crossings of this
+design; on the first centring, with a slightly narrower span, the ff and
+high-resistor crossing stepped up to 2.01 % on 2 of its 20 samples while every
+sample still trimmed to within 0.73 %. doc/crossings.md has every crossing, and
+at 1.62 V and 105 C, where no trim is made, code 0 of ff transistors with high
+resistors runs at 9.88 MHz.
 
 ![Frequency against trim code](figures/frequency_code.png)
 
