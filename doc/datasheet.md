@@ -139,11 +139,11 @@ code 31 is at the crossing of ss transistors with low resistors and capacitors,
 1.93 % (the carry from 15 to 16 there, and the first LSB step with ff
 transistors and high resistors), so a die at those process extremes can step
 past 2 % with mismatch. No mismatch run was made at the crossings of this
-design; on the first centring, with a slightly narrower span, the ff and
-high-resistor crossing stepped up to 2.01 % on 2 of its 20 samples while every
-sample still trimmed to within 0.73 %. doc/crossings.md has every crossing, and
-at 1.62 V and 105 C, where no trim is made, code 0 of ff transistors with high
-resistors runs at 9.88 MHz.
+design; on the first centring (revision 02035ab), with a slightly narrower
+span, the ff and high-resistor crossing stepped up to 2.01 % on 2 of its 20
+samples while every sample still trimmed to within 0.73 %. doc/crossings.md has
+every crossing, and at 1.62 V and 105 C, where no trim is made, code 0 of ff
+transistors with high resistors runs at 9.88 MHz.
 
 ![Frequency against trim code](figures/frequency_code.png)
 
