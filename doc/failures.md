@@ -582,7 +582,9 @@ resistors at 1.62 V and 105 C at 10.20 MHz. A production trim runs at 1.8 V and
 bench there at the crossings too. With ss transistors and low resistors at
 1.8 V and 27 C, code 31 ran at 10.12 MHz (10.03 to 10.24 MHz on the 20 samples),
 so such a die could not be trimmed, and the trim error reached 2.41 % on one
-sample. The old span of 1.50 had covered it (about 9.8 MHz). At 1.8 V and 27 C
+sample. The same runs (revision 02035ab) showed the largest carry step of the
+ff and high-resistor crossing at up to 2.01 % on 2 of its 20 samples, whose
+trim errors stayed within 0.73 %. The old span of 1.50 had covered it (about 9.8 MHz). At 1.8 V and 27 C
 the slowest code 0 is at ss_cold and the fastest code 31 with ss transistors
 and low resistors, whose span is the smallest (1.34) because slow transistors
 make the inverters a larger share of the period.
