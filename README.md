@@ -120,11 +120,12 @@ its extracted netlist. Only a run whose last line is SIGNOFF PASS is signed off.
 signoff/pending lists what is still open, each with its reason, and while a row
 stands there the run ends SIGNOFF OPEN. Today the list is empty and every
 configuration ends SIGNOFF PASS. In the clean-clone `.ci/run` of revision
-83f4f6e, `make test` took 34 minutes on 8 cores and 8,934 CPU-seconds, with
-`make mismatch-steps` running on five more cores beside it (27 minutes and
-8,222 CPU-seconds in a run of an earlier revision with a lighter load beside
-it). The trim bench takes about a third of that and the OpenROAD flow of the
-trim search about 340 CPU-seconds.
+e95d0e7 on an otherwise idle machine, `make test` took 26 minutes on 8 cores and
+9,276 CPU-seconds, about 3 % over the 9,000 that CI aims at. The trim bench
+takes about 2,700 of them, of which some 150 go on carry codes at the three
+corners that the steps bench also measures, and the planted faults about 1,400
+(the latch fault reruns the disable bench at every corner). The OpenROAD flow
+of the trim search takes about 340.
 
 The datasheet curves in doc/figures/ are drawn from the last full sign-off run
 with `make plots`, which also needs matplotlib, and its tables by corner with
