@@ -406,9 +406,10 @@ the kit's technology files.
      - blocks CI on a two-core machine
      - The trim bench measures the carry transitions (codes 0 to 4, 7, 8, 15
        and 16) in the process that it already runs for each sample. Its 23
-       runs took 2,772 s in the clean-clone CI of revision 0a015bd, about
-       120 s each, and the whole `make test` 8,222 CPU-seconds. The full
-       sweep is the make target mismatch-steps.
+       runs took 2,748 s in the clean-clone CI of revision e95d0e7, about
+       120 s each, and the whole `make test` 9,276 CPU-seconds, 3 % over the
+       aim of about 9,000 and about 77 minutes on two cores. The full sweep is
+       the make target mismatch-steps.
      - the CPU line that .ci/run prints
    * - E5
      - The SDC declared osc_clk at 71.4 ns, but ff_hot's fitted law gave about

@@ -124,7 +124,7 @@ e95d0e7 on an otherwise idle machine, `make test` took 26 minutes on 8 cores and
 9,276 CPU-seconds, about 3 % over the 9,000 that CI aims at. The trim bench
 takes about 2,700 of them, of which some 150 go on carry codes at the three
 corners that the steps bench also measures, and the planted faults about 1,400
-(the latch fault reruns the disable bench at every corner). The OpenROAD flow
+by their benches' times (the latch fault reruns the disable bench at every corner). The OpenROAD flow
 of the trim search takes about 340.
 
 The datasheet curves in doc/figures/ are drawn from the last full sign-off run
