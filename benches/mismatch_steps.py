@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from crossings import OutputError, read_figures
-from tunrosc.trim import CODES, step_statistics
+from tunrosc.measure import MeasurementError
+from tunrosc.trim import CODES, step_statistics, steps
 
 PROJECT = Path("signoff/tunrosc.toml")
 BUILD = Path("build/mismatch_steps")
@@ -61,12 +62,11 @@ def sample_figures(folder):
 
 def largest_step(figures):
     """The largest step of one sample in percent and the code it leaves."""
-    frequencies = [figures[f"f_code{code}_mhz"] for code in range(CODES)]
-    steps = [(frequencies[code] / frequencies[code + 1] - 1) * 100 for code in range(CODES - 1)]
-    code = max(range(CODES - 1), key=lambda index: abs(steps[index]))
-    if not math.isclose(abs(steps[code]), figures["max_step_pct"], abs_tol=2e-3):
-        raise OutputError(f"printed largest step {figures['max_step_pct']} differs from the codes' {steps[code]:.4f}")
-    return steps[code], code
+    each = steps({code: figures[f"f_code{code}_mhz"] for code in range(CODES)})
+    code = max(range(CODES - 1), key=lambda index: abs(each[index]))
+    if not math.isclose(abs(each[code]), figures["max_step_pct"], abs_tol=2e-3):
+        raise OutputError(f"printed largest step {figures['max_step_pct']} differs from the codes' {each[code]:.4f}")
+    return each[code], code
 
 
 def simulate(config, corner, jobs):
@@ -99,10 +99,10 @@ def document(results, started, finished, revision):
         "|---|---|---|---|---|---|---|---|",
     ]
     for corner, (_, samples) in results.items():
-        steps = [largest_step(figures)[0] for figures in samples.values()]
-        mean, sigma, upper = step_statistics(steps)
+        largest = [largest_step(figures)[0] for figures in samples.values()]
+        mean, sigma, upper = step_statistics(largest)
         verdict = "met" if upper <= BUDGET_PCT else "missed"
-        lines.append(f"| {corner} | {len(steps)} | {min(steps):.3f} % | {max(steps):.3f} % | {mean:.3f} % "
+        lines.append(f"| {corner} | {len(largest)} | {min(largest):.3f} % | {max(largest):.3f} % | {mean:.3f} % "
                      f"| {sigma:.3f} % | {upper:.3f} % | {verdict} ({BUDGET_PCT} %) |")
 
     lines += ["", "## Samples", "",
@@ -148,5 +148,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (OutputError, OSError) as error:
+    except (OutputError, MeasurementError, OSError) as error:
         sys.exit(f"mismatch-steps: {error}")

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from tunrosc.measure import MeasurementError
 from tunrosc.model_fit import NAMES, declared_period, shortest_period
+from tunrosc.trim import step_statistics
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 OUTPUT = ROOT / "flow" / "osc_clock.tcl"
@@ -60,8 +61,7 @@ def sigma_over_mean(spec):
     if len(folders) < 2:
         raise MeasurementError(f"{spec}/function: {len(folders)} mismatch samples, at least 2 are needed")
     frequencies = [figure(folder / "post.log", "freq_mhz") for folder in folders]
-    mean = sum(frequencies) / len(frequencies)
-    sigma = math.sqrt(sum((value - mean) ** 2 for value in frequencies) / (len(frequencies) - 1))
+    mean, sigma, _ = step_statistics(frequencies, "sample frequencies")
     return sigma / mean, len(frequencies)
 
 

@@ -139,9 +139,9 @@ def carry_steps(frequencies, carries=CARRIES):
     return {carry: (frequencies[carry] / frequencies[carry + 1] - 1) * 100 for carry in carries}
 
 
-def step_statistics(largest_steps):
-    """Mean, sample sigma and mean plus three sigma of the dies' largest steps, in percent."""
-    values = _positive(largest_steps, "largest steps")
+def step_statistics(largest_steps, name="largest steps"):
+    """Mean, sample sigma and mean plus three sigma of one figure over the dies, such as their largest steps."""
+    values = _positive(largest_steps, name)
     if len(values) < 2:
         raise MeasurementError(f"a sigma needs at least 2 dies, got {len(values)}")
     mean = sum(values) / len(values)
