@@ -121,7 +121,8 @@ signoff/pending lists what is still open, each with its reason, and while a row
 stands there the run ends SIGNOFF OPEN. Today the list is empty and every
 configuration ends SIGNOFF PASS. In the clean-clone `.ci/run` of revision
 e95d0e7 on an otherwise idle machine, `make test` took 26 minutes on 8 cores and
-9,276 CPU-seconds, about 3 % over the 9,000 that CI aims at. The trim bench
+9,276 CPU-seconds, about 3 % over the 9,000 that CI aims at, and in the run of
+ba722c9, 25 minutes and 8,911 CPU-seconds. The trim bench
 takes about 2,700 of them, of which some 150 go on carry codes at the three
 corners that the steps bench also measures, and the planted faults about 1,400
 by their benches' times (the latch fault reruns the disable bench at every corner). The OpenROAD flow
