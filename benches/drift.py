@@ -21,7 +21,8 @@ def label(vdd, temp):
 
 def body():
     vdd, temp = points.corner()
-    code, _ = best(search(vdd, temp, "drift_trim"))
+    # Only the trimmed code is wanted here, so the carry codes are left out.
+    code, _ = best(search(vdd, temp, "drift_trim", carries=False))
     grid = [(supply, temperature) for temperature, supplies in SUPPLIES.items() for supply in supplies]
     ends = [(end, supply) for end in END_CODES for supply in SUPPLIES[ROOM]]
 

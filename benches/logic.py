@@ -1,4 +1,4 @@
-# Trim search testbench in Icarus, judged by its own failure count
+# Trim search and tracking testbenches in Icarus, judged by their own failure counts
 
 import os
 import resource
@@ -10,10 +10,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import points
-from tunrosc.logic import read_log
+from tunrosc.logic import read_log, read_tracking_log
 from tunrosc.measure import MeasurementError
 
-SOURCES = ("model/tunrosc.v", "tb/tb_trim_search.sv", "rtl/trim_search.sv")
+SEARCH_SOURCES = ("model/tunrosc.v", "tb/tb_trim_search.sv", "rtl/trim_search.sv")
+TRACKING_SOURCES = ("model/tunrosc.v", "tb/tb_tracking.sv", "rtl/trim_search.sv")
 TIME_LIMIT = 600
 
 
@@ -28,22 +29,31 @@ def run(command, log):
         raise MeasurementError(f"{command[0]} exited with {result.returncode}, see {log}")
 
 
+def simulate(folder, name, sources):
+    program = folder / f"{name}.vvp"
+    log = folder / f"{name}.log"
+    program.unlink(missing_ok=True)
+    log.unlink(missing_ok=True)
+    run(["iverilog", "-g2012", "-Wall", "-o", str(program), *sources], folder / f"{name}_iverilog.log")
+    run(["vvp", "-n", str(program)], log)
+    return log
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     folder.mkdir(parents=True, exist_ok=True)
-    program = folder / "trim_search.vvp"
-    log = folder / "trim_search.log"
-    program.unlink(missing_ok=True)
-    log.unlink(missing_ok=True)
 
-    run(["iverilog", "-g2012", "-Wall", "-o", str(program), *SOURCES], folder / "iverilog.log")
-    run(["vvp", "-n", str(program)], log)
-    failures, search_us = read_log(log)
+    search_failures, search_us = read_log(simulate(folder, "trim_search", SEARCH_SOURCES))
+    tracking_failures, worst, ramps = read_tracking_log(simulate(folder, "tracking", TRACKING_SOURCES))
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
-    print(f"failures = {failures}")
+    print(f"failures = {search_failures + tracking_failures}")
+    print(f"search_failures = {search_failures}")
+    print(f"tracking_failures = {tracking_failures}")
     if search_us >= 0:
         print(f"search_us = {search_us:.1f}")
+    print(f"tracking_ramps = {ramps}")
+    print(f"tracking_worst_counts = {worst}")
     print(f"icarus_cpu_s = {seconds:.1f}")
 
 

@@ -15,11 +15,11 @@ FIRST_STEPS = sorted({code for carry in CARRIES for code in (carry, carry + 1)} 
 PASSES = (2, 2, CODES)
 
 
-def search(vdd, temp, name="trim"):
+def search(vdd, temp, name="trim", carries=True):
     """Measured frequencies around the 10 MHz crossing, with their codes."""
     # Code 16 is measured again at the end of the first process and at the start
     # of every later one. A mismatch sample drawn anew at a reset would move it.
-    codes = [16, 0, CODES - 1] + FIRST_STEPS + [16]
+    codes = [16, 0, CODES - 1] + (FIRST_STEPS if carries else []) + [16]
     first = points.run([(code, vdd, temp) for code in codes], f"{name}_ends")
     if abs(first[-1] / first[0] - 1) > REPEAT_TOLERANCE:
         raise MeasurementError(f"code 16 moved from {first[0]:.6g} to {first[-1]:.6g} Hz across reset")

@@ -334,9 +334,10 @@ Fifth round
 Held after the whole specification was signed off on the extracted layout
 (commit 7f4f89f). R1 to R3 come from runs of that design: the steps bench on
 the 20 mismatch samples at tt and with ff_hot's models, the recorded crossings
-and the code-change row. E1, E2 and E5 come from a reading of the plan for the
-margin and the views against the limits, the stock flow's power grid script and
-the kit's technology files.
+and the code-change row. E1 to E5 come from a reading of the plan for the
+margin, the views, the macro's flow and the tracking mode against the limits,
+the built RTL, the stock flow's power grid script and the kit's technology
+files.
 
 .. list-table::
    :header-rows: 1
@@ -425,3 +426,30 @@ the kit's technology files.
        buffer against the pin.
      - trim search flow at 69.3 ns (flow bench, rows flow_setup and
        flow_hold)
+   * - E3
+     - The oscillator domain was held in reset whenever busy was low, the
+       stall fired after 64 oscillator cycles without a request, and a load
+       was taken only while busy was low, so a tracking window would never
+       open, would raise a false stall, or would drop a load.
+     - blocks the tracking mode
+     - The oscillator domain is released by its own register (open) for
+       exactly one window a request, search or tracking, so the stall is
+       armed only while a window is wanted. A start or load aborts a
+       tracking measurement, drops its count and restarts the interval.
+     - tb/tb_tracking.sv in the logic bench: loads in a window of the stored
+       code, of the neighbour, in the comparison and between windows; either
+       clock stopped in each of those windows and between them; a start in
+       each window; a reset in a window; no error over four ramps
+   * - E4
+     - A dead band of half the measured largest step dithers on a die whose
+       step is 1.96 % with 10 MHz mid-step (39 counts off at both codes,
+       band 36). The Verilog law had no carry steps, and a temperature given
+       as a parameter cannot ramp.
+     - the tracking bench would pass on a design that dithers
+     - DEAD_BAND defaults to TARGET / 100 + 2 (42 counts) and elaboration
+       stops on less, and a move is kept only when the neighbour measures
+       nearer. The Verilog view takes a per-code table (table_ns) and keeps
+       vdd and temperature as variables that a testbench ramps.
+     - tb/tb_tracking.sv on the recorded tt table, carries at 2 %, every
+       step at 2 % and one step at 2.5 %, each through a -40 to 105 C ramp;
+       the planted fault tracking_moves_without_neighbour

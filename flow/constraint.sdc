@@ -23,7 +23,7 @@ set_timing_derate -late 1.05
 
 # ports
 # rst_n is timed as a reference-domain input, so its release must come from a ref_clk register.
-set inputs [get_ports {rst_n start load code_in[*]}]
+set inputs [get_ports {rst_n start load track code_in[*]}]
 set outputs [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 $inputs
 set_load 0.02 $outputs

@@ -29,24 +29,34 @@ module tunrosc #(
     real vdd = 1.8;                       // V
     real temperature = 27.0;              // C
     real die = 1.0;                       // period factor
+    // Per-code periods at 1.8 V and 27 C in ns. A code with a positive entry
+    // takes it in place of the law's code terms, and keeps the law's supply and
+    // temperature factor.
+    real table_ns [0:31];
 
     // period law
     real p0, a, b, v1, v2, t1, t2, x, cv;
     reg  known;
 
-    function automatic real law_ns(input integer code);
+    function automatic real operating_factor(input integer code);
         real dv, dt;
         begin
             dv = vdd - 1.8;
             dt = temperature - 27.0;
-            law_ns = p0 * (1.0 + a * code + b * code * code)
-                * (1.0 + v1 * dv + v2 * dv * dv + t1 * dt + t2 * dt * dt + x * dv * dt)
+            operating_factor = (1.0 + v1 * dv + v2 * dv * dv + t1 * dt + t2 * dt * dt + x * dv * dt)
                 * (1.0 + cv * code * dv);
         end
     endfunction
 
+    function automatic real law_ns(input integer code);
+        law_ns = p0 * (1.0 + a * code + b * code * code) * operating_factor(code);
+    endfunction
+
     function automatic real period_ns(input integer code);
-        period_ns = law_ns(code) * die;
+        if (table_ns[code] > 0.0)
+            period_ns = table_ns[code] * operating_factor(code) * die;
+        else
+            period_ns = law_ns(code) * die;
     endfunction
 
     function automatic real half_ns(input integer code);
@@ -69,6 +79,9 @@ module tunrosc #(
     // The sets are loaded before the ring starts, so a half period is never taken
     // from an empty law at time zero.
     initial begin
+        for (int code = 0; code < 32; code++)
+            table_ns[code] = 0.0;
+
         // fitted sets, p0 in ns
         // Every set is from the model bench on the extracted layout in the full
         // sign-off run of revision 83f4f6e; tt is also the Verilog-A model's

@@ -3,7 +3,10 @@
 // in it. A binary search from the MSB ends on the largest code that is still fast,
 // then that code and the next are compared and the one nearer the target is stored.
 // A timeout in either clock domain ends the search with an error and puts the stored
-// result back on TRIM, even when the other clock has stopped.
+// result back on TRIM, even when the other clock has stopped. While track is high and
+// no search runs, the stored code is measured every TRACK_INTERVAL reference cycles,
+// and when it is off by more than DEAD_BAND counts its neighbour toward 10 MHz is
+// measured as well and the nearer of the two is kept.
 
 `timescale 1ns / 1ps
 
@@ -13,6 +16,8 @@ module trim_search #(
     parameter int SETTLE = 4,             // oscillator cycles between a code change and its window
     parameter int TIMEOUT = 4 * TARGET,   // reference cycles a trial may take
     parameter int IDLE_TIMEOUT = 64,      // oscillator cycles without a request during a search
+    parameter int TRACK_INTERVAL = 65536, // reference cycles from one tracking window to the next
+    parameter int DEAD_BAND = TARGET / 100 + 2, // counts off TARGET that tracking leaves alone
     parameter logic [4:0] RESET_CODE = 5'd16
 ) (
     input  logic       ref_clk,           // reference clock, 156.25 MHz
@@ -20,6 +25,7 @@ module trim_search #(
     input  logic       start,             // reference domain: start a search
     input  logic       load,              // reference domain: write code_in to the result
     input  logic [4:0] code_in,
+    input  logic       track,             // reference domain: keep the stored code near 10 MHz
     input  logic       osc_clk,           // CLK of tunrosc
     output logic [4:0] trim,              // to TRIM4..TRIM0
     output logic [4:0] result,
@@ -32,8 +38,14 @@ module trim_search #(
     localparam int WINDOW_WIDTH = $clog2(WINDOW + SETTLE + 1);
     localparam int IDLE_WIDTH = $clog2(IDLE_TIMEOUT + 1);
     localparam int STEP_WIDTH = $clog2(COUNT_WIDTH + 1);
+    localparam int INTERVAL_WIDTH = $clog2(TRACK_INTERVAL + 1);
 
-    typedef enum logic [2:0] {IDLE, MEASURE, PREPARE, COMPARE, CHOOSE, FINISH} state_t;
+    // A band under half the 2 % step limit lets a part that sits mid-step measure
+    // its neighbour, and drive it on TRIM, at every interval.
+    if (DEAD_BAND < TARGET / 100 + 2)
+        $error("trim_search: DEAD_BAND must be at least TARGET / 100 + 2");
+
+    typedef enum logic [2:0] {IDLE, LAUNCH, MEASURE, CHECK, PREPARE, COMPARE, CHOOSE, FINISH} state_t;
     typedef enum logic [1:0] {WAIT, SETTLING, COUNTING} phase_t;
 
     // reference domain
@@ -59,6 +71,11 @@ module trim_search #(
     logic [1:0]               search_sync;
     logic                     search_reset_n;
     logic                     done_flag, error_flag;
+    logic                     tracking;
+    logic                     open;
+    logic                     band_low, band_high;
+    logic [1:0]               rest;
+    logic [INTERVAL_WIDTH-1:0] interval;
 
     // oscillator domain
     phase_t                   phase;
@@ -73,6 +90,7 @@ module trim_search #(
     logic                     ack_meta, ack_sync;
 
     logic fast, window_end, trial_timeout, accept_start, accept_load;
+    logic at_end, track_due, track_abort;
 
     assign trim  = select ? trial : result;
     assign done  = done_flag | stall;
@@ -87,7 +105,13 @@ module trim_search #(
     assign window_end    = window_seen && !window_sync;
     assign trial_timeout = state == MEASURE && timer == COUNT_WIDTH'(TIMEOUT - 1);
     assign accept_load   = load && !busy;
-    assign accept_start  = start && !load && state == IDLE && search_reset_n && !stall_seen;
+    assign accept_start  = start && !load && !busy && search_reset_n && !stall_seen;
+
+    // tracking
+    assign at_end      = band_low ? result == 5'd31 : result == 5'd0;
+    assign track_due   = state == IDLE && track && !error_flag && !stall_seen
+                      && interval == INTERVAL_WIDTH'(TRACK_INTERVAL - 1);
+    assign track_abort = tracking && (accept_start || accept_load || !track);
 
     // reset of the search registers
     // A stall seen in the oscillator domain clears the search at once, because the
@@ -125,12 +149,15 @@ module trim_search #(
         end else if (stall_seen || trial_timeout) begin
             done_flag <= 1'b1;
             error_flag <= 1'b1;
-        end else if (state == FINISH) begin
-            result <= trial;
-            done_flag <= 1'b1;
-        end else if (accept_start) begin
-            done_flag <= 1'b0;
-            error_flag <= 1'b0;
+        end else begin
+            if (state == FINISH) result <= trial;
+
+            if (accept_start) begin
+                done_flag <= 1'b0;
+                error_flag <= 1'b0;
+            end else if (state == FINISH && !tracking) begin
+                done_flag <= 1'b1;
+            end
         end
     end
 
@@ -156,20 +183,64 @@ module trim_search #(
             window_meta <= 1'b0;
             window_sync <= 1'b0;
             window_seen <= 1'b0;
+            tracking <= 1'b0;
+            open <= 1'b0;
+            interval <= '0;
+            band_low <= 1'b0;
+            band_high <= 1'b0;
+            rest <= '0;
         end else begin
             window_meta <= window;
             window_sync <= window_meta;
 
-            case (state)
+            // The band is judged a cycle after the window closes, from these
+            // flags, because the subtraction and the decision together miss the
+            // reference period at the slow corner.
+            band_low <= count < COUNT_WIDTH'(TARGET - DEAD_BAND);
+            band_high <= count > COUNT_WIDTH'(TARGET + DEAD_BAND);
+
+            // tracking interval, restarted by a search, a load or an abort
+            if (busy || accept_load || track_abort || !track || error_flag || track_due)
+                interval <= '0;
+            else if (state == IDLE)
+                interval <= interval + 1'b1;
+
+            // A start or load ends a tracking measurement at once and its count is
+            // dropped. The oscillator domain is closed here and reopened in LAUNCH.
+            if (accept_start) begin
+                busy <= 1'b1;
+                select <= 1'b1;
+                trial <= 5'b10000;
+                code <= '0;
+                bit_mask <= 5'b10000;
+                last_trial <= 1'b0;
+                have_low <= 1'b0;
+                tracking <= 1'b0;
+                open <= 1'b0;
+                rest <= '0;
+                state <= LAUNCH;
+            end else if (track_abort) begin
+                tracking <= 1'b0;
+                select <= 1'b0;
+                open <= 1'b0;
+                state <= IDLE;
+            end else case (state)
                 IDLE: begin
-                    if (accept_start) begin
-                        busy <= 1'b1;
-                        select <= 1'b1;
-                        trial <= 5'b10000;
-                        code <= '0;
-                        bit_mask <= 5'b10000;
-                        last_trial <= 1'b0;
-                        have_low <= 1'b0;
+                    if (track_due) begin
+                        tracking <= 1'b1;
+                        trial <= result;
+                        rest <= '0;
+                        state <= LAUNCH;
+                    end
+                end
+
+                // The oscillator domain is held in reset for at least three reference
+                // cycles, and released once the window level of any earlier window has
+                // left the synchroniser.
+                LAUNCH: begin
+                    if (rest != 2'd3) rest <= rest + 1'b1;
+                    if (rest == 2'd3 && !window_meta && !window_sync) begin
+                        open <= 1'b1;
                         // the oscillator domain leaves reset expecting a request of 1
                         request <= 1'b1;
                         timer <= '0;
@@ -189,13 +260,28 @@ module trim_search #(
                     if (trial_timeout) begin
                         busy <= 1'b0;
                         select <= 1'b0;
+                        tracking <= 1'b0;
+                        open <= 1'b0;
                         state <= IDLE;
                     end else if (window_end) begin
                         timer <= '0;
                         count <= '0;
                         window_seen <= 1'b0;
 
-                        if (last_trial) begin
+                        if (tracking) begin
+                            // one window a release of the oscillator domain
+                            open <= 1'b0;
+                            if (select) begin
+                                if (trial == code) count_low <= count;
+                                else count_high <= count;
+                                state <= PREPARE;
+                            end else begin
+                                // the neighbour's window overwrites its own slot
+                                count_low <= count;
+                                count_high <= count;
+                                state <= CHECK;
+                            end
+                        end else if (last_trial) begin
                             if (trial == code) count_low <= count;
                             else count_high <= count;
                             state <= PREPARE;
@@ -231,6 +317,20 @@ module trim_search #(
                     end
                 end
 
+                CHECK: begin
+                    if ((!band_low && !band_high) || at_end) begin
+                        tracking <= 1'b0;
+                        state <= IDLE;
+                    end else begin
+                        // the neighbour toward 10 MHz, driven as a trial code
+                        select <= 1'b1;
+                        trial <= band_low ? result + 1'b1 : result - 1'b1;
+                        code <= band_low ? result : result - 1'b1;
+                        rest <= '0;
+                        state <= LAUNCH;
+                    end
+                end
+
                 PREPARE: begin
                     weighted_low <= {{COUNT_WIDTH{1'b0}}, count_low < COUNT_WIDTH'(TARGET)
                         ? COUNT_WIDTH'(TARGET) - count_low : count_low - COUNT_WIDTH'(TARGET)};
@@ -250,14 +350,20 @@ module trim_search #(
                     if (steps == 1) state <= CHOOSE;
                 end
 
+                // A tie keeps the stored code when tracking.
                 CHOOSE: begin
-                    trial <= weighted_low <= weighted_high ? code : code + 1'b1;
+                    if (tracking && result != code)
+                        trial <= weighted_low < weighted_high ? code : code + 1'b1;
+                    else
+                        trial <= weighted_low <= weighted_high ? code : code + 1'b1;
                     state <= FINISH;
                 end
 
                 FINISH: begin
                     busy <= 1'b0;
                     select <= 1'b0;
+                    tracking <= 1'b0;
+                    open <= 1'b0;
                     state <= IDLE;
                 end
 
@@ -266,8 +372,8 @@ module trim_search #(
         end
     end
 
-    // reset of the oscillator domain, held while no search runs
-    assign osc_clear_n = rst_n && busy;
+    // reset of the oscillator domain, held while no window is wanted
+    assign osc_clear_n = rst_n && open;
 
     always_ff @(posedge osc_clk or negedge osc_clear_n) begin
         if (!osc_clear_n) osc_sync <= 2'b00;
@@ -322,7 +428,7 @@ module trim_search #(
         end
     end
 
-    // stall: a search with no request from the reference domain
+    // stall: an open oscillator domain with no request from the reference domain
     always_ff @(posedge osc_clk or negedge rst_n) begin
         if (!rst_n) begin
             ack_meta <= 1'b0;

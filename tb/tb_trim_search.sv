@@ -15,6 +15,7 @@ module tb_trim_search;
     logic       rst_n = 1'b1;
     logic       start = 1'b0;
     logic       load = 1'b0;
+    logic       track = 1'b1;
     logic [4:0] code_in = '0;
     logic       osc_clk;
     logic [4:0] trim, result;
@@ -32,7 +33,7 @@ module tb_trim_search;
     int    loaded [3] = '{0, 31, 5};
 
     trim_search dut (
-        .ref_clk(ref_clk), .rst_n(rst_n), .start(start), .load(load), .code_in(code_in),
+        .ref_clk(ref_clk), .rst_n(rst_n), .start(start), .load(load), .code_in(code_in), .track(track),
         .osc_clk(osc_clk), .trim(trim), .result(result), .busy(busy), .done(done), .error(error)
     );
 
@@ -230,7 +231,7 @@ module tb_trim_search;
         real duration;
         string label;
 
-        // reset with both clocks absent
+        // reset with both clocks absent, tracking asked throughout the reset tests
         #10 pulse_reset("reset, both clocks absent");
         #200;
         check_reset_state("after reset, both clocks absent");
@@ -254,7 +255,8 @@ module tb_trim_search;
         #200;
         check_reset_state("after reset in a search, oscillator absent");
 
-        // load
+        // load, with tracking off from here on
+        track = 1'b0;
         osc_enable = 1'b1;
         foreach (loaded[index]) begin
             int code;

@@ -123,6 +123,17 @@ module tb_tunrosc;
         end
         operate(1.8, 27.0);
 
+        // a per-code table in place of the law's code terms, at two operating points
+        code = 5'd9;
+        tt.table_ns[9] = 90.0;
+        operate(1.62, -40.0);
+        measure(0, high, low);
+        $display("table code=9 vdd=1.62 temp=-40 table_ns=90.0 high_ns=%.4f low_ns=%.4f", high, low);
+        operate(1.8, 27.0);
+        measure(0, high, low);
+        $display("table code=9 vdd=1.80 temp=27 table_ns=90.0 high_ns=%.4f low_ns=%.4f", high, low);
+        tt.table_ns[9] = 0.0;
+
         // TRIM taken at each half period, from code 0 to 31 inside a high phase
         code = 5'd0;
         rising(0);

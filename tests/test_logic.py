@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from tunrosc.logic import read_log
+from tunrosc.logic import read_log, read_tracking_log
 from tunrosc.measure import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
@@ -37,3 +37,28 @@ def test_empty_log_fails(tmp_path):
     with pytest.raises(MeasurementError, match="empty"):
         read_log(log)
 
+
+
+# tracking testbench
+
+def test_clean_tracking_log():
+    assert read_tracking_log(CASES / "tracking_clean.log") == (0, 56, 4)
+
+
+def test_tracking_failures_are_counted():
+    assert read_tracking_log(CASES / "tracking_two_failures.log") == (2, 56, 4)
+
+
+def test_tracking_log_without_ramps_fails():
+    with pytest.raises(MeasurementError, match="no ramp"):
+        read_tracking_log(CASES / "tracking_no_ramp.log")
+
+
+def test_tracking_log_without_worst_window_fails():
+    with pytest.raises(MeasurementError, match="worst_window_counts"):
+        read_tracking_log(CASES / "tracking_no_worst.log")
+
+
+def test_search_log_is_not_a_tracking_log():
+    with pytest.raises(MeasurementError, match="worst_window_counts"):
+        read_tracking_log(CASES / "logic_clean.log")

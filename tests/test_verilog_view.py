@@ -172,6 +172,19 @@ def test_typical_periods_follow_the_verilog_a_simulation(records, verilog_a_peri
         assert fields["high_ns"] + fields["low_ns"] == pytest.approx(expected, rel=TOLERANCE), fields
 
 
+def test_table_keeps_the_supply_and_temperature_factor(records):
+    parameters = law_sets()["tt"]
+    tables = select(records, "table")
+    assert [(fields["vdd"], fields["temp"]) for fields in tables] == [(1.62, -40.0), (1.8, 27.0)]
+    for fields in tables:
+        factor = (period(parameters, fields["code"], fields["vdd"], fields["temp"])
+                  / period(parameters, fields["code"], 1.8, 27))
+        expected = fields["table_ns"] * factor / 2
+        assert fields["high_ns"] == pytest.approx(expected, rel=TOLERANCE), fields
+        assert fields["low_ns"] == pytest.approx(expected, rel=TOLERANCE), fields
+    assert tables[1]["high_ns"] == pytest.approx(45.0, rel=TOLERANCE)
+
+
 def test_code_is_taken_at_each_half_period(records):
     (fields,) = select(records, "trim")
     parameters = law_sets()["tt"]

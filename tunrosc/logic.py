@@ -6,10 +6,11 @@ from tunrosc.measure import MeasurementError
 
 FAILURES = re.compile(r"^failures = (\d+)$")
 SEARCH_TIME = re.compile(r"^search_us = (-?\d+(?:\.\d+)?)$")
+WORST_WINDOW = re.compile(r"^worst_window_counts = (\d+)$")
 
 
-def read_log(path):
-    """Failure count and search time of one testbench run.
+def _read_lines(path):
+    """Non-empty lines of a testbench log whose failure count is checked.
 
     The count is taken from the log's last line, and it must agree with the
     FAIL lines above it, so a run cut short or a mangled log raises.
@@ -32,12 +33,35 @@ def read_log(path):
     listed = sum(line.startswith("FAIL:") for line in lines)
     if listed != failures:
         raise MeasurementError(f"{path}: {failures} failures counted but {listed} FAIL lines")
+    return failures, lines
 
-    times = [SEARCH_TIME.match(line) for line in lines]
-    times = [float(match.group(1)) for match in times if match]
-    if len(times) != 1:
-        raise MeasurementError(f"{path}: {len(times)} search_us lines, one expected")
-    return failures, times[0]
+
+def _one_figure(path, lines, pattern, name):
+    values = [pattern.match(line) for line in lines]
+    values = [match.group(1) for match in values if match]
+    if len(values) != 1:
+        raise MeasurementError(f"{path}: {len(values)} {name} lines, one expected")
+    return values[0]
+
+
+def read_log(path):
+    """Failure count and search time of the search testbench's run."""
+    failures, lines = _read_lines(path)
+    return failures, float(_one_figure(path, lines, SEARCH_TIME, "search_us"))
+
+
+def read_tracking_log(path):
+    """Failure count and the worst tracking window, in counts off the target.
+
+    A log without ramp lines means the tables were never tracked, which raises
+    rather than passing on a count of zero.
+    """
+    failures, lines = _read_lines(path)
+    worst = int(_one_figure(path, lines, WORST_WINDOW, "worst_window_counts"))
+    ramps = sum(line.startswith("ramp ") for line in lines)
+    if ramps == 0:
+        raise MeasurementError(f"{path}: no ramp was tracked")
+    return failures, worst, ramps
 
 
 # Verilog view
@@ -51,6 +75,8 @@ VIEW_RECORDS = {
     "set": {"corner": str} | {name: float for name in LAW_NAMES},
     "half": {"corner": str, "code": int, "vdd": float, "temp": float, "high_ns": float,
              "low_ns": float},
+    "table": {"code": int, "vdd": float, "temp": float, "table_ns": float, "high_ns": float,
+              "low_ns": float},
     "trim": {"from": int, "to": int, "high_ns": float, "low_ns": float},
     "trim_unknown": {"pulse": "level", "next": "level"},
     "park_high": {"code": int, "stop_ns": float, "high_ns": float, "edges": int, "clk": "level"},

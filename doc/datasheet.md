@@ -271,6 +271,7 @@ description.
 | start | in | 1 | starts a search (ref_clk domain) |
 | load | in | 1 | writes code_in to the result (ref_clk domain) |
 | code_in | in | 5 | code written by load |
+| track | in | 1 | keeps the stored code near 10 MHz while no search runs (ref_clk domain, level) |
 | osc_clk | in | 1 | CLK of tunrosc |
 | trim | out | 5 | to TRIM4 to TRIM0 |
 | result | out | 5 | stored code, 16 after reset |
@@ -286,6 +287,15 @@ If the reference clock stops, the oscillator domain sees no new trial for 64 of
 its cycles and clears busy and the trial select without a reference edge, so
 TRIM goes back to the stored code within about 33 us. Both cases raise done and
 error and leave the stored code unchanged.
+
+With track high and no search running, the block measures one window at the
+stored code every TRACK_INTERVAL reference cycles (65,536 by default, 419 us).
+A count within the dead band of 42 counts (1.05 %) leaves the code alone.
+Otherwise the neighbour toward 10 MHz is measured too and the nearer of the two
+is kept, so a part stays within the band, one count and one interval's drift
+while the temperature moves, and at constant temperature it never drives a
+trial code on TRIM. A start or load aborts a tracking measurement, and a
+stopped clock ends it with error raised and the stored code kept.
 
 The logic bench (Icarus, `make logic`) runs 45 searches with the search
 clocked by tunrosc's Verilog view (model/tunrosc.v), one instance for each

@@ -612,3 +612,15 @@ phase gap of 2.67 ns, over its 2.5 ns bound. There code 0 and code 31 run at
 correction missed by more than the 0.5 ns that the 2.0 ns spacing left. The
 spacing is now 1.8 ns, which adds about a tenth more flips, and the same
 crossing gives a largest gap of 1.96 ns.
+
+## Tracking testbench blocked on a missing table
+
+The first run of the tracking testbench (tb/tb_tracking.sv) ran for 12 minutes
+of Icarus time and printed nothing. The recorded table had not been written to
+tests/cases yet, so the view's table held zeros, every period was infinite and
+the ring never toggled. The search then waited for done, and the event part
+waited for a tracking window that never came, with the reference clock still
+running, so the simulation never ran out of events. The testbench now stops with
+$fatal on a code without a positive frequency, and a watchdog at 60 ms of
+simulated time (the whole run takes 25 ms) ends it with a failure, so a lost
+window cannot block the logic bench.

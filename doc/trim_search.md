@@ -13,6 +13,7 @@ The block runs on two clocks that have no phase relation: the reference clock an
 | start | in | 1 | ref_clk | starts a search when the block is idle |
 | load | in | 1 | ref_clk | writes code_in to the result when the block is idle |
 | code_in | in | 5 | ref_clk | code written by load |
+| track | in | 1 | ref_clk | keeps the stored code near 10 MHz while no search runs (level) |
 | osc_clk | in | 1 | | CLK of tunrosc |
 | trim | out | 5 | | to TRIM4..TRIM0 |
 | result | out | 5 | ref_clk | stored code |
@@ -29,6 +30,8 @@ The block runs on two clocks that have no phase relation: the reference clock an
 | SETTLE | 4 | oscillator cycles between seeing a new trial and opening its window |
 | TIMEOUT | 16000 | reference cycles a trial may take before the oscillator is taken as stopped |
 | IDLE_TIMEOUT | 64 | oscillator cycles without a new trial before the reference clock is taken as stopped |
+| TRACK_INTERVAL | 65536 | reference cycles from the end of one tracking measurement to the next (419 us) |
+| DEAD_BAND | 42 | counts off TARGET that tracking leaves alone, TARGET / 100 + 2 at least |
 | RESET_CODE | 16 | result after reset |
 
 ## Operation
@@ -53,6 +56,16 @@ Every trial begins with a new code on trim. The oscillator domain sees the new t
 
 At 10 MHz a trial takes about 26.4 us, so a search takes 132 to 159 us. The trials run at the trial codes, so a search on a real part takes somewhat longer when most trial codes are slow. The logic bench times a tt part with 10 MHz halfway between codes 16 and 17 at 135.8 us (five trials).
 
+## Tracking
+
+A search trims the part at one supply and temperature, and the frequency then drifts with both (8.6 % over the full range in the drift row). With track high, the block keeps the stored code near 10 MHz while the reference clock runs. TRACK_INTERVAL reference cycles after the last tracking measurement, it measures one window at the stored code. When the count is within DEAD_BAND of TARGET nothing else happens. Otherwise it measures the neighbour toward 10 MHz (the next code up when the count is below TARGET) and keeps whichever of the two is nearer, with the same cross-multiplied comparison as the last step of a search. A tie keeps the stored code. The neighbour is driven on trim for its own window only, so a trial code appears on TRIM only when the stored code has left the band.
+
+The band is what keeps a part at constant temperature still. After a search the error is at most half the local step, which is at most 1 % (40 counts) under the 2 % step limit. With 2 counts for the count's own quantisation the default band of 42 counts holds every such part, so it never drives a trial code. A band of half a measured step would not, because a part stepping 1.96 % with 10 MHz mid-step sits 39 counts off at both codes. So DEAD_BAND must be at least TARGET / 100 + 2, and elaboration stops on a smaller value. A part that drifts leaves the band and moves one code, and its frequency stays within the band, one count and one interval's drift. On a part whose step is wider than twice the band, the neighbour measurement is what stops a hop back and forth, because the neighbour is no nearer.
+
+For example, the recorded tt table of the tracking testbench is trimmed at 27 C to code 12, which counts 4007. The part slows by about 0.05 % a degree as it warms, so after about 15 C the count passes 4042. Code 11, one step of 1.2 % faster, is then measured at about 3993 counts and stored.
+
+Each tracking window releases the oscillator domain for exactly one window (the oscillator domain is held in reset whenever no window is wanted), so the stall timeout is armed only while a window is wanted. A start or load aborts a tracking measurement at once, drops its count and restarts the interval, and a load is never overwritten by a tracking move. Track low also ends a measurement in progress. Tracking never moves the code while busy is high, and it does not raise done.
+
 ## Errors
 
 A search ends with error in two cases. Both leave result unchanged, clear busy, put trim back on result and raise done and error.
@@ -61,6 +74,8 @@ A search ends with error in two cases. Both leave result unchanged, clear busy, 
 - The reference clock has stopped. The oscillator domain sees no new trial for IDLE_TIMEOUT cycles after a window (6.4 us at 10 MHz) and raises its stall flag. This takes at most one window plus 64 cycles, about 33 us at 10 MHz.
 
 The stall flag clears busy and the trial select asynchronously, because a stopped reference clock cannot clear them. The same flag drives done and error directly, so both read 1 while the reference clock is absent. When the reference clock comes back, the reference domain takes over the error through a two-flip-flop handshake, the stall flag falls, and the search logic leaves its reset two reference edges later. Start is ignored until then. If the oscillator stops as well while the flag is up, the flag stays up until the oscillator runs again or the block is reset.
+
+A clock that stops in a tracking window ends it in the same way, with done and error raised and the stored code kept. A reference clock that stops between tracking windows leaves everything as it is, and an oscillator that stops between them is caught by the timeout of the next window. Tracking pauses while error is high.
 
 Error and done stay high until the next start or load.
 
@@ -78,11 +93,11 @@ Reset is asynchronous and needs neither clock. It gives the following state, whi
 | done | 0 |
 | error | 0 |
 
-The search logic leaves reset two reference edges after rst_n rises, so a start is taken from the third reference edge on. A load is taken on the first edge. The oscillator-domain logic is held in reset whenever busy is low, so it draws no switching power between searches.
+The search logic leaves reset two reference edges after rst_n rises, so a start is taken from the third reference edge on. A load is taken on the first edge. The oscillator-domain logic is held in reset whenever no window is wanted, so it draws no switching power between searches and between tracking windows.
 
 ## Clocks and constraints
 
-The two clocks are asynchronous groups. Every signal that crosses between them goes through two flip-flops, whose first stages are named with _meta: window_meta, stall_meta, request_meta and ack_meta. Two reset synchronisers (search_sync and osc_sync) clear at once and release on their own clock. The search one is cleared by rst_n or the stall flag, the oscillator one by rst_n or busy low. The done and error outputs take the stall flag from the oscillator domain, and trim is a multiplexer between the trial and result registers, so none of these three is a register output of one clock.
+The two clocks are asynchronous groups. Every signal that crosses between them goes through two flip-flops, whose first stages are named with _meta: window_meta, stall_meta, request_meta and ack_meta. Two reset synchronisers (search_sync and osc_sync) clear at once and release on their own clock. The search one is cleared by rst_n or the stall flag, the oscillator one by rst_n or by the reference domain's open register low (no window wanted). The done and error outputs take the stall flag from the oscillator domain, and trim is a multiplexer between the trial and result registers, so none of these three is a register output of one clock.
 
 ## Verification
 
@@ -95,4 +110,15 @@ The testbench checks the following, and prints a line for each failure:
 - reset with both clocks absent, with either one absent, and in a search gives the reset state with no x or z on any output;
 - load writes result and trim follows it, load is ignored in a search, and load clears an error.
 
-The fault tests/faults/search_picks_c_minus_1.patch makes the last step store c - 1 where c + 1 is nearer. It gives 36 failures in `make logic` on a patched copy, where the design gives none.
+A second testbench, tb/tb_tracking.sv, runs tracking on per-code frequency tables in the view (table_ns, which takes the place of the law's code terms and keeps its supply and temperature factor). There are four tables: the steps bench's 32 codes at tt from a recorded run (tests/cases/tracking_steps_tt.txt, labelled with the run), a table whose carry steps sit at the 2 % limit with 10 MHz mid-step at 27 C, one with every step at 2 %, and one with a 2.5 % step past the limit with 10 MHz mid-step. Each table gets a search at 27 C, then track rises and the temperature is held, ramped to -40 C, held, ramped to 105 C, held and ramped back to -40 C and held, at 0.1 C/us (about 4 C an interval of the testbench's TRACK_INTERVAL of 2048). It counts these as failures:
+
+- a window of the stored code farther from TARGET than the band, one count and the drift since the previous window began (for the 2.5 % table the band is widened to half its step);
+- a trial code driven at constant temperature (from 120 us into a hold), on the tables within the limit, or two opposite moves in one hold on any table;
+- a result change while busy is high, or an error raised in a ramp;
+- a load in a window of the stored code, in one of the neighbour, during the comparison or between windows that is not on result and trim at once and for the following interval;
+- any code change after either clock stops in a window of the stored code, in one of the neighbour or between windows, other than trim returning to the stored code, and a missing error in the cases that must raise one;
+- a search started in a tracking window that does not end on the nearest code, and a reset in a tracking window that does not give the reset state.
+
+The logic bench prints the sum of both testbenches' failures, and the search testbench's reset tests run with track high.
+
+The fault tests/faults/search_picks_c_minus_1.patch makes the last step store c - 1 where c + 1 is nearer. It gives 315 failures in `make logic` on a patched copy (36 in the search testbench, the rest in tracking, whose comparison shares the step), where the design gives none. The fault tests/faults/tracking_moves_without_neighbour.patch moves the stored code toward 10 MHz as soon as a window leaves the band, without measuring the neighbour. It is caught by the table with the 2.5 % step, where the code hops between 15 and 16 at 27 C (14 failures in `make logic` on a patched copy, 8 of them opposite moves on that table).
