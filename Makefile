@@ -124,5 +124,16 @@ MISMATCH_FLAGS ?= -j 4
 mismatch-steps: layout model
 	$(PYTHON) benches/mismatch_steps.py $(MISMATCH_FLAGS)
 
+# trim search clocked by the transistors at the extreme corners, run outside CI
+.PHONY: cosim-corners
+
+cosim-corners: layout model
+	@failed=""; for corner in ss_cold ff_hot; do \
+		echo "signoff sim signoff/tunrosc.toml cosim --corner $$corner -j 1 --out build/cosim_$$corner"; \
+		signoff sim signoff/tunrosc.toml cosim --corner $$corner -j 1 --out build/cosim_$$corner \
+			|| failed="$$failed $$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "cosim-corners: a row missed or a run failed at:$$failed" >&2; exit 1; fi
+
 clean:
 	rm -rf build
