@@ -81,7 +81,13 @@ foreach {net class use} $ports {
 # cell on li1 to met5 instead, less a clearance round each pin. On met5 only the
 # column over the supply straps is left open, for the grid's stripes to land
 # on, because a route over a ring node couples about 0.115 fF a um into it.
-set clearance {li1 0.17 met1 0.14 met2 0.14 met3 0.3 met4 0.3 met5 1.6}
+# The router takes each obstruction as one wide shape, so met3 and met4 keep
+# their wide-metal spacing (0.4 um) round a pin, or a wire on the pin fails it.
+set clearance {li1 0.17 met1 0.14 met2 0.14 met3 0.4 met4 0.4 met5 1.6}
+# The kit grid keeps its met5 stripes a macro halo (2 um) and one met5 spacing
+# (1.6 um) clear of an obstruction. The column therefore opens that far, plus
+# one spacing more, left of the VSS strap, or no stripe reaches it.
+set column_clearance 5.2
 
 proc minus {rects cut} {
     lassign $cut cx1 cy1 cx2 cy2
@@ -107,7 +113,7 @@ set obstruction "  OBS\n"
 foreach {layer space} $clearance {
     set rects [list [list $cell_left $cell_bottom $cell_right $cell_top]]
     if {$layer eq "met5"} {
-        set rects [minus $rects [list [expr {$open_left - $space}] $open_bottom $cell_right $cell_top]]
+        set rects [minus $rects [list [expr {$open_left - $column_clearance}] $open_bottom $cell_right $cell_top]]
     }
     foreach net [array names pin_rects] {
         foreach rect $pin_rects($net) {
