@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout model views layout-report sim logic flow xschem test check-netlists pytest signoff plots crossings mismatch-steps clean
+.PHONY: all netlists layout model views layout-report sim logic flow cal xschem test check-netlists pytest signoff plots crossings mismatch-steps clean
 
 all: netlists layout model
 
@@ -89,6 +89,10 @@ logic:
 # trim search through the OpenROAD flow
 flow:
 	bash flow/run.sh
+
+# oscillator and trim search placed and routed together, with the datasheet picture
+cal: views
+	bash flow/cal/run.sh doc/figures/cal_routed.png
 
 # function testbench drawn in xschem, on the schematic at tt
 xschem:

@@ -10,8 +10,8 @@ UNCONSTRAINED_NS = 1e6
 DRC_METRIC = "detailedroute__route__drc_errors"
 
 
-def read_timing(path):
-    """Worst setup and hold slack over the corners (ns) and the antenna net count."""
+def read_slacks(path):
+    """Setup and hold slack at each corner (ns), keyed (corner, check), and the antenna net count."""
     slacks = {}
     antenna = None
     with open(path) as report:
@@ -34,6 +34,12 @@ def read_timing(path):
                if (corner, check) not in slacks]
     if missing or antenna is None:
         raise ValueError(f"{path}: missing {', '.join(missing or ['antenna_nets'])}")
+    return slacks, antenna
+
+
+def read_timing(path):
+    """Worst setup and hold slack over the corners (ns) and the antenna net count."""
+    slacks, antenna = read_slacks(path)
     worst = {check: min(slacks[(corner, check)] for corner in CORNERS) for check in CHECKS}
     return worst, antenna
 
