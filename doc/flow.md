@@ -60,3 +60,66 @@ The last run was `make flow` in build/flow on rtl/trim_search.sv as of commit 02
 | ORFS time | 308 s wall, 298 s user and 10 s system CPU |
 
 The worst setup path starts at count_high, goes through the subtraction that forms its distance from TARGET, and ends at weighted_high.
+
+## The oscillator with its trim search
+
+rtl/tunrosc_cal.sv (module tunrosc_cal) is the block as it will be integrated. It holds the tunrosc macro (instance oscillator) and the trim search (instance search). The search drives TRIM4 to TRIM0 from its trim output, and the macro's CLK reaches osc_clk through one kit clock buffer, osc_buffer (sky130_fd_sc_hd__clkbuf_4). The track input that the trim search is getting is not wired here yet.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| ref_clk | input | reference clock, 156.25 MHz |
+| rst_n | input | asynchronous reset of the search, active low |
+| start, load, code_in[4:0] | input | reference-domain controls of the search (doc/trim_search.md) |
+| EN | input | oscillator enable |
+| result[4:0], busy, done, error | output | results of the search |
+| VDD, VSS | inout | supplies, present with USE_POWER_PINS |
+
+`make cal` runs flow/cal/run.sh, and the signoff bench `cal` runs the same script without the picture. It takes the top through the stock ORFS flow as flow/run.sh does for the search alone, on one thread, with the macro read from the views that `make layout views` writes (tunrosc.lef, tunrosc_slow.lib at the slow corner, tunrosc_fast.lib at the fast corner, and tunrosc.gds). Synthesis, corners, hold margin and the post-CTS repair are those of the search's own flow. flow/cal/constraint.sdc puts osc_clk on the pin oscillator/CLK at the period from flow/osc_clock.tcl, and EN gets no delay because the macro's Liberty has no timing arcs. The timer therefore starts osc_clk with a zero slew at the pin, which matters little against a 69.3 ns period.
+
+### Floorplan and buffer
+
+![Routed top](figures/cal_routed.png)
+
+The picture is the routed top from `make cal` on revision e8d8527, with the supply nets hidden.
+
+The die is sized from a core utilisation of 50 %, which counts the macro, so the logic is about as dense as in the search's own flow at 40 %. The macro is mirrored about x and placed in the lower left corner of the core, so its TRIM and EN pins face the logic above it and its CLK pin and supply straps face the logic to its right. The die margin of 10 um is its halo on the left and bottom, and the rows stop 10 um above it and 2 um right of it. The stock sky130hd grid reaches the two met4 straps with its met5 stripes, one via on each, and in the last run the router kept every wire off the macro apart from the short ends that land on its pins.
+
+Two changes to layout/lef.tcl were needed before the flow could use the macro. The stock grid keeps a met5 stripe a macro halo (2 um) and a spacing (1.6 um) clear of an obstruction, so with the column over the straps opened only 1.6 um left of VSS, no stripe reached the VSS strap and check_power_grid listed the macro. The column now opens 5.2 um left of it. The router also takes the obstruction as one wide shape, whose spacing is 0.4 um, and a wire on each TRIM and EN pin failed the old 0.3 um clearance. That gave 12 violations that the detailed router could not remove in 60 iterations, so met3 and met4 now keep 0.4 um round each pin.
+
+flow/cal/tapcell.tcl places osc_buffer in the first row right of the CLK pin, 2.08 um from the macro's edge, and fixes it there. The buffer and the net from CLK to it are marked dont_touch before the floorplan's first repair (flow/cal/dont_touch.tcl). global_connect skips an instance marked so, and flow/cal/pdn.tcl therefore lifts the mark while the kit script connects the supplies. CTS skips the one-sink net osc_pin and builds the osc_clk tree from the buffer's output. The CLK pin then drives the buffer's input and a few um of wire, against a rating of one flip-flop clock pin and 10 fF.
+
+### Figures of the top
+
+flow/cal/figures.tcl reads the final database and sources the SDC again, like flow/figures.tcl, but it reads the SPEF once for each corner. Read once for both, the SPEF left the fast corner with the slow corner's reduced nets, 0.2 fF short on the CLK net and 7 ps off on hold. It then runs check_power_grid on the macro's supply nets and writes the CLK load, and flow/cal/cal_figures.py prints these figures.
+
+| Figure | Meaning |
+|---|---|
+| setup_slack_slow_ns, setup_slack_fast_ns | worst setup or recovery slack at each corner |
+| hold_slack_slow_ns, hold_slack_fast_ns | worst hold or removal slack at each corner |
+| setup_slack_ns, hold_slack_ns | the worse of the two corners |
+| routing_violations | detailed-routing DRC count |
+| antenna_violations | nets that fail the antenna check |
+| violations | the sum of the two counts |
+| unconnected_supply_pins | macro supply pins on no net, or on a net where check_power_grid lists the macro as unconnected |
+| clk_load_ff | extracted load on the CLK net (wire and buffer pin) at the corner with the smaller margin |
+| clk_max_capacitance_ff | max_capacitance of CLK in the macro's Liberty at that corner |
+| clk_load_margin_ff | rating less load |
+
+The rows cal_setup and cal_hold ask for a slack of 0 or more, cal_violations and cal_unconnected_supply for 0, and cal_clk_load for a margin of 0 or more. A missing report, an unread line, or a check_power_grid that stops for any other reason than an unconnected shape or instance fails the bench.
+
+The last run was `make cal` on revision e8d8527. The figures come from the flow on the macro's views, whose Liberty comes from the pin-capacitance and standby runs on the extracted layout.
+
+| Figure | Value |
+|---|---|
+| setup_slack_ns | 0.108 (slow corner), 3.236 at the fast corner |
+| hold_slack_ns | 0.132 (fast corner), 0.186 at the slow corner |
+| violations | 0 (0 routing, 0 antenna) |
+| unconnected_supply_pins | 0 |
+| CLK load | 2.481 fF at slow (0.418 fF of wire), 2.677 fF at fast |
+| CLK rating | 11.517 fF at slow, 11.854 fF at fast |
+| clk_load_margin_ff | 9.036 (slow corner) |
+| cells | 1770, without tap and filler cells |
+| die | 226.18 um by 226.18 um |
+| ORFS time | 441 s wall, 426 s user and 16 s system CPU |
+
+Pin access took about 160 s of the ORFS time, because it runs before global routing and again in the detailed router, and detailed routing about 150 s. The bench itself took 447 CPU seconds under `signoff sim signoff/tunrosc.toml cal --out build/cal_sim`, run on the working tree just before e8d8527 (which differs only in the wording of a comment in flow/cal/config.mk), and printed the same figures. The worst setup path is again a product adder of the comparison step, from weighted_low[14] to weighted_low[27]. No GDS of the top was written, so it has had no DRC or LVS, and the project has no testbench of the top's RTL.
