@@ -17,6 +17,10 @@ create_clock -name osc_clk -period $osc_clk_period [get_ports osc_clk]
 # must synchronise.
 set_clock_groups -asynchronous -group ref_clk -group osc_clk
 
+# comparison of two counts
+set search_prefix ""
+source $::env(TUNROSC_ROOT)/flow/compare_paths.tcl
+
 # derate
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
