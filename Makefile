@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout model views layout-report sim logic flow xschem test check-netlists pytest signoff plots crossings mismatch-steps clean
+.PHONY: all netlists layout model views layout-report sim logic flow xschem test check-netlists pytest signoff plots crossings mismatch-steps jitter-transient clean
 
 all: netlists layout model
 
@@ -123,6 +123,10 @@ MISMATCH_FLAGS ?= -j 4
 
 mismatch-steps: layout model
 	$(PYTHON) benches/mismatch_steps.py $(MISMATCH_FLAGS)
+
+# period jitter from transient runs with seeded noise sources, run outside CI
+jitter-transient: layout model
+	$(PYTHON) benches/jitter_transient.py $(JITTER_FLAGS)
 
 clean:
 	rm -rf build
