@@ -235,8 +235,8 @@ def noise_sources(work, header, transistors):
         for (first, second), devices in switch_groups(transistors, stage).items():
             bit = trim_bit(stage, (first, second))
             kind = "trim switch, bit 4" if bit == 4 else "trim switch, bits 0 to 3"
-            probes.append(Probe(stage, kind, first, second, devices, {}, {first: level, second: level},
-                                "code 16, both ends at", level))
+            bias = "off at code 16, both ends at" if bit == 4 else "on at code 16, both ends at"
+            probes.append(Probe(stage, kind, first, second, devices, {}, {first: level, second: level}, bias, level))
 
     # Each probe holds its nets with sources, so the current in its sense source
     # is the short-circuit noise current of its own transistors.
@@ -292,7 +292,8 @@ def calibration(work, header, seed, count=20):
         lines += [f"r{index} a{index} 0 {resistance:g}", f"c{index} a{index} 0 {capacitance:g}",
                   f"i{index} 0 a{index} dc 0 trrandom(2 {STEP:g} 0 {sigma:.6e} 0)"]
     name = f"calibration_seed{seed}"
-    lines += ["", ".control", f"tran {STEP:g} 20u", "linearize",
+    # The 1 ns grid of linearize samples the 16 ns RC nodes finely enough.
+    lines += ["", ".control", "tran 1n 20u", "linearize",
               f"wrdata {name}.txt " + " ".join(f"v(a{index})" for index in range(count)), ".endc", ".end", ""]
     ngspice(work, name, "\n".join(lines))
     time, voltages = read_wrdata(work / f"{name}.txt", count)
@@ -375,8 +376,8 @@ def document(estimate, units, sources, trip, calibrations, runs, seed, commands,
         "noise analysis. It freezes each stage at its switching point, integrates the noise at the held node and "
         "divides it by the slope that the running ring shows there. Here we check that estimate in the time domain: "
         "the extracted ring runs at tt (1.8 V, 27 C, code 16, CLK with its 10 fF wire) with a seeded current source "
-        "across every noisy element, and we take the spread of the CLK periods. Every figure below comes from the "
-        "extracted layout.",
+        "across every noisy element, and we take the spread of the CLK periods. Every ring figure below comes from "
+        "the extracted layout.",
         "",
         "## Result",
         "",
@@ -392,16 +393,19 @@ def document(estimate, units, sources, trip, calibrations, runs, seed, commands,
         "under the limit of 0.1 % but over the goal of 0.05 %" if percent(thermal) <= 0.1 else "over the limit of 0.1 %")
     agreement = (f"within {abs(apart):.1f} standard errors of it" if abs(apart) <= 2 else
                  f"{abs(apart):.1f} standard errors {'above' if apart > 0 else 'below'} it")
+    bound = "under the goal" if percent(flicker) <= 0.05 else (
+        "over the goal but under the limit" if percent(flicker) <= 0.1 else "over the limit")
     lines += [
         "",
         f"With thermal noise in every resistor unit and ring transistor, the period jitter is "
         f"{percent(thermal):.4f} % ({thermal.rms * 1e12:.1f} ps, standard error {thermal.error * 1e12:.1f} ps) "
         f"over {thermal.count} periods, {verdict}. The sign-off's .noise estimate on the same netlist is "
         f"{estimate['pct']:.4f} % ({estimate['sigma_ps']:.1f} ps of a {estimate['period_ns']:.2f} ns period), "
-        f"and the transient figure lies {agreement}. With the transistors' flicker taken at its 10 MHz level the "
-        f"jitter becomes {percent(flicker):.4f} % ({flicker.rms * 1e12:.1f} ps). The same run with every source at zero "
-        f"shows {floor.rms * 1e12:.2f} ps, the numerical floor of the time steps, which adds "
-        f"{100 * (math.hypot(thermal.rms, floor.rms) / thermal.rms - 1):.2f} % to the thermal figure in quadrature.",
+        f"and the transient figure lies {agreement}. With the transistors' flicker taken at its 10 MHz level over "
+        f"the whole band, which overstates it, the jitter becomes {percent(flicker):.4f} % ({flicker.rms * 1e12:.1f} ps), "
+        f"{bound}. The same run with every source at zero shows {floor.rms * 1e12:.2f} ps, the numerical floor of "
+        f"the time steps, which is {100 * floor.rms / thermal.rms:.1f} % of the thermal figure and adds "
+        f"{(math.hypot(thermal.rms, floor.rms) - thermal.rms) * 1e12:.3f} ps to it in quadrature.",
         "",
         f"All three runs draw from seed {seed}, hold each noise sample for {STEP * 1e9:g} ns and count the "
         f"periods between rising CLK crossings of {VDD / 2:g} V from {SETTLE * 1e6:g} us to {STOP * 1e6:g} us. "
@@ -409,8 +413,8 @@ def document(estimate, units, sources, trip, calibrations, runs, seed, commands,
         "",
         "## Resistor noise in .noise",
         "",
-        "The resistors are the main noise source of the ring, so the .noise estimate is only as good as the "
-        "kit's resistor model there. Each unit length of the extracted netlist was simulated alone, one end "
+        "R_c and the trim strings set the thermal noise of the ring nodes, so the .noise estimate is only as good "
+        "as the kit's resistor model there. Each unit length of the extracted netlist was simulated alone, one end "
         "grounded, and its .noise density at 1 kHz compared with 4kTR of its own resistance at 27 C.",
         "",
         "| Unit length | Resistance | .noise at 1 kHz | sqrt(4kTR) | Ratio of powers |",
@@ -454,14 +458,16 @@ def document(estimate, units, sources, trip, calibrations, runs, seed, commands,
         flicker_text = by_stage(chosen, "flicker")
         lines.append(f"| {kind} ({len(chosen)}) | {bias_text(chosen)} | {thermal_text} pA/rtHz | {flicker_text} pA/rtHz |")
     raised = max(source["flicker"] / source["thermal"] for source in sources)
+    if any(" / " in line for line in lines[-len(KINDS):]):
+        lines += ["", "Switches of one stage that differ in the third digit are separated by a slash."]
     lines += [
         "",
-        "Switches of one stage that differ in the third digit are separated by a slash. "
         f"At 10 MHz the flicker noise of the switching gates raises their density up to {raised:.1f} times in "
         "power. A held-sample source is white, so the thermal run takes the 1 GHz density, where flicker has "
         "faded, and the flicker run takes the 10 MHz density over the whole band. A 1/f density lies under that "
-        "level everywhere above 10 MHz, where most of the band is, and one period hardly moves against the next "
-        "below about 1 MHz, so the flicker run overstates the transistors' flicker, and the two runs bracket it.",
+        "level everywhere above 10 MHz, where most of the band is. It rises above it only in the decade below, "
+        "and below about 1 MHz one period hardly moves against the next, so the flicker run overstates the "
+        "transistors' flicker, and the two runs bracket it.",
         "",
         "## Sample step and seed",
         "",
@@ -482,9 +488,10 @@ def document(estimate, units, sources, trip, calibrations, runs, seed, commands,
         "",
         "## What was not run",
         "",
-        "The runs cover tt, code 16 and one seed. The CLK buffer, the enable latch and the trim bit inverters "
-        "get no sources, because their edges are fast or they do not switch. Flicker noise is bracketed as "
-        "above, not simulated with its own spectrum.",
+        "The runs cover tt, code 16 and one seed, on the extracted layout only. The CLK buffer, the enable "
+        "latch and the trim bit inverters get no sources, because their edges are fast or they do not switch. "
+        "Flicker noise is bracketed as above, not simulated with its own spectrum, and no run with the resistor "
+        "sources alone splits the thermal figure between the resistors and the transistors.",
         "",
         "## Runs",
         "",
@@ -562,6 +569,12 @@ def main():
               f"period jitter {jitter.rms * 1e12:.3f} ps ({100 * jitter.rms / jitter.period:.5f} %), "
               f"standard error {jitter.error * 1e12:.3f} ps, {seconds:.0f} CPU-seconds", flush=True)
 
+    # The noise-free run must stay well under the noise, or the solver's own step
+    # jitter could pass for it.
+    if runs["floor"][0].rms > 0.1 * runs["thermal"][0].rms:
+        raise MeasurementError(f"the run without noise shows {runs['floor'][0].rms * 1e12:.2f} ps, over a tenth of "
+                               f"the {runs['thermal'][0].rms * 1e12:.2f} ps with noise")
+
     spent = cpu_seconds() - started
     finished_at = datetime.now().astimezone().strftime("%Y-%m-%d %H:%M %Z")
     print(f"sign-off .noise estimate: {estimate['pct']:.5f} % ({estimate['sigma_ps']:.2f} ps)")
@@ -569,7 +582,7 @@ def main():
     print(f"floor_jitter_ps = {runs['floor'][0].rms * 1e12:.4f}")
     print(f"cpu_seconds = {spent:.0f}")
     commands = [shlex.join(SIGNOFF_COMMAND)] + [
-        f"cd {BUILD} && ngspice -b {name}.sp" for name in
+        f"cd {BUILD} && SPICE_USERINIT_DIR=signoff/spice ngspice -b {name}.sp" for name in
         ("resistor_noise", "gate_switching", "gate_noise", f"calibration_seed{seed}", f"calibration_seed{seed + 1}",
          "thermal", "flicker", "floor")]
     (ROOT / DOC).write_text(document(estimate, units, sources, trip, calibrations, runs, seed, commands, revision,
