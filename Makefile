@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout model views layout-report sim logic flow cal xschem test check-netlists pytest signoff plots crossings mismatch-steps clean
+.PHONY: all netlists layout model views layout-report sim logic flow cal xschem test check-netlists pytest signoff plots crossings mismatch-steps jitter-transient clean
 
 all: netlists layout model
 
@@ -138,6 +138,10 @@ cosim-corners: layout model
 			|| failed="$$failed $$corner"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "cosim-corners: a row missed or a run failed at:$$failed" >&2; exit 1; fi
+
+# period jitter from transient runs with seeded noise sources, run outside CI
+jitter-transient: layout model
+	$(PYTHON) benches/jitter_transient.py $(JITTER_FLAGS)
 
 clean:
 	rm -rf build
