@@ -252,7 +252,8 @@ def simulate(config, crossing, bench, schematic):
     captured = ROOT / BUILD / "runs" / f"{crossing}_{bench}"
     captured.parent.mkdir(parents=True, exist_ok=True)
     with open(f"{captured}.stdout", "w+") as stdout, open(f"{captured}.stderr", "w+") as stderr:
-        process = subprocess.Popen(command, cwd=ROOT, stdout=stdout, stderr=stderr, text=True)
+        process = subprocess.Popen(command, cwd=ROOT, stdout=stdout, stderr=stderr, text=True,
+                                   env={**os.environ, "TUNROSC_CARRIES": "1"})
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
         stdout.seek(0)

@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -41,15 +42,19 @@ def search(vdd, temp, name="trim", carries=True):
 
 def body():
     vdd, temp = points.corner()
-    measured = search(vdd, temp)
+    # The carry codes serve the mismatch row, so a run at a corner leaves them out
+    # unless a recorded sweep asks for them (TUNROSC_CARRIES=1, the crossings).
+    carries = bool(os.environ.get("SIGNOFF_SEED")) or os.environ.get("TUNROSC_CARRIES") == "1"
+    measured = search(vdd, temp, carries=carries)
     code, error = best(measured)
     print(f"error_pct = {error:.4f}")
     print(f"code = {code}")
     print(f"f_code0_mhz = {measured[0] / 1e6:.5f}")
     print(f"f_code31_mhz = {measured[CODES - 1] / 1e6:.5f}")
-    carries = carry_steps(measured)
-    print(f"carry_step_pct = {max(carries.values()):.4f}")
-    print(f"carry_step_at = {max(carries, key=carries.get)}")
+    if carries:
+        steps = carry_steps(measured)
+        print(f"carry_step_pct = {max(steps.values()):.4f}")
+        print(f"carry_step_at = {max(steps, key=steps.get)}")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,11 @@ foreach corner $::env(CORNERS) {
     }
 }
 read_db $::env(RESULTS_DIR)/6_final.odb
-read_spef $::env(RESULTS_DIR)/6_final.spef
+# Read once for both corners, the SPEF would leave the fast corner with the slow
+# corner's reduced nets.
+foreach corner $::env(CORNERS) {
+    read_spef -corner $corner $::env(RESULTS_DIR)/6_final.spef
+}
 set ::clock_tree_built 1
 source $::env(TRIM_SEARCH_SDC)
 

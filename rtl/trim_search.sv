@@ -75,6 +75,7 @@ module trim_search #(
     logic                     open;
     logic                     band_low, band_high;
     logic [1:0]               rest;
+    logic                     stride;
     logic [INTERVAL_WIDTH-1:0] interval;
 
     // oscillator domain
@@ -189,6 +190,7 @@ module trim_search #(
             band_low <= 1'b0;
             band_high <= 1'b0;
             rest <= '0;
+            stride <= 1'b0;
         end else begin
             window_meta <= window;
             window_sync <= window_meta;
@@ -198,6 +200,10 @@ module trim_search #(
             // reference period at the slow corner.
             band_low <= count < COUNT_WIDTH'(TARGET - DEAD_BAND);
             band_high <= count > COUNT_WIDTH'(TARGET + DEAD_BAND);
+
+            // The comparison's adders are given two reference cycles a step (a
+            // multicycle path in the SDC), so its registers change every other cycle.
+            stride <= (state == PREPARE || state == COMPARE) && !stride;
 
             // tracking interval, restarted by a search, a load or an abort
             if (busy || accept_load || track_abort || !track || error_flag || track_due)
@@ -332,22 +338,26 @@ module trim_search #(
                 end
 
                 PREPARE: begin
-                    weighted_low <= {{COUNT_WIDTH{1'b0}}, count_low < COUNT_WIDTH'(TARGET)
-                        ? COUNT_WIDTH'(TARGET) - count_low : count_low - COUNT_WIDTH'(TARGET)};
-                    weighted_high <= {{COUNT_WIDTH{1'b0}}, count_high < COUNT_WIDTH'(TARGET)
-                        ? COUNT_WIDTH'(TARGET) - count_high : count_high - COUNT_WIDTH'(TARGET)};
-                    steps <= STEP_WIDTH'(COUNT_WIDTH);
-                    state <= COMPARE;
+                    if (stride) begin
+                        weighted_low <= {{COUNT_WIDTH{1'b0}}, count_low < COUNT_WIDTH'(TARGET)
+                            ? COUNT_WIDTH'(TARGET) - count_low : count_low - COUNT_WIDTH'(TARGET)};
+                        weighted_high <= {{COUNT_WIDTH{1'b0}}, count_high < COUNT_WIDTH'(TARGET)
+                            ? COUNT_WIDTH'(TARGET) - count_high : count_high - COUNT_WIDTH'(TARGET)};
+                        steps <= STEP_WIDTH'(COUNT_WIDTH);
+                        state <= COMPARE;
+                    end
                 end
 
                 // Each code's relative error is its distance from the target over its own
                 // count, so the distances are compared cross-multiplied by the counts. The
-                // products are formed LSB first, one bit a cycle, to keep the adders short.
+                // products are formed LSB first, one bit a step, to keep the adders short.
                 COMPARE: begin
-                    weighted_low <= {sum_low, weighted_low[COUNT_WIDTH-1:1]};
-                    weighted_high <= {sum_high, weighted_high[COUNT_WIDTH-1:1]};
-                    steps <= steps - 1'b1;
-                    if (steps == 1) state <= CHOOSE;
+                    if (stride) begin
+                        weighted_low <= {sum_low, weighted_low[COUNT_WIDTH-1:1]};
+                        weighted_high <= {sum_high, weighted_high[COUNT_WIDTH-1:1]};
+                        steps <= steps - 1'b1;
+                        if (steps == 1) state <= CHOOSE;
+                    end
                 end
 
                 // A tie keeps the stored code when tracking.

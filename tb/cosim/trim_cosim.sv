@@ -20,7 +20,7 @@ module trim_cosim (
     logic       busy, done, error;
 
     trim_search #(.WINDOW(WINDOW), .TARGET(TARGET)) search (
-        .ref_clk(ref_clk), .rst_n(rst_n), .start(start), .load(1'b0), .code_in(5'd0),
+        .ref_clk(ref_clk), .rst_n(rst_n), .start(start), .load(1'b0), .code_in(5'd0), .track(1'b0),
         .osc_clk(osc_clk), .trim(trim), .result(result), .busy(busy), .done(done), .error(error)
     );
 

@@ -121,4 +121,4 @@ A second testbench, tb/tb_tracking.sv, runs tracking on per-code frequency table
 
 The logic bench prints the sum of both testbenches' failures, and the search testbench's reset tests run with track high.
 
-The fault tests/faults/search_picks_c_minus_1.patch makes the last step store c - 1 where c + 1 is nearer. It gives 315 failures in `make logic` on a patched copy (36 in the search testbench, the rest in tracking, whose comparison shares the step), where the design gives none. The fault tests/faults/tracking_moves_without_neighbour.patch moves the stored code toward 10 MHz as soon as a window leaves the band, without measuring the neighbour. It is caught by the table with the 2.5 % step, where the code hops between 15 and 16 at 27 C (14 failures in `make logic` on a patched copy, 8 of them opposite moves on that table).
+The fault tests/faults/search_picks_c_minus_1.patch makes the last step store c - 1 where c + 1 is nearer. It gives 326 failures in `make logic` on a patched copy (31 in the search testbench, the rest in tracking, whose comparison shares the step), where the design gives none. The fault tests/faults/tracking_moves_without_neighbour.patch moves the stored code toward 10 MHz as soon as a window leaves the band, without measuring the neighbour. It is caught by the table with the 2.5 % step, where the code hops between 15 and 16 at 27 C (14 failures in `make logic` on a patched copy, 8 of them opposite moves on that table).
