@@ -19,7 +19,11 @@ VECTORS = ("clk", "q", "enable", "n1", "n2", "en_latched")
 RAMP = 1 * NS
 START = 20 * NS
 EDGE_RUN = 800 * NS
-COARSE = 2.5 * NS
+# The coarse grid covers the stretches between the edges, where the latch is
+# either open with the ring quiet or closed. In every recorded run at 2.5 ns the
+# shortest pulse was the ring's own high phase, so the grid went to 5 ns, which
+# saves about a fifth of the bench and of the latch fault's rerun.
+COARSE = 5 * NS
 FINE = 0.1 * NS
 
 # The fine steps cover 1 ns either side of each edge, which holds the latch's

@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from points import ngspice
-from tunrosc.measure import MeasurementError, crossings, frequency, read_wrdata
+from tunrosc.measure import MeasurementError, crossings, frequency, read_printed, read_wrdata
 from tunrosc.noise import rms_noise, series_resistance, thermal_ratio
 
 STAGES = (1, 2, 3)
@@ -35,20 +35,6 @@ def upstream(stage):
 
 def downstream(stage):
     return stage % 3 + 1
-
-
-def read_printed(path, names):
-    if not path.is_file():
-        fail(f"{path.name} was not written")
-    values = {}
-    for line in path.read_text().splitlines():
-        match = re.match(r"\s*(\S+)\s*=\s*(\S+)", line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    missing = [name for name in names if name not in values]
-    if missing:
-        fail(f"{path.name} lacks {', '.join(missing)}")
-    return values
 
 
 def preamble(title, header, netlist):

@@ -22,7 +22,7 @@ from jitter import preamble
 from points import ngspice
 from tunrosc.jitter_transient import (held_response, held_sigma, insert_sources, period_jitter,
                                       read_clock, subcircuit_devices)
-from tunrosc.measure import MeasurementError, read_wrdata
+from tunrosc.measure import MeasurementError, read_printed, read_wrdata
 from tunrosc.noise import BOLTZMANN, ZERO_CELSIUS, thermal_ratio
 
 BUILD = Path("build/jitter_transient")
@@ -65,20 +65,6 @@ def kelvin():
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
-
-
-def read_printed(path, names):
-    if not path.is_file():
-        raise MeasurementError(f"{path} was not written")
-    values = {}
-    for line in path.read_text().splitlines():
-        match = re.match(r"\s*(\S+)\s*=\s*(\S+)", line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise MeasurementError(f"{path} lacks {', '.join(missing)}")
-    return values
 
 
 def density_at(path, frequency):

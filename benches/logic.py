@@ -34,7 +34,7 @@ def simulate(folder, name, sources):
     log = folder / f"{name}.log"
     program.unlink(missing_ok=True)
     log.unlink(missing_ok=True)
-    run(["iverilog", "-g2012", "-Wall", "-o", str(program), *sources], folder / f"{name}_iverilog.log")
+    run(["iverilog", "-g2012", "-Wall", "-I", "tb", "-o", str(program), *sources], folder / f"{name}_iverilog.log")
     run(["vvp", "-n", str(program)], log)
     return log
 

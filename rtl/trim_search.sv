@@ -76,6 +76,8 @@ module trim_search #(
     logic                     band_low, band_high;
     logic [1:0]               rest;
     logic                     stride;
+    logic                     start_reg, load_reg, track_reg;
+    logic [4:0]               code_reg;
     logic [INTERVAL_WIDTH-1:0] interval;
 
     // oscillator domain
@@ -105,14 +107,30 @@ module trim_search #(
     assign fast          = count < COUNT_WIDTH'(TARGET);
     assign window_end    = window_seen && !window_sync;
     assign trial_timeout = state == MEASURE && timer == COUNT_WIDTH'(TIMEOUT - 1);
-    assign accept_load   = load && !busy;
-    assign accept_start  = start && !load && !busy && search_reset_n && !stall_seen;
+    assign accept_load   = load_reg && !busy;
+    assign accept_start  = start_reg && !load_reg && !busy && search_reset_n && !stall_seen;
 
     // tracking
     assign at_end      = band_low ? result == 5'd31 : result == 5'd0;
-    assign track_due   = state == IDLE && track && !error_flag && !stall_seen
+    assign track_due   = state == IDLE && track_reg && !error_flag && !stall_seen
                       && interval == INTERVAL_WIDTH'(TRACK_INTERVAL - 1);
-    assign track_abort = tracking && (accept_start || accept_load || !track);
+    assign track_abort = tracking && (accept_start || accept_load || !track_reg);
+
+    // The controls are registered before use, because they fan out to most of
+    // the search and tracking state and arrive late in the reference cycle.
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            start_reg <= 1'b0;
+            load_reg <= 1'b0;
+            track_reg <= 1'b0;
+            code_reg <= '0;
+        end else begin
+            start_reg <= start;
+            load_reg <= load;
+            track_reg <= track;
+            code_reg <= code_in;
+        end
+    end
 
     // reset of the search registers
     // A stall seen in the oscillator domain clears the search at once, because the
@@ -144,7 +162,7 @@ module trim_search #(
             done_flag <= 1'b0;
             error_flag <= 1'b0;
         end else if (accept_load) begin
-            result <= code_in;
+            result <= code_reg;
             done_flag <= 1'b0;
             error_flag <= 1'b0;
         end else if (stall_seen || trial_timeout) begin
@@ -205,8 +223,12 @@ module trim_search #(
             // multicycle path in the SDC), so its registers change every other cycle.
             stride <= (state == PREPARE || state == COMPARE) && !stride;
 
+            // rest cycles of a launch, counted from its first cycle
+            if (state != LAUNCH) rest <= '0;
+            else if (rest != 2'd3) rest <= rest + 1'b1;
+
             // tracking interval, restarted by a search, a load or an abort
-            if (busy || accept_load || track_abort || !track || error_flag || track_due)
+            if (busy || accept_load || track_abort || !track_reg || error_flag || track_due)
                 interval <= '0;
             else if (state == IDLE)
                 interval <= interval + 1'b1;
@@ -223,7 +245,6 @@ module trim_search #(
                 have_low <= 1'b0;
                 tracking <= 1'b0;
                 open <= 1'b0;
-                rest <= '0;
                 state <= LAUNCH;
             end else if (track_abort) begin
                 tracking <= 1'b0;
@@ -235,7 +256,6 @@ module trim_search #(
                     if (track_due) begin
                         tracking <= 1'b1;
                         trial <= result;
-                        rest <= '0;
                         state <= LAUNCH;
                     end
                 end
@@ -244,7 +264,6 @@ module trim_search #(
                 // cycles, and released once the window level of any earlier window has
                 // left the synchroniser.
                 LAUNCH: begin
-                    if (rest != 2'd3) rest <= rest + 1'b1;
                     if (rest == 2'd3 && !window_meta && !window_sync) begin
                         open <= 1'b1;
                         // the oscillator domain leaves reset expecting a request of 1
@@ -332,7 +351,6 @@ module trim_search #(
                         select <= 1'b1;
                         trial <= band_low ? result + 1'b1 : result - 1'b1;
                         code <= band_low ? result : result - 1'b1;
-                        rest <= '0;
                         state <= LAUNCH;
                     end
                 end

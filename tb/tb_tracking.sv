@@ -130,28 +130,13 @@ module tb_tracking;
     endtask
 
     // stimulus
-    task automatic pulse_start();
-        @(negedge ref_clk) start = 1'b1;
-        @(negedge ref_clk) start = 1'b0;
-    endtask
-
-    task automatic load_code(input int code);
-        code_in = code;
-        @(negedge ref_clk) load = 1'b1;
-        @(negedge ref_clk) load = 1'b0;
-    endtask
-
-    task automatic wait_until_done(input real limit_us);
-        realtime deadline;
-        deadline = $realtime + limit_us * 1000.0;
-        while (!done && $realtime < deadline) #20;
-    endtask
+    `include "search_stimulus.svh"
 
     task automatic search(input string label);
         int best;
         pulse_start();
         #100;
-        wait_until_done(1000.0);
+        wait_done(1000.0);
         if (!done || error || busy) begin
             fail($sformatf("%s: done=%b error=%b busy=%b after the search", label, done, error, busy));
             return;
@@ -335,6 +320,9 @@ module tb_tracking;
 
     // a clock stops and no code may change after it
     task automatic stop_clock(input string when, input bit reference, input bit error_expected);
+        string clock;
+        if (reference) clock = "reference";
+        else clock = "oscillator";
         stop_trim = trim;
         stop_result = result;
         watch_stop = 1'b1;
@@ -343,12 +331,12 @@ module tb_tracking;
         #(STOP_WATCH_US * 1000.0);
         watch_stop = 1'b0;
         if (error_expected && !error)
-            fail($sformatf("%s clock stopped %s: no error", reference ? "reference" : "oscillator", when));
+            fail($sformatf("%s clock stopped %s: no error", clock, when));
         if (trim !== stop_result || result !== stop_result)
             fail($sformatf("%s clock stopped %s: trim=%0d result=%0d, stored %0d expected",
-                           reference ? "reference" : "oscillator", when, trim, result, stop_result));
+                           clock, when, trim, result, stop_result));
         $display("%s clock stopped %s: error=%b, code %0d kept",
-                 reference ? "reference" : "oscillator", when, error, result);
+                 clock, when, error, result);
         ref_enable = 1'b1;
         osc_enable = 1'b1;
         #5000;
@@ -356,7 +344,7 @@ module tb_tracking;
         #100;
         if (error || trim !== stop_result)
             fail($sformatf("after the %s stop %s: error=%b trim=%0d",
-                           reference ? "reference" : "oscillator", when, error, trim));
+                           clock, when, error, trim));
     endtask
 
     // A lost window would leave a wait below blocked for good.
@@ -421,23 +409,19 @@ module tb_tracking;
         wait_window(1'b1, 200.0, found);
         if (found) search("started in a window of the neighbour");
 
-        load_code(best + 2);
-        wait_window(1'b0, 100.0, found);
-        if (found) stop_clock("in a window of the stored code", 1'b1, 1'b1);
-        load_code(best + 2);
-        wait_window(1'b1, 200.0, found);
-        if (found) stop_clock("in a window of the neighbour", 1'b1, 1'b1);
-        wait (!dut.open && !dut.tracking);
-        stop_clock("between windows", 1'b1, 1'b0);
-
-        load_code(best + 2);
-        wait_window(1'b0, 100.0, found);
-        if (found) stop_clock("in a window of the stored code", 1'b0, 1'b1);
-        load_code(best + 2);
-        wait_window(1'b1, 200.0, found);
-        if (found) stop_clock("in a window of the neighbour", 1'b0, 1'b1);
-        wait (!dut.open && !dut.tracking);
-        stop_clock("between windows", 1'b0, 1'b1);
+        // Between windows the oscillator domain is held in reset, so a stopped
+        // reference clock raises no error there, and a stopped oscillator is
+        // caught by the next window.
+        for (int reference = 1; reference >= 0; reference--) begin
+            load_code(best + 2);
+            wait_window(1'b0, 100.0, found);
+            if (found) stop_clock("in a window of the stored code", reference, 1'b1);
+            load_code(best + 2);
+            wait_window(1'b1, 200.0, found);
+            if (found) stop_clock("in a window of the neighbour", reference, 1'b1);
+            wait (!dut.open && !dut.tracking);
+            stop_clock("between windows", reference, !reference);
+        end
 
         // reset in a window
         load_code(best + 2);

@@ -133,22 +133,7 @@ module tb_trim_search;
         rst_n = 1'b1;
     endtask
 
-    task automatic pulse_start();
-        @(negedge ref_clk) start = 1'b1;
-        @(negedge ref_clk) start = 1'b0;
-    endtask
-
-    task automatic load_code(input int code);
-        code_in = code;
-        @(negedge ref_clk) load = 1'b1;
-        @(negedge ref_clk) load = 1'b0;
-    endtask
-
-    task automatic wait_done(input real limit_us);
-        realtime deadline;
-        deadline = $realtime + limit_us * 1000.0;
-        while (!done && $realtime < deadline) #20;
-    endtask
+    `include "search_stimulus.svh"
 
     task automatic wait_trials(input int trials, input real limit_us);
         realtime deadline;

@@ -278,3 +278,38 @@ def test_period_average_rejects_length_mismatch():
     clock = trapezoid(time, 10e6)
     with pytest.raises(MeasurementError):
         measure.period_average(time, np.ones(len(time) - 1), clock, VDD / 2)
+
+
+# values printed by ngspice
+
+def test_printed_values_are_read(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("v(xdut.stage1_in) = 7.370000e-01\nline_current = -1.25e-06\n")
+    values = measure.read_printed(path, ["line_current", "v(xdut.stage1_in)"])
+    assert values == {"v(xdut.stage1_in)": 0.737, "line_current": -1.25e-06}
+
+
+def test_printed_value_missing_fails(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("line_current = -1.25e-06\n")
+    with pytest.raises(measure.MeasurementError, match="lacks v\\(xdut.n1\\)"):
+        measure.read_printed(path, ["line_current", "v(xdut.n1)"])
+
+
+def test_printed_value_garbled_fails(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("line_current = 1.2.5e-06\n")
+    with pytest.raises(measure.MeasurementError, match="not a number"):
+        measure.read_printed(path, ["line_current"])
+
+
+def test_printed_value_not_finite_fails(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("line_current = nan\n")
+    with pytest.raises(measure.MeasurementError, match="finite"):
+        measure.read_printed(path, ["line_current"])
+
+
+def test_printed_file_missing_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError, match="was not written"):
+        measure.read_printed(tmp_path / "op.txt", ["line_current"])

@@ -380,3 +380,26 @@ def read_wrdata(path, count):
     if len(time) < 2:
         raise MeasurementError(f"{path}: {len(time)} time points, at least 2 are needed")
     return time, [vectors[:, index].copy() for index in range(count)]
+
+
+def read_printed(path, names):
+    """Values that ngspice's print wrote as "name = value", for each of names."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path} was not written")
+    values = {}
+    with open(path, encoding="ascii", errors="replace") as file:
+        for number, line in enumerate(file, start=1):
+            fields = line.split("=")
+            if len(fields) != 2 or len(fields[0].split()) != 1:
+                continue
+            name, text = fields[0].strip(), fields[1].strip()
+            try:
+                values[name] = float(text.split()[0]) if text else float("nan")
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: {name} = {text[:40]!r} is not a number") from None
+            if not math.isfinite(values[name]):
+                raise MeasurementError(f"{path}:{number}: {name} is not a finite number")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasurementError(f"{path} lacks {', '.join(missing)}")
+    return values
