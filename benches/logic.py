@@ -1,4 +1,4 @@
-# Trim search and tracking testbenches in Icarus, judged by their own failure counts
+# Trim search, tracking and top-level testbenches in Icarus, judged by their own failure counts
 
 import os
 import resource
@@ -10,11 +10,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import points
-from tunrosc.logic import read_log, read_tracking_log
+from tunrosc.logic import read_failures, read_log, read_tracking_log
 from tunrosc.measure import MeasurementError
 
 SEARCH_SOURCES = ("model/tunrosc.v", "tb/tb_trim_search.sv", "rtl/trim_search.sv")
 TRACKING_SOURCES = ("model/tunrosc.v", "tb/tb_tracking.sv", "rtl/trim_search.sv")
+TOP_SOURCES = ("model/tunrosc.v", "tb/tb_tunrosc_cal.sv", "rtl/tunrosc_cal.sv", "rtl/trim_search.sv")
 TIME_LIMIT = 600
 
 
@@ -45,11 +46,13 @@ def main():
 
     search_failures, search_us = read_log(simulate(folder, "trim_search", SEARCH_SOURCES))
     tracking_failures, worst, ramps = read_tracking_log(simulate(folder, "tracking", TRACKING_SOURCES))
+    top_failures = read_failures(simulate(folder, "tunrosc_cal", TOP_SOURCES))
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
-    print(f"failures = {search_failures + tracking_failures}")
+    print(f"failures = {search_failures + tracking_failures + top_failures}")
     print(f"search_failures = {search_failures}")
     print(f"tracking_failures = {tracking_failures}")
+    print(f"top_failures = {top_failures}")
     if search_us >= 0:
         print(f"search_us = {search_us:.1f}")
     print(f"tracking_ramps = {ramps}")

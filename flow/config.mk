@@ -29,8 +29,8 @@ export PLACE_DENSITY = 0.6
 # timing repair
 # ORFS unsets SDC_FILE before CTS, so the post-CTS hook finds the SDC under its own name.
 export HOLD_SLACK_MARGIN = 0.1
-# Repair aims 0.2 ns past zero on setup, because the routed result moves by about
-# that much from one run to the next.
+# Repair aims 0.2 ns past zero on setup, because small changes to the RTL moved
+# the routed slack by about that much.
 export SETUP_SLACK_MARGIN = 0.2
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(TUNROSC_ROOT)/flow/post_cts.tcl

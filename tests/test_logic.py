@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from tunrosc.logic import read_log, read_tracking_log
+from tunrosc.logic import read_failures, read_log, read_tracking_log
 from tunrosc.measure import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
@@ -62,3 +62,15 @@ def test_tracking_log_without_worst_window_fails():
 def test_search_log_is_not_a_tracking_log():
     with pytest.raises(MeasurementError, match="worst_window_counts"):
         read_tracking_log(CASES / "logic_clean.log")
+
+
+# top-level testbench
+
+def test_failures_alone_are_read():
+    assert read_failures(CASES / "logic_clean.log") == 0
+    assert read_failures(CASES / "logic_two_failures.log") == 2
+
+
+def test_failures_of_a_cut_log_fail():
+    with pytest.raises(MeasurementError, match="not a failure count"):
+        read_failures(CASES / "logic_truncated.log")

@@ -44,6 +44,11 @@ def _one_figure(path, lines, pattern, name):
     return values[0]
 
 
+def read_failures(path):
+    """Failure count of a testbench run that prints no other figure."""
+    return _read_lines(path)[0]
+
+
 def read_log(path):
     """Failure count and search time of the search testbench's run."""
     failures, lines = _read_lines(path)

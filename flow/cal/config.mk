@@ -50,8 +50,8 @@ export CORE_MARGIN = $(CAL_HALO) 1 $(CAL_HALO) 1
 # timing repair
 # flow/post_cts.tcl reads the SDC from TRIM_SEARCH_SDC.
 export HOLD_SLACK_MARGIN = 0.1
-# Repair aims 0.2 ns past zero on setup, because the routed result moves by about
-# that much from one run to the next.
+# Repair aims 0.2 ns past zero on setup, because small changes to the RTL moved
+# the routed slack by about that much.
 export SETUP_SLACK_MARGIN = 0.2
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(TUNROSC_ROOT)/flow/post_cts.tcl
