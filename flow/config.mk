@@ -24,7 +24,8 @@ export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.6
+# At 0.6 the detailed router spent about a third more CPU on the same logic.
+export PLACE_DENSITY = 0.45
 
 # timing repair
 # ORFS unsets SDC_FILE before CTS, so the post-CTS hook finds the SDC under its own name.
