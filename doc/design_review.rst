@@ -398,9 +398,13 @@ files.
        obstructs first to fourth metal over the whole cell but the pins, and
        fifth metal but the strap column. The straps add under 0.001 fF to any
        ring node; the TRIM pins' routes to the edge add up to 0.07 fF to a
-       tap (`make layout-report` before and after).
+       tap (`make layout-report` before and after). The top's flow then
+       found the VSS strap still off the grid, because the stripes keep a
+       halo and a spacing from an obstruction, so the met5 column opens
+       5.2 um left of VSS, and met3 and met4 keep 0.4 um round each pin.
      - sign-off's lef, DRC and LVS checks in signoff/tunrosc_layout.toml;
-       every row on the new extraction
+       every row on the new extraction; check_power_grid on VDD and VSS in
+       the cal bench (row cal_unconnected_supply)
    * - E2
      - The step row as a full 32-code sweep on 20 samples would cost about
        5,300 CPU-seconds, more than CI can take on two cores.
@@ -410,7 +414,15 @@ files.
        runs took 2,748 s in the clean-clone CI of revision e95d0e7, about
        120 s each, and the whole `make test` 9,276 CPU-seconds, 3 % over the
        aim of about 9,000 and about 77 minutes on two cores. The full sweep is
-       the make target mismatch-steps.
+       the make target mismatch-steps. The d_cosim search runs at tt in CI
+       (144 s) and at ss_cold and ff_hot in `make cosim-corners`. To make
+       room, the corner runs of the trim and drift benches dropped the carry
+       codes, the disable bench's coarse grid went from 2.5 to 5 ns, and the
+       search's flow places at 0.45. The top's flow took 562 s, and the
+       tracking logic grew the search's own flow from about 340 to 433 s, so
+       the clean-clone CI of revision a6ba64c took 10,112 CPU-seconds, about
+       12 % over the aim and some 85 minutes on two cores, in 29.9 minutes on
+       eight.
      - the CPU line that .ci/run prints
    * - E5
      - The SDC declared osc_clk at 71.4 ns, but ff_hot's fitted law gave about
@@ -420,12 +432,13 @@ files.
      - timing judged on too slow a clock; CLK overloaded
      - One period from the three corners' fitted laws over the whole box, less
        three sigma of the die spread and the model's error: 69.3 ns, written
-       by flow/clock_period.py to flow/osc_clock.tcl, which the SDC sources;
+       by flow/clock_period.py to flow/osc_clock.tcl, which both SDCs source;
        the Liberty states it on CLK. CLK's max_capacitance in the Liberty is
-       one flip-flop pin and 10 fF, and the datasheet asks for a dont_touch
-       buffer against the pin.
+       one flip-flop pin and 10 fF, and tunrosc_cal places a dont_touch
+       clkbuf_4 2.08 um from the pin, where the clock tree starts.
      - trim search flow at 69.3 ns (flow bench, rows flow_setup and
-       flow_hold)
+       flow_hold); the cal bench's slack at 69.3 ns and its row
+       cal_clk_load, the routed CLK load against max_capacitance
    * - E3
      - The oscillator domain was held in reset whenever busy was low, the
        stall fired after 64 oscillator cycles without a request, and a load

@@ -20,9 +20,12 @@ period law is fitted at each corner to the extracted layout, a Verilog view
 with the same law (model/tunrosc.v), the LEF and Liberty views that an SoC flow
 places it from, an xschem symbol with an example bench, and the production
 trim search (rtl/trim_search.sv), which finds the code nearest 10 MHz against
-the 156.25 MHz reference clock and goes through the stock OpenROAD flow for
-sky130hd. doc/datasheet.md has an Integration section with the pins, the power
-connection and the clock period to declare (69.3 ns).
+the 156.25 MHz reference clock and, with track high, keeps it there as the
+temperature drifts. rtl/tunrosc_cal.sv places the oscillator macro from its own
+views beside that search, and both go through the stock OpenROAD flow for
+sky130hd. The search has also run in Icarus inside ngspice against the extracted
+oscillator (d_cosim). doc/datasheet.md has an Integration section with the pins,
+the power connection and the clock period to declare (69.3 ns).
 
 ```
                  TRIM[4:0] to all three trim strings
@@ -60,11 +63,13 @@ at the bottom edge on fourth metal, and CLK at the right edge on third metal.
 
 All figures are from the extracted layout, simulated in ngspice, by the full
 sign-off run `signoff run signoff/tunrosc.toml` that `.ci/run` made in a clean
-clone of revision 83f4f6e, unless a status says otherwise. The supply current on
+clone of revision a6ba64c, unless a status says otherwise. The supply current on
 the schematic is from `signoff run signoff/tunrosc_schematic.toml` in the same
-run. Revisions after it changed only documents, the model's default parameter
-sets and the declared clock period, all taken from that run. doc/datasheet.md
-has the curves, the trim table, the layout and its node capacitances.
+run. signoff's own table labels the rows of the plain decks "met on the
+schematic", but each of their run folders simulates the netlist that Magic
+extracted from the layout, which is what the status here says. Revisions after
+it changed only documents. doc/datasheet.md has the curves, the trim table, the
+layout and its node capacitances.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
@@ -81,19 +86,27 @@ has the curves, the trim table, the layout and its node capacitances.
 | buffered duty cycle | at least 40 %, at most 60 % | 47.621 % | ff_hot temp=105 vdd=1.98 | 47.621 to 50.974 | met, extracted layout |
 | Verilog-A model frequency against the transistors | at most 3 % | 1.2224 % | tt | 1.131 to 1.2224 | met, model against the extracted layout |
 | failed checks of the trim logic bench and reset test | at most 0 | 0 | one run, no corner |  | met, Icarus |
-| worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | 0.162 ns | one run, no corner |  | met, OpenROAD flow |
-| worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.1 ns | one run, no corner |  | met, OpenROAD flow |
+| worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | 0.365 ns | one run, no corner |  | met, OpenROAD flow |
+| worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.14 ns | one run, no corner |  | met, OpenROAD flow |
 | routing and antenna violations after detailed routing | at most 0 | 0 | one run, no corner |  | met, OpenROAD flow |
 | frequency sigma over mean on mismatch samples, mid code, before trim | at most 0.02 | 0.0050214 | tt, sigma/mean of 20 samples |  | met, extracted layout (stretch) |
 | rms period jitter, an estimate from .noise | at most 0.1 % | 0.04912 % | ff_hot | 0.02277 to 0.04912 | met, extracted layout (stretch) |
-| peak-to-peak frequency change over 1.62 to 1.98 V at 27 C at trim codes 0 and 31 | at most 8 % | 4.9222 % | ss_cold temp=27 vdd=1.8 | 3.0592 to 4.9222 | met, extracted layout |
-| largest frequency step over the 31 code changes, 1.8 V and 27 C | at most 2 % | 1.5605 % | ff_hot temp=27 vdd=1.8 | 1.4414 to 1.5605 | met, extracted layout |
-| largest frequency step over the carry transitions (0 to 1, into bits 1 to 4) on mismatch samples, 1.8 V and 27 C | at most 2 % | 1.6604 % | tt temp=27 vdd=1.8 sample 12 | 1.5131 to 1.6604 | met, extracted layout |
-| shortest CLK high pulse while EN falls at every phase of a period | at least 35 ns | 47.379 ns | ff_hot | 47.379 to 63.203 | met, extracted layout |
-| supply current with EN low, ring parked after running, mid code | at most 1 uA | 0.31116 uA | ff_hot | 0.00022974 to 0.31116 | met, extracted layout |
+| worst setup slack of the oscillator with its trim search, slow and fast corners, 5% derate | at least 0 ns | 0.384 ns | one run, no corner |  | met, OpenROAD flow, macro from its views |
+| worst hold slack of the oscillator with its trim search, slow and fast corners, 5% derate | at least 0 ns | 0.13 ns | one run, no corner |  | met, OpenROAD flow, macro from its views |
+| routing and antenna violations of the oscillator with its trim search after detailed routing | at most 0 | 0 | one run, no corner |  | met, OpenROAD flow, macro from its views |
+| oscillator supply pins that check_power_grid finds off the VDD and VSS grid | at most 0 | 0 | one run, no corner |  | met, OpenROAD flow, macro from its views |
+| CLK max_capacitance from the oscillator's Liberty less the routed load on CLK, at the slow or fast corner that leaves less | at least 0 fF | 9.036 fF | one run, no corner |  | met, OpenROAD flow, macro from its views |
+| trim search clocked by the transistors: stored code nearest 10 MHz of it and its neighbours, or within 1 %, 1.8 V and 27 C | at most 0 % | -0.9263 % | tt temp=27 vdd=1.8 |  | met, Icarus in ngspice, extracted layout |
+| trim search clocked by the transistors ends, 1.8 V and 27 C | at least 1 | 1 | tt temp=27 vdd=1.8 |  | met, Icarus in ngspice, extracted layout |
+| trim search clocked by the transistors ends without a timeout, 1.8 V and 27 C | at most 0 | 0 | tt temp=27 vdd=1.8 |  | met, Icarus in ngspice, extracted layout |
+| shortest CLK high pulse while EN falls at every phase of a period | at least 35 ns | 47.378 ns | ff_hot | 47.378 to 63.204 | met, extracted layout |
 | load flip-flop toggles that differ from the full CLK pulses, EN falling at every phase | at most 0 | 0 | tt |  | met, extracted layout |
+| largest frequency step over the 31 code changes, 1.8 V and 27 C | at most 2 % | 1.5605 % | ff_hot temp=27 vdd=1.8 | 1.4414 to 1.5605 | met, extracted layout |
 | shortest CLK pulse while all five TRIM bits flip at every phase of a period | at least 35 ns | 37.962 ns | ff_hot | 37.962 to 52.429 | met, extracted layout |
 | load flip-flop toggles that differ from the full CLK rises while all five TRIM bits flip | at most 0 | 0 | tt |  | met, extracted layout |
+| peak-to-peak frequency change over 1.62 to 1.98 V at 27 C at trim codes 0 and 31 | at most 8 % | 4.9222 % | ss_cold temp=27 vdd=1.8 | 3.0592 to 4.9222 | met, extracted layout |
+| largest frequency step over the carry transitions (0 to 1, into bits 1 to 4) on mismatch samples, 1.8 V and 27 C | at most 2 % | 1.6604 % | tt temp=27 vdd=1.8 sample 12 | 1.5131 to 1.6604 | met, extracted layout |
+| supply current with EN low, ring parked after running, mid code | at most 1 uA | 0.31116 uA | ff_hot | 0.00022974 to 0.31116 | met, extracted layout |
 | supply current with buffer and load, mid code, schematic | at most 15 uA | 7.6689 uA | tt |  | met, schematic |
 | clock divided by the load flip-flop, extracted layout of the whole oscillator, at each corner | at least 1.98, at most 2.02 | 1.9999 | tt | 1.9999 to 2 | met, extracted layout |
 
@@ -120,13 +133,17 @@ its extracted netlist. Only a run whose last line is SIGNOFF PASS is signed off.
 signoff/pending lists what is still open, each with its reason, and while a row
 stands there the run ends SIGNOFF OPEN. Today the list is empty and every
 configuration ends SIGNOFF PASS. In the clean-clone `.ci/run` of revision
-e95d0e7 on an otherwise idle machine, `make test` took 26 minutes on 8 cores and
-9,276 CPU-seconds, about 3 % over the 9,000 that CI aims at, and in the run of
-ba722c9, 25 minutes and 8,911 CPU-seconds. The trim bench
-takes about 2,700 of them, of which some 150 go on carry codes at the three
-corners that the steps bench also measures, and the planted faults about 1,400
-by their benches' times (the latch fault reruns the disable bench at every corner). The OpenROAD flow
-of the trim search takes about 340.
+a6ba64c on an otherwise idle machine, `make test` took 29.9 minutes on 8 cores
+and 10,112 CPU-seconds (10,011 user and 101 system), about 12 % over the 9,000
+that CI aims at, or some 85 minutes on a two-core machine. The trim bench takes
+about 2,900 of them (20 mismatch samples of 14 points each), the planted faults
+about 1,100 (the latch fault reruns the disable bench at every corner), and the
+two OpenROAD flows, of the trim search and of tunrosc_cal with the macro, about
+1,000 together. To make room for the cal and cosim benches, the corner runs of
+the trim and drift benches no longer measure the carry codes, the disable
+bench's coarse grid went from 2.5 to 5 ns, and the trim search's flow places at
+a density of 0.45. The tracking logic nearly doubled the search's own flow, so
+the total is still over the aim, and the design review's row E2 records it.
 
 The datasheet curves in doc/figures/ are drawn from the last full sign-off run
 with `make plots`, which also needs matplotlib, and its tables by corner with
@@ -134,13 +151,20 @@ with `make plots`, which also needs matplotlib, and its tables by corner with
 Verilog-A model, run the trim search's Icarus bench and run its OpenROAD flow
 on their own. `make views` writes the LEF and the slow and fast Liberty into
 build/views, and `make xschem` netlists the xschem bench in batch and runs it
-at tt on the schematic. Both are part of `make test`.
+at tt on the schematic. Both are part of `make test`. `make cal` takes the
+oscillator macro and its trim search through the flow together and redraws the
+routed picture (doc/figures/cal_routed.png). The signoff benches `cal` (that
+flow) and `cosim` (a trim search in Icarus inside ngspice against the extracted
+oscillator, at tt) run in CI.
 
-Two sweeps are too long for CI and are run by hand, with their results
+Four runs are too long for CI and are made by hand, with their results
 recorded: `make mismatch-steps` sweeps all 32 codes on the 20 mismatch samples
 at tt and with ff_hot's models (about 3 hours of CPU, doc/mismatch_steps.md),
-and `make crossings CROSSINGS_FLAGS=-j3` runs the shortest bench of each
-behaviour at the four corner crossings (doc/crossings.md).
+`make crossings CROSSINGS_FLAGS=-j3` runs the shortest bench of each
+behaviour at the four corner crossings (doc/crossings.md), `make cosim-corners`
+runs the transistor-level trim search at ss_cold and ff_hot (doc/cosim.md), and
+`make jitter-transient` measures the period jitter in transient runs with seeded
+noise sources (about 40 minutes of CPU, doc/jitter_transient.md).
 
 `make layout-report` prints the ring nodes' extracted capacitance and their
 worst coupled pairs against the plan's budgets and redraws the layout picture.
@@ -158,9 +182,9 @@ not run it.
 | tests/faults/ | planted faults, each a patch that the sign-off run applies to a copy |
 | layout/ | the Magic scripts that draw the whole oscillator and write its LEF |
 | model/ | the Verilog-A model, compiled by `make model`, and the Verilog view |
-| rtl/ | the production trim search in SystemVerilog |
-| tb/ | Icarus testbenches of the trim search and of the Verilog view |
+| rtl/ | the production trim search in SystemVerilog, and tunrosc_cal, the macro beside it |
+| tb/ | Icarus testbenches of the trim search, its tracking mode and the Verilog view, and the d_cosim wrapper |
 | xschem/ | the xschem symbol and the function bench drawn in xschem |
-| flow/ | the OpenROAD flow script and constraints of the trim search, and the clock period to declare |
+| flow/ | the OpenROAD flow scripts and constraints of the trim search and of tunrosc_cal (flow/cal), and the clock period to declare |
 | signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review table, design failure notes and the corner crossings |

@@ -53,19 +53,19 @@ All three rows are taken at 1.8 V and 27 C, where a production trim runs. They c
 
 ## Results
 
-These figures come from the extracted layout at revision 5f4ddb5, at 1.8 V and 27 C. The tt run is `signoff sim signoff/tunrosc.toml cosim --corner tt -j 1 --out build/cosim_tt`, and the ss_cold and ff_hot runs are `make cosim-corners`.
+These figures come from the extracted layout at 1.8 V and 27 C, with tracking tied off. The tt run is the cosim bench of the full sign-off run that `.ci/run` made in a clean clone of revision a6ba64c. The ss_cold and ff_hot runs are `make cosim-corners` on revision 7e77565, whose search took its start one reference cycle earlier, because it did not yet register its controls.
 
 | Corner | Codes on TRIM | Stored code | f(code - 1) | f(stored) | f(code + 1) | Stored error | extra_error_pct | done | error | Search | Transient | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 16, 8, 12, 10, 11, 12 | 12 | 10.10898 MHz | 9.98897 MHz | 9.87549 MHz | 0.1103 % | -0.8897 % | 1 | 0 | 23.65 us | 25.77 us | 166 s |
-| ss_cold | 16, 8, 4, 2, 1, 2 | 2 | 10.06522 MHz | 9.92517 MHz | 9.79216 MHz | 0.7483 % | -0.2517 % | 1 | 0 | 25.07 us | 27.19 us | 185 s |
-| ff_hot | 16, 24, 28, 26, 25, 26 | 25 | 10.12979 MHz | 10.02728 MHz | 9.92779 MHz | 0.2728 % | -0.7272 % | 1 | 0 | 23.46 us | 25.58 us | 176 s |
+| tt | 16, 8, 12, 10, 11, 12 | 12 | 10.10769 MHz | 9.99263 MHz | 9.87710 MHz | 0.0737 % | -0.9263 % | 1 | 0 | 23.72 us | 25.84 us | 144 s |
+| ss_cold | 16, 8, 4, 2, 1, 2 | 2 | 10.06497 MHz | 9.92423 MHz | 9.79165 MHz | 0.7577 % | -0.2423 % | 1 | 0 | 25.15 us | 27.27 us | 145 s |
+| ff_hot | 16, 24, 28, 26, 25, 26 | 25 | 10.13024 MHz | 10.02773 MHz | 9.92774 MHz | 0.2773 % | -0.7227 % | 1 | 0 | 23.54 us | 25.66 us | 139 s |
 
 Every row is met at all three corners. Each search took six trials and ended without a timeout, and the codes on TRIM follow the binary search described in doc/trim_search.md.
 
-At tt and ff_hot the stored code is the nearest of the three. At ss_cold it is not: code 1 is 0.65 % from 10 MHz and code 2 is 0.75 %, half a count apart in a 32-cycle window, so the choice between them falls to where the window edges land on the reference clock. The search stored code 2, which meets the row by its 1 % tolerance. With the production window a count is 0.025 %.
+At tt and ff_hot the stored code is the nearest of the three. At ss_cold it is not: code 1 is 0.65 % from 10 MHz and code 2 is 0.76 %, about half a count apart in a 32-cycle window, so the choice between them falls to where the window edges land on the reference clock. The search stored code 2, which meets the row by its 1 % tolerance. With the production window a count is 0.025 %.
 
-A corner costs 166 to 185 CPU-seconds, under the budget of about 300 for a corner. CI runs only tt, which adds about 170 CPU-seconds to `make test`.
+A corner costs 139 to 145 CPU-seconds by the bench's own count, under the budget of about 300 for a corner. CI runs only tt.
 
 ## Not run
 

@@ -8,14 +8,17 @@ switches at a fixed share of VDD, so the time to reach it hardly depends on the
 supply, and the ring's frequency is set by R_c and the input capacitance rather
 than by the transistors.
 
-All figures below are from the extracted layout, simulated in ngspice 45 by the
+The figures below are from the extracted layout, simulated in ngspice 45 by the
 full sign-off run `signoff run signoff/tunrosc.toml` that `.ci/run` made in a
-clean clone of revision 83f4f6e, unless a figure says otherwise. The supply current
-on the schematic comes from `signoff run signoff/tunrosc_schematic.toml` in the
-same run. The figures of the Verilog-A model are marked as such, and the trim
-search logic's figures come from its Icarus bench and its OpenROAD flow in the
-same run. Revisions after it changed only documents, the model's default
-parameter sets and the declared clock period, all taken from that run.
+clean clone of revision a6ba64c, unless a figure says otherwise. The supply
+current on the schematic comes from `signoff run signoff/tunrosc_schematic.toml`
+in the same run. The figures of the Verilog-A model are marked as such, and the
+trim search logic's figures come from its Icarus bench and its OpenROAD flows in
+the same run. The model's fitted sets, the pin capacitances and the declared
+clock period were taken from the run of revision 83f4f6e and say so. The
+oscillator's circuit and layout have not changed since revision f99e3bf, and
+the model bench of revision a6ba64c reads the same errors. Revisions after
+a6ba64c changed only documents.
 
 ## Block diagram
 
@@ -279,9 +282,10 @@ description.
 | done | out | 1 | a search has ended, held until the next start or load |
 | error | out | 1 | a timeout ended the search and the stored code was kept |
 
-TRIM carries trial codes only while busy is high and the stored result
-otherwise. A search takes five or six trials of about 263 CLK cycles, 132 to
-159 us at 10 MHz (the logic bench times 135.8 us on a tt part). If the
+TRIM carries trial codes while busy is high, and otherwise the stored result,
+apart from the one window in which tracking measures a neighbour (below). A
+search takes five or six trials of about 263 CLK cycles, 132 to 159 us at
+10 MHz (the logic bench times 135.4 us on a tt part). If the
 oscillator stops, a trial that lasts 16,000 reference cycles ends the search.
 If the reference clock stops, the oscillator domain sees no new trial for 64 of
 its cycles and clears busy and the trial select without a reference edge, so
@@ -302,27 +306,53 @@ clocked by tunrosc's Verilog view (model/tunrosc.v), one instance for each
 corner's fitted set, with dies fast or slow at every code and 10 MHz placed at
 0.1, 0.5 and 0.9 of a step near codes 0, 16 and 31. It also stops each clock in
 every trial of a search and runs a reset test that fails on any unknown
-output. It reported 0 failures in the full sign-off run, with 6.4 s of
-Icarus CPU time.
+output, all with track high. A second testbench runs tracking on four per-code
+frequency tables (the steps bench's 32 codes at tt from a recorded run, carry
+steps at the 2 % limit, every step at the limit, and one step of 2.5 %) scaled
+by the view's temperature factor while the temperature ramps from -40 to 105 C
+and back, with loads, starts, clock stops and a reset in every kind of tracking
+window. A third runs the top, tunrosc_cal, with the view as the macro. In the
+full sign-off run the bench reported 0 failures, with 33.2 s of Icarus CPU
+time, and the worst tracking window on the tables within the step limit was
+56 counts (1.4 %) off 10 MHz, at a ramp of about 4 C a tracking interval of the
+testbench (2048 reference cycles).
+
+The search has also run on the transistors. The cosim bench (doc/cosim.md)
+runs rtl/trim_search.sv in Icarus inside ngspice through d_cosim, with a
+32-cycle window so that a search takes about 25 us of transient, and lets it
+trim the extracted oscillator at 1.8 V and 27 C. It then holds the stored code
+and its two neighbours in the same run and measures each. CI runs it at tt, and
+`make cosim-corners` ran ss_cold and ff_hot on revision 7e77565, whose search
+took its start one reference cycle earlier than the one in CI:
+
+| Corner | Stored code | f(code - 1) | f(stored) | f(code + 1) | Stored error | done, error |
+|---|---|---|---|---|---|---|
+| tt (CI) | 12 | 10.10769 MHz | 9.99263 MHz | 9.87710 MHz | 0.074 % | 1, 0 |
+| ss_cold | 2 | 10.06497 MHz | 9.92423 MHz | 9.79165 MHz | 0.758 % | 1, 0 |
+| ff_hot | 25 | 10.13024 MHz | 10.02773 MHz | 9.92774 MHz | 0.277 % | 1, 0 |
+
+At ss_cold the search stored code 2 where code 1 is 0.11 % nearer, because the
+short window's count steps by 0.2 %, and the row accepts it as within 1 %. With
+the production window a count is 0.025 %.
 
 The logic goes through the stock OpenROAD flow for sky130hd by one script
 (flow/run.sh, `make flow`), timed at the slow (ss_n40C_1v60) and fast
 (ff_n40C_1v95) Liberty corners with a 5 % derate, with the two clocks declared
 asynchronous. doc/flow.md has the constraints and why.
 
-In the full sign-off run (`flow` bench, rtl/trim_search.sv of this revision):
+In the full sign-off run (`flow` bench, with the tracking mode):
 
 | Figure | Value |
 |---|---|
-| worst setup slack, slow and fast corners | 0.162 ns |
-| worst hold slack, slow and fast corners | 0.100 ns |
+| worst setup slack, slow and fast corners | 0.365 ns |
+| worst hold slack, slow and fast corners | 0.140 ns |
 | routing DRC and antenna violations | 0 |
-| logic cells | 1852 |
-| die | 182.82 by 182.82 um |
-| run time | 537 s, one thread (341 s of CPU) |
+| logic cells | 2045 |
+| die | 200.95 by 200.95 um |
 
-The setup slack is thin. The worst path is a subtraction in the comparison of
-c and c + 1 at the slow corner, and the hold slack is the flow's hold margin.
+The comparison of c and c + 1 steps its product every other reference cycle
+under a two-cycle multicycle path, and the controls are registered on entry,
+which cost the tracking mode its first setup failures (doc/failures.md).
 
 ## Trim changes while running
 
@@ -389,9 +419,11 @@ and one gate of each of the three trim strings' transmission gates, and its
 fourth-metal line crosses the trim array to reach the bottom edge.
 
 Every layer from li1 to met4 is obstructed over the whole cell except at the
-pins. On met5 only the column above the supply straps is open. A top-level
-wire on met5 over a ring node would couple about 0.115 fF a um into it, so
-met5 must not cross the rest of the cell.
+pins, with 0.4 um kept clear round each met3 and met4 pin. On met5 only a column
+over the supply straps is open, from 5.2 um left of VSS, so that the stock
+grid's stripes, which keep a halo and a spacing from an obstruction, land on
+both straps. A top-level wire on met5 over a ring node would couple about
+0.115 fF a um into it, so met5 must not cross the rest of the cell.
 
 ### Power
 
@@ -430,7 +462,34 @@ CLK is rated for one sky130_fd_sc_hd flip-flop clock pin and 10 fF of wire,
 which the Liberty states as max_capacitance (11.5 fF slow, 11.9 fF fast). A
 clock tree would root at the pin across the macro's halo, so place one
 dont_touch clock buffer of the kit against the CLK pin, keep the halo narrow on
-that side, and start the tree at the buffer's output.
+that side, and start the tree at the buffer's output. rtl/tunrosc_cal.sv and
+its flow (below) do this with a sky130_fd_sc_hd__clkbuf_4 2.08 um from the pin.
+
+### Placed and routed with the trim search
+
+rtl/tunrosc_cal.sv holds the macro, one dont_touch clkbuf_4 on CLK and the trim
+search, with TRIM and osc_clk wired between them, and flow/cal/ takes it
+through the stock OpenROAD flow for sky130hd with the macro placed from its LEF,
+GDS and both Liberty corners. The grid's met5 stripes land on both supply straps
+through one via each, and no top wire crosses the macro. doc/flow.md has the
+floorplan and the constraints.
+
+In the full sign-off run (`cal` bench, the macro's views from that run's
+`make views` on the extracted layout):
+
+| Figure | Value |
+|---|---|
+| worst setup slack, slow and fast corners | 0.384 ns (slow) |
+| worst hold slack, slow and fast corners | 0.130 ns (fast) |
+| routing DRC and antenna violations | 0 |
+| macro supply pins off the grid (check_power_grid on VDD and VSS) | 0 |
+| routed load on CLK, slow and fast | 2.481 and 2.677 fF, against 11.517 and 11.854 fF |
+| logic cells, die | 2046, 238.80 by 238.80 um |
+
+![Routed tunrosc_cal](figures/cal_routed.png)
+
+The picture is from `make cal` on the tree of revision 59ed186, with the supply nets hidden.
+No GDS of the top was written, so the top has had no DRC or LVS.
 
 ### Instantiation
 
@@ -450,7 +509,9 @@ tunrosc u_osc (
 
 The Verilog view takes the parameter CORNER ("tt", "ss_cold" or "ff_hot") for
 its fitted set, and its real variables vdd, temperature and die can be set by a
-testbench while it runs (for example `u_osc.vdd = 1.62;`). CLK is X while a
+testbench while it runs (for example `u_osc.vdd = 1.62;`). Its array table_ns
+takes per-code periods at 1.8 V and 27 C in place of the law's code terms and
+keeps the law's supply and temperature factor, as the tracking testbench uses. CLK is X while a
 supply pin is off its rail.
 
 In xschem, place xschem/tunrosc.sym, whose pins follow the subckt's port order,
@@ -460,7 +521,9 @@ netlists and runs that bench at tt on the schematic.
 
 ## Electrical characteristics
 
-Every figure is from the extracted layout unless its status says otherwise. Where
+Every figure is from the full sign-off run that `.ci/run` made in a clean
+clone of revision a6ba64c, on the extracted layout unless its status says
+otherwise. Where
 a row names temp and vdd, that is the point of the run, and the row's bench
 sweeps around it as the row asks.
 
@@ -479,19 +542,27 @@ sweeps around it as the row asks.
 | buffered duty cycle | at least 40 %, at most 60 % | 47.621 % | ff_hot temp=105 vdd=1.98 | 47.621 to 50.974 | met, extracted layout |
 | Verilog-A model frequency against the transistors | at most 3 % | 1.2224 % | tt | 1.131 to 1.2224 | met, model against the extracted layout |
 | failed checks of the trim logic bench and reset test | at most 0 | 0 | one run, no corner |  | met, Icarus |
-| worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | 0.162 ns | one run, no corner |  | met, OpenROAD flow |
-| worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.1 ns | one run, no corner |  | met, OpenROAD flow |
+| worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | 0.365 ns | one run, no corner |  | met, OpenROAD flow |
+| worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.14 ns | one run, no corner |  | met, OpenROAD flow |
 | routing and antenna violations after detailed routing | at most 0 | 0 | one run, no corner |  | met, OpenROAD flow |
 | frequency sigma over mean on mismatch samples, mid code, before trim | at most 0.02 | 0.0050214 | tt, sigma/mean of 20 samples |  | met, extracted layout (stretch) |
 | rms period jitter, an estimate from .noise | at most 0.1 % | 0.04912 % | ff_hot | 0.02277 to 0.04912 | met, extracted layout (stretch) |
-| peak-to-peak frequency change over 1.62 to 1.98 V at 27 C at trim codes 0 and 31 | at most 8 % | 4.9222 % | ss_cold temp=27 vdd=1.8 | 3.0592 to 4.9222 | met, extracted layout |
-| largest frequency step over the 31 code changes, 1.8 V and 27 C | at most 2 % | 1.5605 % | ff_hot temp=27 vdd=1.8 | 1.4414 to 1.5605 | met, extracted layout |
-| largest frequency step over the carry transitions (0 to 1, into bits 1 to 4) on mismatch samples, 1.8 V and 27 C | at most 2 % | 1.6604 % | tt temp=27 vdd=1.8 sample 12 | 1.5131 to 1.6604 | met, extracted layout |
-| shortest CLK high pulse while EN falls at every phase of a period | at least 35 ns | 47.379 ns | ff_hot | 47.379 to 63.203 | met, extracted layout |
-| supply current with EN low, ring parked after running, mid code | at most 1 uA | 0.31116 uA | ff_hot | 0.00022974 to 0.31116 | met, extracted layout |
+| worst setup slack of the oscillator with its trim search, slow and fast corners, 5% derate | at least 0 ns | 0.384 ns | one run, no corner |  | met, OpenROAD flow, macro from its views |
+| worst hold slack of the oscillator with its trim search, slow and fast corners, 5% derate | at least 0 ns | 0.13 ns | one run, no corner |  | met, OpenROAD flow, macro from its views |
+| routing and antenna violations of the oscillator with its trim search after detailed routing | at most 0 | 0 | one run, no corner |  | met, OpenROAD flow, macro from its views |
+| oscillator supply pins that check_power_grid finds off the VDD and VSS grid | at most 0 | 0 | one run, no corner |  | met, OpenROAD flow, macro from its views |
+| CLK max_capacitance from the oscillator's Liberty less the routed load on CLK, at the slow or fast corner that leaves less | at least 0 fF | 9.036 fF | one run, no corner |  | met, OpenROAD flow, macro from its views |
+| trim search clocked by the transistors: stored code nearest 10 MHz of it and its neighbours, or within 1 %, 1.8 V and 27 C | at most 0 % | -0.9263 % | tt temp=27 vdd=1.8 |  | met, Icarus in ngspice, extracted layout |
+| trim search clocked by the transistors ends, 1.8 V and 27 C | at least 1 | 1 | tt temp=27 vdd=1.8 |  | met, Icarus in ngspice, extracted layout |
+| trim search clocked by the transistors ends without a timeout, 1.8 V and 27 C | at most 0 | 0 | tt temp=27 vdd=1.8 |  | met, Icarus in ngspice, extracted layout |
+| shortest CLK high pulse while EN falls at every phase of a period | at least 35 ns | 47.378 ns | ff_hot | 47.378 to 63.204 | met, extracted layout |
 | load flip-flop toggles that differ from the full CLK pulses, EN falling at every phase | at most 0 | 0 | tt |  | met, extracted layout |
+| largest frequency step over the 31 code changes, 1.8 V and 27 C | at most 2 % | 1.5605 % | ff_hot temp=27 vdd=1.8 | 1.4414 to 1.5605 | met, extracted layout |
 | shortest CLK pulse while all five TRIM bits flip at every phase of a period | at least 35 ns | 37.962 ns | ff_hot | 37.962 to 52.429 | met, extracted layout |
 | load flip-flop toggles that differ from the full CLK rises while all five TRIM bits flip | at most 0 | 0 | tt |  | met, extracted layout |
+| peak-to-peak frequency change over 1.62 to 1.98 V at 27 C at trim codes 0 and 31 | at most 8 % | 4.9222 % | ss_cold temp=27 vdd=1.8 | 3.0592 to 4.9222 | met, extracted layout |
+| largest frequency step over the carry transitions (0 to 1, into bits 1 to 4) on mismatch samples, 1.8 V and 27 C | at most 2 % | 1.6604 % | tt temp=27 vdd=1.8 sample 12 | 1.5131 to 1.6604 | met, extracted layout |
+| supply current with EN low, ring parked after running, mid code | at most 1 uA | 0.31116 uA | ff_hot | 0.00022974 to 0.31116 | met, extracted layout |
 | supply current with buffer and load, mid code, schematic | at most 15 uA | 7.6689 uA | tt |  | met, schematic |
 | clock divided by the load flip-flop, extracted layout of the whole oscillator, at each corner | at least 1.98, at most 2.02 | 1.9999 | tt | 1.9999 to 2 | met, extracted layout |
 
@@ -516,19 +587,27 @@ values.csv files.
 | duty | % | 47.911 to 50.66 | 48.191 to 50.974 | 47.621 to 50.334 |
 | model | % | 1.2224 | 1.1759 | 1.131 |
 | logic |  | 0 |  |  |
-| flow_setup | ns | 0.162 |  |  |
-| flow_hold | ns | 0.1 |  |  |
+| flow_setup | ns | 0.365 |  |  |
+| flow_hold | ns | 0.14 |  |  |
 | flow_violations |  | 0 |  |  |
 | sigma_untrimmed |  | 0.0050214 |  |  |
 | jitter | % | 0.03185 | 0.02277 | 0.04912 |
-| supply_pushing_ends | % | 3.0592 | 4.9222 | 4.1329 |
-| trim_step | % | 1.5286 | 1.4414 | 1.5605 |
-| trim_step_mismatch | % | 1.5131 to 1.6604 |  |  |
-| disable_pulse | ns | 51.842 | 63.203 | 47.379 |
-| standby | uA | 0.0013291 | 0.00022974 | 0.31116 |
+| cal_setup | ns | 0.384 |  |  |
+| cal_hold | ns | 0.13 |  |  |
+| cal_violations |  | 0 |  |  |
+| cal_unconnected_supply |  | 0 |  |  |
+| cal_clk_load | fF | 9.036 |  |  |
+| cosim_nearest | % | -0.9263 |  |  |
+| cosim_done |  | 1 |  |  |
+| cosim_error |  | 0 |  |  |
+| disable_pulse | ns | 51.843 | 63.204 | 47.378 |
 | disable_toggles |  | 0 | 0 | 0 |
+| trim_step | % | 1.5286 | 1.4414 | 1.5605 |
 | code_change_pulse | ns | 42.256 | 52.429 | 37.962 |
 | code_change_toggles |  | 0 | 0 | 0 |
+| supply_pushing_ends | % | 3.0592 | 4.9222 | 4.1329 |
+| trim_step_mismatch | % | 1.5131 to 1.6604 |  |  |
+| standby | uA | 0.0013291 | 0.00022974 | 0.31116 |
 | function_layout |  | 1.9999 | 2 | 2 |
 | idd_schematic | uA | 7.6689 |  |  |
 
@@ -540,7 +619,17 @@ netlist of its layout, as in every other row of this configuration.
 Supply pushing and drift are taken at the code that trims each corner to
 10 MHz at 1.8 V and 27 C, with the trim then held over supply and temperature.
 The jitter figure is an estimate from .noise of each stage frozen at its
-switching point, because ngspice has no periodic noise analysis.
+switching point, because ngspice has no periodic noise analysis. A transient
+check (`make jitter-transient` on revision 5df00ea, extracted layout, tt at
+1.8 V and 27 C, code 16) puts a seeded noise source across every resistor unit
+(4kT/R, which the kit's res_high_po makes in full in .noise) and every ring
+gate and trim switch (its drain-current noise from .noise at a bias the ring
+passes through), held for 0.1 ns a sample. Over 209 periods with seed 11 the
+rms period jitter is 34.6 ps, 0.0330 %, with a standard error of 1.7 ps
+(sigma / sqrt(2N)), against 33.4 ps (0.0319 %) from the .noise estimate of the
+same netlist. The same run with every source at zero gives 0.66 ps, and with
+the transistors' flicker taken at its 10 MHz level over the whole band, which
+overstates it, 53.7 ps (0.0512 %). doc/jitter_transient.md has the method.
 
 ![Frequency against supply and temperature](figures/frequency_supply.png)
 

@@ -624,3 +624,31 @@ running, so the simulation never ran out of events. The testbench now stops with
 $fatal on a code without a positive frequency, and a watchdog at 60 ms of
 simulated time (the whole run takes 25 ms) ends it with a failure, so a lost
 window cannot block the logic bench.
+
+## Trim search flow missed setup after the tracking mode
+
+The first flow run of the trim search with its tracking mode (`bash flow/run.sh`
+on the working tree before revision d122fea) read a setup slack of -3.22 ns at
+the slow corner, with 2571 cells against 1852 and 769 s of ORFS CPU against 298.
+The dead band was judged by subtracting the count from TARGET and feeding the
+result to the next state in the same cycle as the window's end. The band is now
+two flags registered from the count, read one cycle later in a state of its own
+(CHECK). The next run read -0.37 ns on the 14-bit trial timer, which the launch
+of a window also used to count its rest cycles, and once a 2-bit counter took
+that over, -0.69 ns on the product adder of the comparison step, the path that
+had 0.162 ns before the tracking mode. The comparison's shift-and-add registers
+now step every other reference cycle, with a multicycle path of two cycles in
+both flows' SDC (flow/compare_paths.tcl). On revision 7e77565 the search's own
+flow then met setup by 0.083 ns, but the top with the macro (the cal bench, in
+the clean-clone CI of that revision) missed it by 0.196 ns, from the load input
+through the start and abort logic to the trial timer, because the top's die is
+larger and the input delay of 2 ns leaves 4.4 ns for the path. Start, load,
+track and code_in are now registered before use, which costs one reference
+cycle of latency, and the rest counter follows the state alone. The search's
+own flow then read -0.028 ns, from the state through the timeout compare to the
+rest counter, so both flows now repair setup to a margin of 0.2 ns
+(SETUP_SLACK_MARGIN). On the tree of revision 59ed186 the search's flow met
+setup by 0.280 ns and the top by 0.384 ns. The search's flow then took 559 s
+of ORFS CPU, nearly twice what it took before tracking, most of it in the
+detailed router. A placement density of 0.45 in place of 0.6 brought that to
+432 s, with 0.365 ns of setup slack, and is what the flow uses now.

@@ -28,10 +28,11 @@ Note that signoff's own default for sky130hd is the hot ss view. On an early run
 | Item | Value | Reason |
 |---|---|---|
 | ref_clk | 6.4 ns (156.25 MHz) | the reference clock |
-| osc_clk | 71.4 ns (14 MHz) | the fastest the oscillator runs, at code 0 and the fast corner |
+| osc_clk | 69.3 ns (14.4 MHz), from flow/osc_clock.tcl | the shortest period the part can make, at code 0 over the whole supply and temperature box |
 | clock groups | asynchronous | every crossing passes a two-flop synchroniser |
+| multicycle, 2 setup and 1 hold | from count_low, count_high, weighted_low and weighted_high to weighted_low and weighted_high (flow/compare_paths.tcl) | the comparison of two counts steps these registers every other reference cycle |
 | derate | 0.95 early, 1.05 late | makes every path 5 % worse, clocks and nets included |
-| input delay | 0.2 to 2.0 ns from ref_clk | start, load, code_in and rst_n come from reference-domain logic |
+| input delay | 0.2 to 2.0 ns from ref_clk | start, load, track, code_in and rst_n come from reference-domain logic |
 | output delay | 0.0 to 2.0 ns to ref_clk | all outputs are reference-domain registers, apart from the stall term below |
 | driving cell | sky130_fd_sc_hd__buf_2 | a plain neighbouring buffer |
 | output load | 20 fF | the TRIM gates of the ring and a short wire |
@@ -42,34 +43,34 @@ The clock groups cut more than the synchronised registers, and we checked each p
 
 ## Flow settings
 
-The die is square and sized by the flow from a core utilisation of 40 %, with a placement density of 0.6. The kit's adder map builds ripple adders from half and full adder cells, and the 15-bit adders of the comparison step then missed setup at the slow corner by 1.55 ns. The flow therefore leaves adder mapping to ABC and lets repair_timing swap in parallel-prefix adders (SWAP_ARITH_OPERATORS, which needs the hierarchical mode). Hold is repaired to a margin of 0.1 ns, because the flow's parasitic estimates differ from the extracted ones.
+The die is square and sized by the flow from a core utilisation of 40 %, with a placement density of 0.45. At 0.6 the detailed router spent about a third more CPU time on the same logic (559 s of ORFS user time against 432 s in two runs on the tree of revision 59ed186). The kit's adder map builds ripple adders from half and full adder cells, and the 15-bit adders of the comparison step then missed setup at the slow corner by 1.55 ns. The flow therefore leaves adder mapping to ABC and lets repair_timing swap in parallel-prefix adders (SWAP_ARITH_OPERATORS, which needs the hierarchical mode). Hold is repaired to a margin of 0.1 ns, because the flow's parasitic estimates differ from the extracted ones, and setup to a margin of 0.2 ns, because small changes to the RTL moved the routed setup slack by about that much (doc/failures.md). The comparison of two counts steps its shift-and-add registers every other reference cycle, and the SDC gives those paths two cycles (flow/compare_paths.tcl).
 
-One run takes about 300 CPU seconds. About 180 s of that is pin access, which ORFS runs once before global routing and again in the detailed router.
+One run takes about 450 CPU seconds. Pin access, which ORFS runs once before global routing and again in the detailed router, takes about 150 s of that, and the detailed router most of the rest.
 
 ## Results
 
-The last run was `make flow` in build/flow on rtl/trim_search.sv as of commit 0211397.
+The last run was the `flow` bench of the full sign-off run that `.ci/run` made in a clean clone of revision a6ba64c, with the tracking mode.
 
 | Figure | Value |
 |---|---|
-| setup_slack_ns | 0.162 (slow corner) |
-| hold_slack_ns | 0.100 (fast corner) |
+| setup_slack_ns | 0.365 (slow corner) |
+| hold_slack_ns | 0.140 (fast corner) |
 | violations | 0 |
-| cells | 1852, without tap and filler cells |
-| die | 182.82 um by 182.82 um |
-| ORFS time | 308 s wall, 298 s user and 10 s system CPU |
+| cells | 2045, without tap and filler cells |
+| die | 200.95 um by 200.95 um |
+| ORFS time | 428 s wall, 416 s user and 11 s system CPU |
 
-The worst setup path starts at count_high, goes through the subtraction that forms its distance from TARGET, and ends at weighted_high.
+Before the tracking mode the search had 1852 cells and 0.162 ns of setup slack, with its worst path through the comparison's subtraction.
 
 ## The oscillator with its trim search
 
-rtl/tunrosc_cal.sv (module tunrosc_cal) is the block as it will be integrated. It holds the tunrosc macro (instance oscillator) and the trim search (instance search). The search drives TRIM4 to TRIM0 from its trim output, and the macro's CLK reaches osc_clk through one kit clock buffer, osc_buffer (sky130_fd_sc_hd__clkbuf_4). The track input that the trim search is getting is not wired here yet.
+rtl/tunrosc_cal.sv (module tunrosc_cal) is the block as it will be integrated. It holds the tunrosc macro (instance oscillator) and the trim search (instance search). The search drives TRIM4 to TRIM0 from its trim output, and the macro's CLK reaches osc_clk through one kit clock buffer, osc_buffer (sky130_fd_sc_hd__clkbuf_4). The track input of the top goes straight to the search.
 
 | Port | Direction | Meaning |
 |---|---|---|
 | ref_clk | input | reference clock, 156.25 MHz |
 | rst_n | input | asynchronous reset of the search, active low |
-| start, load, code_in[4:0] | input | reference-domain controls of the search (doc/trim_search.md) |
+| start, load, track, code_in[4:0] | input | reference-domain controls of the search (doc/trim_search.md) |
 | EN | input | oscillator enable |
 | result[4:0], busy, done, error | output | results of the search |
 | VDD, VSS | inout | supplies, present with USE_POWER_PINS |
@@ -80,7 +81,7 @@ rtl/tunrosc_cal.sv (module tunrosc_cal) is the block as it will be integrated. I
 
 ![Routed top](figures/cal_routed.png)
 
-The picture is the routed top from `make cal` on revision e8d8527, with the supply nets hidden.
+The picture is the routed top from `bash flow/cal/run.sh doc/figures/cal_routed.png` (what `make cal` runs) on the tree of revision 59ed186, with the supply nets hidden.
 
 The die is sized from a core utilisation of 50 %, which counts the macro, so the logic is about as dense as in the search's own flow at 40 %. The macro is mirrored about x and placed in the lower left corner of the core, so its TRIM and EN pins face the logic above it and its CLK pin and supply straps face the logic to its right. The die margin of 10 um is its halo on the left and bottom, and the rows stop 10 um above it and 2 um right of it. The stock sky130hd grid reaches the two met4 straps with its met5 stripes, one via on each, and in the last run the router kept every wire off the macro apart from the short ends that land on its pins.
 
@@ -90,7 +91,7 @@ flow/cal/tapcell.tcl places osc_buffer in the first row right of the CLK pin, 2.
 
 ### Figures of the top
 
-flow/cal/figures.tcl reads the final database and sources the SDC again, like flow/figures.tcl, but it reads the SPEF once for each corner. Read once for both, the SPEF left the fast corner with the slow corner's reduced nets, 0.2 fF short on the CLK net and 7 ps off on hold. It then runs check_power_grid on the macro's supply nets and writes the CLK load, and flow/cal/cal_figures.py prints these figures.
+flow/cal/figures.tcl, like flow/figures.tcl, loads the final database, its SPEF and the SDC through flow/routed.tcl and takes the slacks and antennas there. The SPEF is read once for each corner, because read once for both it left the fast corner with the slow corner's reduced nets, 0.2 fF short on the CLK net and 7 ps off on hold. The script then runs check_power_grid on the macro's supply nets and writes the CLK load, and flow/cal/cal_figures.py prints these figures.
 
 | Figure | Meaning |
 |---|---|
@@ -107,19 +108,19 @@ flow/cal/figures.tcl reads the final database and sources the SDC again, like fl
 
 The rows cal_setup and cal_hold ask for a slack of 0 or more, cal_violations and cal_unconnected_supply for 0, and cal_clk_load for a margin of 0 or more. A missing report, an unread line, or a check_power_grid that stops for any other reason than an unconnected shape or instance fails the bench.
 
-The last run was `make cal` on revision e8d8527. The figures come from the flow on the macro's views, whose Liberty comes from the pin-capacitance and standby runs on the extracted layout.
+The last run was the `cal` bench of the full sign-off run that `.ci/run` made in a clean clone of revision a6ba64c, with the tracking mode and the track input wired, and `make cal` on the tree of revision 59ed186 gave the same figures and the picture. The figures come from the flow on the macro's views, whose Liberty comes from the pin-capacitance and standby runs on the extracted layout.
 
 | Figure | Value |
 |---|---|
-| setup_slack_ns | 0.108 (slow corner), 3.236 at the fast corner |
-| hold_slack_ns | 0.132 (fast corner), 0.186 at the slow corner |
+| setup_slack_ns | 0.384 (slow corner), 3.667 at the fast corner |
+| hold_slack_ns | 0.130 (fast corner), 0.189 at the slow corner |
 | violations | 0 (0 routing, 0 antenna) |
 | unconnected_supply_pins | 0 |
 | CLK load | 2.481 fF at slow (0.418 fF of wire), 2.677 fF at fast |
 | CLK rating | 11.517 fF at slow, 11.854 fF at fast |
 | clk_load_margin_ff | 9.036 (slow corner) |
-| cells | 1770, without tap and filler cells |
-| die | 226.18 um by 226.18 um |
-| ORFS time | 441 s wall, 426 s user and 16 s system CPU |
+| cells | 2046, without tap and filler cells |
+| die | 238.80 um by 238.80 um |
+| ORFS time | 555 s wall, 543 s user and 12 s system CPU |
 
-Pin access took about 160 s of the ORFS time, because it runs before global routing and again in the detailed router, and detailed routing about 150 s. The bench itself took 447 CPU seconds under `signoff sim signoff/tunrosc.toml cal --out build/cal_sim`, run on the working tree just before e8d8527 (which differs only in the wording of a comment in flow/cal/config.mk), and printed the same figures. The worst setup path is again a product adder of the comparison step, from weighted_low[14] to weighted_low[27]. No GDS of the top was written, so it has had no DRC or LVS, and the project has no testbench of the top's RTL.
+Pin access takes about 160 s of the ORFS time, because it runs before global routing and again in the detailed router, and the detailed router most of the rest. The worst setup path runs from weighted_high to the trial register through the comparison that ends the product. The CLK figures did not move from the run before the tracking mode, because the buffer and its net are fixed. No GDS of the top was written, so it has had no DRC or LVS. The top's RTL is simulated by tb/tb_tunrosc_cal.sv in the logic bench, with the Verilog view as the macro and the kit's clock buffer as a wire: one search, then tracking back to the nearest code from a load two codes away.

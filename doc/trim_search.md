@@ -36,7 +36,7 @@ The block runs on two clocks that have no phase relation: the reference clock an
 
 ## Operation
 
-While the block is idle, trim follows result. A load writes code_in to result, and trim takes the new code on the next reference edge. The reset code is 16, the middle of the range.
+While the block is idle, trim follows result. Start, load, track and code_in are registered on the reference clock before use, so each takes effect one edge after it is sampled. A load writes code_in to result, and trim takes the new code on the second reference edge after load rises. The reset code is 16, the middle of the range.
 
 A start pulse raises busy and begins a search. From then until the search ends, trim carries the trial code and result is left alone. The search first tries each bit from the MSB down, keeping a bit while the count stays below TARGET. It ends on the largest code c that is still fast. Then c and c + 1 are compared and the one nearer 10 MHz is written to result. The comparison is made in frequency, so each count's distance from TARGET is weighed against that count (the two distances are cross-multiplied by the other code's count). When code 31 is still fast, there is nothing above it and 31 is kept. When code 1 is slow, code 0 is measured as well and 0 and 1 are compared.
 
@@ -46,15 +46,15 @@ At the end busy falls, done rises and trim returns to result, which now holds th
 
 ## Timing
 
-Every trial begins with a new code on trim. The oscillator domain sees the new trial two or three cycles later, waits SETTLE cycles so the ring runs at the new code, and then holds the window open for 256 cycles. The reference domain sees the window close two or three reference cycles later and starts the next trial on the following edge. The first trial takes two more oscillator cycles, because the oscillator-domain logic leaves reset when busy rises.
+Every trial begins with a new code on trim. The oscillator domain sees the new trial two or three cycles later, waits SETTLE cycles so the ring runs at the new code, and then holds the window open for 256 cycles. The reference domain sees the window close two or three reference cycles later and starts the next trial on the following edge. The first trial takes two more oscillator cycles, because the oscillator-domain logic leaves reset only when the search releases it, four reference cycles after the start is taken.
 
 | Step | Oscillator cycles | Reference cycles |
 |---|---|---|
 | a trial | about 263 | about 4 |
-| comparison of c and c + 1 | | 17 |
-| a search (5 or 6 trials) | 1315 to 1580 | about 40 |
+| comparison of c and c + 1 | | 32, two a step of the product |
+| a search (5 or 6 trials) | 1315 to 1580 | about 60 |
 
-At 10 MHz a trial takes about 26.4 us, so a search takes 132 to 159 us. The trials run at the trial codes, so a search on a real part takes somewhat longer when most trial codes are slow. The logic bench times a tt part with 10 MHz halfway between codes 16 and 17 at 135.8 us (five trials).
+At 10 MHz a trial takes about 26.4 us, so a search takes 132 to 159 us. The trials run at the trial codes, so a search on a real part takes somewhat longer when most trial codes are slow. The logic bench times a tt part with 10 MHz halfway between codes 16 and 17 at 135.4 us (five trials).
 
 ## Tracking
 
@@ -93,7 +93,7 @@ Reset is asynchronous and needs neither clock. It gives the following state, whi
 | done | 0 |
 | error | 0 |
 
-The search logic leaves reset two reference edges after rst_n rises, so a start is taken from the third reference edge on. A load is taken on the first edge. The oscillator-domain logic is held in reset whenever no window is wanted, so it draws no switching power between searches and between tracking windows.
+The search logic leaves reset two reference edges after rst_n rises, so a start sampled from the second edge on is taken on the third. A load sampled on the first edge is taken on the second. The oscillator-domain logic is held in reset whenever no window is wanted, so it draws no switching power between searches and between tracking windows.
 
 ## Clocks and constraints
 
@@ -119,6 +119,6 @@ A second testbench, tb/tb_tracking.sv, runs tracking on per-code frequency table
 - any code change after either clock stops in a window of the stored code, in one of the neighbour or between windows, other than trim returning to the stored code, and a missing error in the cases that must raise one;
 - a search started in a tracking window that does not end on the nearest code, and a reset in a tracking window that does not give the reset state.
 
-The logic bench prints the sum of both testbenches' failures, and the search testbench's reset tests run with track high.
+A third testbench, tb/tb_tunrosc_cal.sv, runs the top (rtl/tunrosc_cal.sv) with the view as the macro: one search, then tracking from a load two codes off back to the nearest code. The logic bench prints the sum of the three testbenches' failures, and the search testbench's reset tests run with track high.
 
-The fault tests/faults/search_picks_c_minus_1.patch makes the last step store c - 1 where c + 1 is nearer. It gives 326 failures in `make logic` on a patched copy (31 in the search testbench, the rest in tracking, whose comparison shares the step), where the design gives none. The fault tests/faults/tracking_moves_without_neighbour.patch moves the stored code toward 10 MHz as soon as a window leaves the band, without measuring the neighbour. It is caught by the table with the 2.5 % step, where the code hops between 15 and 16 at 27 C (14 failures in `make logic` on a patched copy, 8 of them opposite moves on that table).
+The fault tests/faults/search_picks_c_minus_1.patch makes the last step store c - 1 where c + 1 is nearer. It gives 316 failures in `make logic` on a patched copy (33 in the search testbench, the rest in tracking, whose comparison shares the step), where the design gives none. The fault tests/faults/tracking_moves_without_neighbour.patch moves the stored code toward 10 MHz as soon as a window leaves the band, without measuring the neighbour. It is caught by the table with the 2.5 % step, where the code hops between 15 and 16 at 27 C (14 failures in `make logic` on a patched copy, 8 of them opposite moves on that table).
