@@ -1,7 +1,6 @@
 # Trim search in Icarus inside ngspice, clocked by the extracted oscillator
 
 import resource
-import subprocess
 import sys
 from pathlib import Path
 from string import Template
@@ -9,6 +8,7 @@ from string import Template
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+import logic
 import points
 from points import environment
 from tunrosc.cosim import WAVEFORMS, judge, level_at, read_control
@@ -36,13 +36,10 @@ STOP = SEARCH_LIMIT + AFTER + 4 * HOLD
 
 def compile_search(folder):
     program = folder / "trim_cosim.vvp"
-    log = folder / "iverilog.log"
     program.unlink(missing_ok=True)
-    with open(log, "w") as output:
-        result = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(program), *SOURCES],
-                                cwd=ROOT, stdout=output, stderr=subprocess.STDOUT)
-    if result.returncode != 0 or not program.is_file():
-        raise MeasurementError(f"iverilog exited with {result.returncode}, see {log}")
+    logic.run(["iverilog", "-g2012", "-Wall", "-o", str(program), *SOURCES], folder / "iverilog.log")
+    if not program.is_file():
+        raise MeasurementError(f"iverilog wrote no {program.name}, see {folder / 'iverilog.log'}")
     return program
 
 

@@ -85,3 +85,11 @@ def test_bad_timing_report_fails(capsys, tmp_path):
     status, figures = run(capsys, tmp_path, "cal_top.rpt", timing="flow_garbled.rpt")
     assert status != 0
     assert figures == {}
+
+
+def test_rating_without_max_capacitance_fails(tmp_path):
+    liberty = tmp_path / "tunrosc.lib"
+    text = (CASES / "cal_fast.lib").read_text()
+    liberty.write_text("\n".join(line for line in text.splitlines() if "max_capacitance" not in line))
+    with pytest.raises(ValueError, match="0 max_capacitance attributes"):
+        cal_figures.max_capacitance(liberty)

@@ -138,22 +138,27 @@ def outside_groups(text):
     return "".join(kept)
 
 
+def pin_attribute(text, cell, pin, name, where):
+    """The one value of a simple attribute of a cell's pin in Liberty text, as written."""
+    body = group(text, "cell", cell)
+    if body is None:
+        raise ViewError(f"{where} has no cell {cell}")
+    pin_body = group(body, "pin", pin)
+    if pin_body is None:
+        raise ViewError(f"{cell} has no pin {pin} in {where}")
+    values = re.findall(rf"^\s*{name}\s*:\s*(\S+?)\s*;", outside_groups(pin_body), re.M)
+    if len(values) != 1:
+        raise ViewError(f"{cell} {pin} in {where} has {len(values)} {name} attributes, 1 was expected")
+    return values[0]
+
+
 def kit_pin_capacitance(text, cell=LOAD_CELL, pin=LOAD_PIN):
     """A pin's capacitance in pF from a kit Liberty file, with the library's name."""
     library = re.search(r'^\s*library\s*\(\s*"?([\w.]+)"?\s*\)', text, re.M)
     if library is None:
         raise ViewError("the kit Liberty has no library group")
-    body = group(text, "cell", cell)
-    if body is None:
-        raise ViewError(f"the kit Liberty has no cell {cell}")
-    pin_body = group(body, "pin", pin)
-    if pin_body is None:
-        raise ViewError(f"{cell} has no pin {pin} in the kit Liberty")
-
-    values = re.findall(r"^\s*capacitance\s*:\s*(\S+?)\s*;", outside_groups(pin_body), re.M)
-    if len(values) != 1:
-        raise ViewError(f"{cell} {pin} has {len(values)} capacitance attributes, 1 was expected")
-    capacitance = number(values[0], f"{cell} {pin} capacitance")
+    value = pin_attribute(text, cell, pin, "capacitance", "the kit Liberty")
+    capacitance = number(value, f"{cell} {pin} capacitance")
     if capacitance <= 0:
         raise ViewError(f"{cell} {pin} capacitance is {capacitance}")
     return library.group(1), capacitance

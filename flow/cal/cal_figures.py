@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "flow"))
 sys.path.insert(0, str(ROOT))
 
 import figures as trim_figures  # noqa: E402
-from tunrosc.liberty import group, outside_groups  # noqa: E402
+from tunrosc.liberty import pin_attribute  # noqa: E402
 
 CORNERS = trim_figures.CORNERS
 CHECKS = trim_figures.CHECKS
@@ -102,16 +102,8 @@ def max_capacitance(path, cell=MACRO_CELL, pin=CLOCK_PIN):
     if unit is None or unit.group(2).lower() not in CAPACITANCE_UNITS_FF:
         raise ValueError(f"{path}: no capacitive_load_unit in pF or fF")
     scale = positive(unit.group(1), f"{path}: capacitive_load_unit") * CAPACITANCE_UNITS_FF[unit.group(2).lower()]
-    body = group(text, "cell", cell)
-    if body is None:
-        raise ValueError(f"{path}: no cell {cell}")
-    pin_body = group(body, "pin", pin)
-    if pin_body is None:
-        raise ValueError(f"{path}: {cell} has no pin {pin}")
-    values = re.findall(r"^\s*max_capacitance\s*:\s*(\S+?)\s*;", outside_groups(pin_body), re.M)
-    if len(values) != 1:
-        raise ValueError(f"{path}: {cell} {pin} has {len(values)} max_capacitance attributes, 1 was expected")
-    return positive(values[0], f"{path}: {cell} {pin} max_capacitance") * scale
+    value = pin_attribute(text, cell, pin, "max_capacitance", str(path))
+    return positive(value, f"{path}: {cell} {pin} max_capacitance") * scale
 
 
 def main(argv):
