@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout model views layout-report sim logic flow cal xschem test check-netlists pytest signoff plots crossings mismatch-steps jitter-transient clean
+.PHONY: all netlists wires layout model views layout-report sim logic flow cal xschem test check-netlists pytest signoff plots crossings mismatch-steps jitter-transient clean
 
 all: netlists layout model
 
@@ -16,7 +16,7 @@ ip/tunrosc_trim.spice: ip/tunrosc_trim.py
 
 # layout, drawn by Magic from the kit's device generators
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_SOURCES := layout/tunrosc.tcl $(wildcard ip/*.spice)
+LAYOUT_SOURCES := layout/tunrosc.tcl $(filter-out ip/tunrosc_wires.spice,$(wildcard ip/*.spice))
 
 layout: build/layout/tunrosc.gds
 
@@ -27,6 +27,13 @@ build/layout/tunrosc.gds: $(LAYOUT_SOURCES)
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/tunrosc.tcl </dev/null >build/layout/magic.log 2>&1
 	@if [ ! -s $@ ] || grep -q "^Error" build/layout/magic.log; then \
 		grep -m 5 "rror" build/layout/magic.log; echo "layout: Magic did not write $@" >&2; exit 1; fi
+
+# The schematic's estimated wire loads are the extracted capacitance of each net.
+build/extracted/tunrosc.spice: build/layout/tunrosc.gds
+	signoff extract signoff/tunrosc_layout.toml tunrosc
+
+wires: build/extracted/tunrosc.spice
+	$(PYTHON) ip/tunrosc_wires.py
 
 # Verilog-A model
 model: build/model/tunrosc.osdi
@@ -67,8 +74,7 @@ build/views/tunrosc_%.lib: $(VIEW_INPUTS)
 # layout picture and ring-node capacitance table for the datasheet
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-layout-report: layout
-	signoff extract signoff/tunrosc_layout.toml tunrosc
+layout-report: build/extracted/tunrosc.spice
 	$(PYTHON) doc/layout.py caps build/extracted/tunrosc.spice
 	$(KLAYOUT_PYTHON) doc/layout.py png build/layout/tunrosc.gds doc/figures/layout.png
 
@@ -101,10 +107,12 @@ xschem:
 # tests and sign-off
 test: check-netlists views pytest xschem layout model signoff
 
-check-netlists:
+check-netlists: build/extracted/tunrosc.spice
 	mkdir -p build/check
 	$(PYTHON) ip/tunrosc_trim.py --output build/check/tunrosc_trim.spice
 	cmp ip/tunrosc_trim.spice build/check/tunrosc_trim.spice
+	$(PYTHON) ip/tunrosc_wires.py --output build/check/tunrosc_wires.spice
+	cmp ip/tunrosc_wires.spice build/check/tunrosc_wires.spice
 
 pytest:
 	$(PYTHON) -m pytest -q

@@ -73,3 +73,24 @@ def worst_pairs(pairs, count, budget):
     over = [pair for pair in ranked if budget(pair) is not None and pairs[pair] > budget(pair)]
     chosen = set(ranked[:count]) | set(over)
     return [pair for pair in ranked if pair in chosen]
+
+
+def subcircuit_lines(text, name):
+    """Lines of one subcircuit between .subckt and .ends, as (line number, line), continuations joined."""
+    # continuation lines join the line above
+    joined = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if line.startswith("+") and joined:
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:])
+        else:
+            joined.append((number, line))
+    inside = None
+    for index, (number, line) in enumerate(joined):
+        words = line.lower().split()
+        if len(words) >= 2 and words[0] == ".subckt" and words[1] == name.lower():
+            inside = index + 1
+        elif inside is not None and words[:1] == [".ends"]:
+            return joined[inside:index]
+    if inside is None:
+        raise MeasurementError(f"no subcircuit {name} in the netlist")
+    raise MeasurementError(f"subcircuit {name} has no .ends")

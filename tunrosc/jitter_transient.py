@@ -6,6 +6,7 @@ from collections import namedtuple
 
 import numpy as np
 
+from tunrosc.extracted import subcircuit_lines
 from tunrosc.measure import MeasurementError, _scalar, crossings, read_wrdata
 
 MINIMUM_PERIODS = 200
@@ -79,7 +80,7 @@ def period_jitter(time, voltage, threshold, start, minimum=MINIMUM_PERIODS):
 
 def subcircuit_devices(text, name):
     """Resistor units and transistors of one subcircuit of an extracted netlist, in netlist order."""
-    lines = _subcircuit(text, name)
+    lines = subcircuit_lines(text, name)
     resistors, transistors = [], []
     for number, line in lines:
         words = line.split()
@@ -113,26 +114,6 @@ def _length(line, number):
         return float(match.group(1))
     except ValueError:
         raise MeasurementError(f"line {number}: length is not a number: {line!r}") from None
-
-
-def _subcircuit(text, name):
-    # continuation lines join the line above
-    joined = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        if line.startswith("+") and joined:
-            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:])
-        else:
-            joined.append((number, line))
-    inside = None
-    for index, (number, line) in enumerate(joined):
-        words = line.lower().split()
-        if len(words) >= 2 and words[0] == ".subckt" and words[1] == name.lower():
-            inside = index + 1
-        elif inside is not None and words[:1] == [".ends"]:
-            return joined[inside:index]
-    if inside is None:
-        raise MeasurementError(f"no subcircuit {name} in the netlist")
-    raise MeasurementError(f"subcircuit {name} has no .ends")
 
 
 def insert_sources(text, name, lines):

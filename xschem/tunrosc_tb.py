@@ -66,7 +66,7 @@ def main():
         return 1
 
     ratio = clock_hz / divided_hz
-    print("tt, 1.8 V, 27 C, schematic (the ip/ netlists, no layout parasitics)")
+    print("tt, 1.8 V, 27 C, schematic (the ip/ netlists with their estimated wire loads)")
     print(f"freq_mhz = {clock_hz / 1e6:.5f}")
     print(f"divide_ratio = {ratio:.5f}")
     if not RATIO_MIN <= ratio <= RATIO_MAX:

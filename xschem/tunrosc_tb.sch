@@ -108,6 +108,7 @@ value="
 .include $::tunrosc_ip/tunrosc_bit.spice
 .include $::tunrosc_ip/tunrosc_buffer.spice
 .include $::tunrosc_ip/tunrosc_sharpen.spice
+.include $::tunrosc_ip/tunrosc_wires.spice
 "}
 C {devices/code_shown.sym} 560 -80 0 0 {name=CONTROL only_toplevel=true
 value="
