@@ -223,8 +223,8 @@ Smaller points from the same reading:
   extracted netlist it needed a nodeset for the enable latch and lost the upper
   bound of its resistor-noise check (doc/failures.md).
 - The supply current is judged on the extracted layout by signoff/tunrosc.toml
-  and on the schematic by signoff/tunrosc_schematic.toml, which holds one row
-  at tt.
+  and on the schematic, with its estimated wire loads, by
+  signoff/tunrosc_schematic.toml at tt.
 - A kit tap cell (sky130_fd_sc_hd__tapvpwrvgnd_1) sits beside the latch and its
   gate.
 - .ci/run prints each bench's run time, their sum, and the CPU time of the
@@ -337,7 +337,7 @@ the 20 mismatch samples at tt and with ff_hot's models, the recorded crossings
 and the code-change row. E1 to E5 come from a reading of the plan for the
 margin, the views, the macro's flow and the tracking mode against the limits,
 the built RTL, the stock flow's power grid script and the kit's technology
-files.
+files. W1 comes from a later run of the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -466,3 +466,9 @@ files.
      - tb/tb_tracking.sv on the recorded tt table, carries at 2 %, every
        step at 2 % and one step at 2.5 %, each through a -40 to 105 C ramp;
        the planted fault tracking_moves_without_neighbour
+   * - W1
+     - The schematic carried no wire loads: 16.15 MHz at mid code and tt
+       against 9.53 MHz extracted.
+     - schematic runs misleading
+     - ip/tunrosc_wires.spice, each net's extracted capacitance
+     - row pretrim_schematic; make check-netlists

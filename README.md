@@ -63,13 +63,15 @@ at the bottom edge on fourth metal, and CLK at the right edge on third metal.
 
 All figures are from the extracted layout, simulated in ngspice, by the full
 sign-off run `signoff run signoff/tunrosc.toml` that `.ci/run` made in a clean
-clone of revision a6ba64c, unless a status says otherwise. The supply current on
-the schematic is from `signoff run signoff/tunrosc_schematic.toml` in the same
-run. signoff's own table labels the rows of the plain decks "met on the
-schematic", but each of their run folders simulates the netlist that Magic
-extracted from the layout, which is what the status here says. Revisions after
-it changed only documents. doc/datasheet.md has the curves, the trim table, the
-layout and its node capacitances.
+clone of revision a6ba64c, unless a status says otherwise. signoff's own table
+labels the rows of the plain decks "met on the schematic", but each of their run
+folders simulates the netlist that Magic extracted from the layout, which is
+what the status here says. Revisions after it changed documents, two pieces of
+measurement code and the schematic's estimated wire loads, and none of them
+changes the circuit or the layout that the extracted runs simulate. The two
+rows on the schematic are from `signoff run signoff/tunrosc_schematic.toml` on
+revision 20ad30c, with those wire loads. doc/datasheet.md has the curves, the
+trim table, the layout and its node capacitances.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
@@ -107,7 +109,8 @@ layout and its node capacitances.
 | peak-to-peak frequency change over 1.62 to 1.98 V at 27 C at trim codes 0 and 31 | at most 8 % | 4.9222 % | ss_cold temp=27 vdd=1.8 | 3.0592 to 4.9222 | met, extracted layout |
 | largest frequency step over the carry transitions (0 to 1, into bits 1 to 4) on mismatch samples, 1.8 V and 27 C | at most 2 % | 1.6604 % | tt temp=27 vdd=1.8 sample 12 | 1.5131 to 1.6604 | met, extracted layout |
 | supply current with EN low, ring parked after running, mid code | at most 1 uA | 0.31116 uA | ff_hot | 0.00022974 to 0.31116 | met, extracted layout |
-| supply current with buffer and load, mid code, schematic | at most 15 uA | 7.6689 uA | tt |  | met, schematic |
+| supply current with buffer and load, mid code, schematic | at most 15 uA | 9.1035 uA | tt |  | met, schematic with estimated wire loads |
+| frequency error at mid code before trim, schematic | at most 10 % | 3.4162 % | tt |  | met, schematic with estimated wire loads |
 | clock divided by the load flip-flop, extracted layout of the whole oscillator, at each corner | at least 1.98, at most 2.02 | 1.9999 | tt | 1.9999 to 2 | met, extracted layout |
 
 ## Running it
@@ -168,6 +171,9 @@ noise sources (about 40 minutes of CPU, doc/jitter_transient.md).
 
 `make layout-report` prints the ring nodes' extracted capacitance and their
 worst coupled pairs against the plan's budgets and redraws the layout picture.
+After a layout change, `make wires` writes the schematic's estimated wire loads
+(ip/tunrosc_wires.spice) again from the extracted layout, and `make
+check-netlists`, part of `make test`, fails while the committed file differs.
 The switch deck is run by hand at a corner with `signoff sim
 signoff/tunrosc.toml switches --corner tt`; no row uses it, so sign-off does
 not run it.
@@ -176,7 +182,7 @@ not run it.
 
 | Folder | Contents |
 |---|---|
-| ip/ | one SPICE subcircuit a block; ip/tunrosc_trim.spice is written by ip/tunrosc_trim.py |
+| ip/ | one SPICE subcircuit a block; ip/tunrosc_trim.spice is written by ip/tunrosc_trim.py, and ip/tunrosc_wires.spice, the schematic's estimated wire loads, by ip/tunrosc_wires.py |
 | benches/ | ngspice decks and the command benches for searches and sweeps |
 | tunrosc/ | measurement, trim-code and model-fit code, with its tests in tests/ |
 | tests/faults/ | planted faults, each a patch that the sign-off run applies to a copy |

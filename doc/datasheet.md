@@ -10,15 +10,16 @@ than by the transistors.
 
 The figures below are from the extracted layout, simulated in ngspice 45 by the
 full sign-off run `signoff run signoff/tunrosc.toml` that `.ci/run` made in a
-clean clone of revision a6ba64c, unless a figure says otherwise. The supply
-current on the schematic comes from `signoff run signoff/tunrosc_schematic.toml`
-in the same run. The figures of the Verilog-A model are marked as such, and the
+clean clone of revision a6ba64c, unless a figure says otherwise. The two rows
+on the schematic, with its estimated wire loads, come from `signoff run
+signoff/tunrosc_schematic.toml` on revision 20ad30c. The figures of the Verilog-A model are marked as such, and the
 trim search logic's figures come from its Icarus bench and its OpenROAD flows in
 the same run. The model's fitted sets, the pin capacitances and the declared
 clock period were taken from the run of revision 83f4f6e and say so. The
 oscillator's circuit and layout have not changed since revision f99e3bf, and
 the model bench of revision a6ba64c reads the same errors. Revisions after
-a6ba64c changed only documents.
+a6ba64c changed documents, two pieces of measurement code and the schematic's
+estimated wire loads, and none of them changes an extracted run.
 
 ## Block diagram
 
@@ -517,13 +518,19 @@ supply pin is off its rail.
 In xschem, place xschem/tunrosc.sym, whose pins follow the subckt's port order,
 and include the ip/ netlists beside the kit's models and standard cells, as
 xschem/tunrosc_tb.sch does. xschem/README.md has the steps, and `make xschem`
-netlists and runs that bench at tt on the schematic.
+netlists and runs that bench at tt on the schematic. A schematic simulation
+should also include ip/tunrosc_wires.spice, the estimated wire loads (see
+Layout), and name the instance xdut with VSS on ground, because the file
+reaches the nets inside the instance by those names. A post-layout simulation
+of the extracted netlist must leave it out, because the extraction already
+holds the same capacitance.
 
 ## Electrical characteristics
 
 Every figure is from the full sign-off run that `.ci/run` made in a clean
 clone of revision a6ba64c, on the extracted layout unless its status says
-otherwise. Where
+otherwise. The two rows on the schematic are from the schematic configuration's
+run on revision 20ad30c. Where
 a row names temp and vdd, that is the point of the run, and the row's bench
 sweeps around it as the row asks.
 
@@ -563,14 +570,15 @@ sweeps around it as the row asks.
 | peak-to-peak frequency change over 1.62 to 1.98 V at 27 C at trim codes 0 and 31 | at most 8 % | 4.9222 % | ss_cold temp=27 vdd=1.8 | 3.0592 to 4.9222 | met, extracted layout |
 | largest frequency step over the carry transitions (0 to 1, into bits 1 to 4) on mismatch samples, 1.8 V and 27 C | at most 2 % | 1.6604 % | tt temp=27 vdd=1.8 sample 12 | 1.5131 to 1.6604 | met, extracted layout |
 | supply current with EN low, ring parked after running, mid code | at most 1 uA | 0.31116 uA | ff_hot | 0.00022974 to 0.31116 | met, extracted layout |
-| supply current with buffer and load, mid code, schematic | at most 15 uA | 7.6689 uA | tt |  | met, schematic |
+| supply current with buffer and load, mid code, schematic | at most 15 uA | 9.1035 uA | tt |  | met, schematic with estimated wire loads |
+| frequency error at mid code before trim, schematic | at most 10 % | 3.4162 % | tt |  | met, schematic with estimated wire loads |
 | clock divided by the load flip-flop, extracted layout of the whole oscillator, at each corner | at least 1.98, at most 2.02 | 1.9999 | tt | 1.9999 to 2 | met, extracted layout |
 
 The same rows by corner, each cell the least to the greatest value that the
 run printed at that corner (over supply and temperature points or mismatch
 samples where the row has them). The logic and flow rows run once, with no
 corner, and are listed under tt. Made by `python3 doc/tables.py` from the run's
-values.csv files.
+values.csv files, with the schematic rows from revision 20ad30c.
 
 | Row | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -609,7 +617,8 @@ values.csv files.
 | trim_step_mismatch | % | 1.5131 to 1.6604 |  |  |
 | standby | uA | 0.0013291 | 0.00022974 | 0.31116 |
 | function_layout |  | 1.9999 | 2 | 2 |
-| idd_schematic | uA | 7.6689 |  |  |
+| idd_schematic | uA | 9.1035 |  |  |
+| pretrim_schematic | % | 3.4162 |  |  |
 
 signoff prints "on the schematic" beside the rows of the plain decks because
 the decks' own driver and load cells (sky130_fd_sc_hd__buf_1 and dfxbp_1) are
@@ -764,6 +773,19 @@ around the capacitance that is there, so every row is met with it:
   n3's near-end riser climbs past the switch rows to the top strip.
 - edge_b and edge carry 1.8 to 2.4 fF against 1.5 fF. The first stage's edge_b
   also joins the NAND's enable pfet.
+
+The schematic carries this wiring as estimated wire loads. ip/tunrosc_wires.spice
+puts one capacitor to ground on every net inside the oscillator, the sum of
+the extracted capacitors on that net, coupling included: the ring nodes, the
+stage-internal nets, the trim taps and joints, the coupling-resistor joints
+(2.1 to 2.3 fF each), the bit complements, the latched enable and the buffer's
+nets. It leaves out the ports and the nets inside the kit's latch cells. The
+schematic configuration and the xschem testbench load it, and the ip/ netlists
+that LVS compares carry no capacitor. At tt, 1.8 V and 27 C and mid code, the
+schematic with these loads runs at 9.658 MHz and draws 9.10 uA (schematic
+configuration, revision 20ad30c), against 9.53 MHz and 9.36 uA on the
+extracted layout (revision a6ba64c). `make wires` writes the file again after
+a layout change.
 
 ## Open items
 

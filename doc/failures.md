@@ -652,3 +652,20 @@ setup by 0.280 ns and the top by 0.384 ns. The search's flow then took 559 s
 of ORFS CPU, nearly twice what it took before tracking, most of it in the
 detailed router. A placement density of 0.45 in place of 0.6 brought that to
 432 s, with 0.365 ns of setup slack, and is what the flow uses now.
+
+## Schematic simulated without wire loads
+
+The ip/ subcircuits lost their estimated wire loads when the layout was drawn,
+because LVS refuses ideal capacitors, and nothing brought them back for runs of
+the schematic. The schematic configuration judged only the supply current,
+which passed without them (7.67 uA), so no row showed the gap. At mid code, tt,
+1.8 V and 27 C the schematic ran at 16.149 MHz (61.5 % from 10 MHz) against
+9.53 MHz on the extracted layout (function bench in the schematic
+configuration, on the tree of revision 06d7f5b, where that row first stood as
+pending). The wire loads now live in ip/tunrosc_wires.spice, written by
+ip/tunrosc_wires.py from the extracted netlist. It holds one capacitor to
+ground a net, the sum of the net's extracted capacitors, on the nets inside
+the instance xdut. The schematic configuration includes it through [spice]
+include and the xschem testbench through its MODELS block, so the netlists
+that LVS compares are unchanged. On revision 20ad30c the schematic runs at
+9.658 MHz (3.42 %) and draws 9.10 uA.

@@ -36,9 +36,15 @@ therefore include them, next to the kit's models and standard cells:
 ```
 
 followed by tunrosc_gate, tunrosc_stage, tunrosc_trim, tunrosc_bit,
-tunrosc_buffer and tunrosc_sharpen in the same way. The MODELS block of
-tunrosc_tb.sch does this with paths taken from the schematic's own folder, and
-the kit's xschemrc points SKYWATER_MODELS at libs.tech/combined.
+tunrosc_buffer and tunrosc_sharpen in the same way, and then
+ip/tunrosc_wires.spice, the estimated wire loads. That file puts the extracted
+layout's capacitance on the nets inside the instance by their hierarchical
+names (xdut.n1, xdut.xstage1.edge_b), so the instance must be named xdut and
+its VSS pin must be on ground. Under any other name ngspice gives no error,
+the capacitors hang on nets of their own and the ring runs as if they were
+not there. The MODELS block of
+tunrosc_tb.sch does all this with paths taken from the schematic's own folder,
+and the kit's xschemrc points SKYWATER_MODELS at libs.tech/combined.
 
 ## Opening and running
 
@@ -66,15 +72,14 @@ two pins swapped (tests/cases/xschem_swapped.sym).
 
 ## Results
 
-These figures come from `make xschem` on revision 726ab33, on the schematic,
-that is, the ip/ netlists with no layout parasitics, at tt, 1.8 V and 27 C.
+These figures come from `make xschem` on revision 20ad30c, on the schematic,
+that is, the ip/ netlists with their estimated wire loads, at tt, 1.8 V and
+27 C, at code 16.
 
 | Figure | Value |
 |---|---|
-| CLK frequency | 16.149 MHz |
-| divide ratio of the load flip-flop | 2.0001 |
+| CLK frequency | 9.658 MHz |
+| divide ratio of the load flip-flop | 1.99999 |
 
-The schematic has none of the wiring capacitance that extraction adds to the
-drawn ring, so its CLK runs well above the 10 MHz that the trimmed layout
-gives. Frequency and trim figures come from the extracted layout (see the
-README's Results).
+The extracted layout runs at 9.53 MHz at the same point. Trim figures come
+from the extracted layout (see the README's Results).
