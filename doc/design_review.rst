@@ -337,7 +337,8 @@ the 20 mismatch samples at tt and with ff_hot's models, the recorded crossings
 and the code-change row. E1 to E5 come from a reading of the plan for the
 margin, the views, the macro's flow and the tracking mode against the limits,
 the built RTL, the stock flow's power grid script and the kit's technology
-files. W1 comes from a later run of the schematic.
+files. W1 comes from a later run of the schematic, and W2 from a later run at a
+crossing that `make crossings` does not take.
 
 .. list-table::
    :header-rows: 1
@@ -370,10 +371,10 @@ files. W1 comes from a later run of the schematic.
        take that crossing under 10.1 MHz.
      - would leave a die that no code trims
      - The ends are held where a production trim runs, at 1.8 V and 27 C,
-       with every corner's and every crossing's transistors and passives.
-       There the slowest code 0 is at ss_cold (10.20 MHz) and the fastest code
-       31 with ss transistors and low resistors (9.78 MHz), each 1 % inside its
-       bound, after a first centring on the crossings' own supplies and
+       with the transistors and passives of every corner and of the four
+       crossings that `make crossings` takes. Of those runs the slowest code
+       0 is at ss_cold (10.20 MHz) and the fastest code 31 with ss
+       transistors and low resistors (9.78 MHz), each 1 % inside its bound, after a first centring on the crossings' own supplies and
        temperatures had left that crossing at 10.12 MHz (doc/failures.md).
        At 1.62 V and 105 C, where no trim is made, code 0 of the ff and high
        resistor crossing runs at 9.88 MHz.
@@ -472,3 +473,9 @@ files. W1 comes from a later run of the schematic.
      - schematic runs misleading
      - ip/tunrosc_wires.spice, each net's extracted capacitance
      - row pretrim_schematic; make check-netlists
+   * - W2
+     - sf transistors with high resistors and capacitors put code 0 under
+       the 10.1 MHz bound at 1.8 V and 27 C.
+     - a die may not trim
+     - none; stated under Trim in the datasheet
+     - no run of the project

@@ -20,8 +20,10 @@ period law is fitted at each corner to the extracted layout, a Verilog view
 with the same law (model/tunrosc.v), the LEF and Liberty views that an SoC flow
 places it from, an xschem symbol with an example bench, and the production
 trim search (rtl/trim_search.sv), which finds the code nearest 10 MHz against
-the 156.25 MHz reference clock and, with track high, keeps it there as the
-temperature drifts. rtl/tunrosc_cal.sv places the oscillator macro from its own
+the 156.25 MHz reference clock and, with track high, steps the code toward
+10 MHz whenever the temperature's drift takes the part out of its dead band. A
+part whose drift carries 10 MHz past code 0 or 31 stays on that end code and
+drifts as at fixed trim. rtl/tunrosc_cal.sv places the oscillator macro from its own
 views beside that search, and both go through the stock OpenROAD flow for
 sky130hd. The search has also run in Icarus inside ngspice against the extracted
 oscillator (d_cosim). doc/datasheet.md has an Integration section with the pins,

@@ -104,11 +104,17 @@ largest step is usually a carry. The lengths therefore make bits 0 to 2 about
 evens the worst die's steps (doc/failures.md has the sweeps).
 
 The span f(0)/f(31) is about 1.43, which is what the range ends need where a
-production trim runs, at 1.8 V and 27 C. There the slowest code 0 is at
-ss_cold and the fastest code 31 is with ss transistors and low resistors, a
-crossing that no corner holds, whose span is the smallest because slow
-transistors make the inverters a larger share of the period. The ends sit
-1 % inside their bounds at both.
+production trim runs, at 1.8 V and 27 C. Of tt, ss and ff transistors with
+their own passive corners and the crossings that were run (ss with low
+resistors and capacitors, ff with high ones, and sf and fs with typical
+passives), the slowest code 0 is at ss_cold and the fastest code 31 is with ss
+transistors and low resistors, a crossing that no corner holds, whose span is
+the smallest because slow transistors make the inverters a larger share of the
+period. The ends sit 1 % inside their bounds at both. The frequency does not
+rise steadily with transistor speed, so these pairs do not bound the others.
+With sf transistors and high resistors and capacitors, code 0 is slower than at
+ss_cold and falls under the 10.1 MHz bound, so such a die may not reach
+10 MHz.
 
 The steps and trim benches of the full sign-off run give, at 1.8 V and 27 C on
 the extracted layout:
@@ -146,7 +152,7 @@ past 2 % with mismatch. No mismatch run was made at the crossings of this
 design; on the first centring (revision 02035ab), with a slightly narrower
 span, the ff and high-resistor crossing stepped up to 2.01 % on 2 of its 20
 samples while every sample still trimmed to within 0.73 %. doc/crossings.md has
-every crossing, and at 1.62 V and 105 C, where no trim is made, code 0 of ff
+the four crossings that were run, and at 1.62 V and 105 C, where no trim is made, code 0 of ff
 transistors with high resistors runs at 9.88 MHz.
 
 ![Frequency against trim code](figures/frequency_code.png)
@@ -298,8 +304,11 @@ stored code every TRACK_INTERVAL reference cycles (65,536 by default, 419 us).
 A count within the dead band of 42 counts (1.05 %) leaves the code alone.
 Otherwise the neighbour toward 10 MHz is measured too and the nearer of the two
 is kept, so a part stays within the band, one count and one interval's drift
-while the temperature moves, and at constant temperature it never drives a
-trial code on TRIM. A start or load aborts a tracking measurement, and a
+while the temperature moves, as long as a code nearer 10 MHz lies inside the
+trim range. A part whose drift carries 10 MHz past code 0 or 31, as a slow part
+trimmed near code 0 does when hot, stays on that end code and drifts as at
+fixed trim. At constant temperature tracking never drives a trial code on
+TRIM. A start or load aborts a tracking measurement, and a
 stopped clock ends it with error raised and the stored code kept.
 
 The logic bench (Icarus, `make logic`) runs 45 searches with the search
@@ -791,4 +800,6 @@ a layout change.
 
 signoff/pending is empty, and every row of the three configurations is met on
 the extracted layout, the schematic or the model as marked. The plan's wiring
-budgets that are missed are listed under Layout with their causes.
+budgets that are missed are listed under Layout with their causes. Trim names
+one pair of transistor and passive corners, outside those that were run, at
+which a die may not reach 10 MHz.

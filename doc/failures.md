@@ -584,9 +584,9 @@ bench there at the crossings too. With ss transistors and low resistors at
 so such a die could not be trimmed, and the trim error reached 2.41 % on one
 sample. The same runs (revision 02035ab) showed the largest carry step of the
 ff and high-resistor crossing at up to 2.01 % on 2 of its 20 samples, whose
-trim errors stayed within 0.73 %. The old span of 1.50 had covered it (about 9.8 MHz). At 1.8 V and 27 C
-the slowest code 0 is at ss_cold and the fastest code 31 with ss transistors
-and low resistors, whose span is the smallest (1.34) because slow transistors
+trim errors stayed within 0.73 %. The old span of 1.50 had covered it (about 9.8 MHz). At 1.8 V and 27 C,
+of the corners and crossings run, the slowest code 0 is at ss_cold and the
+fastest code 31 with ss transistors and low resistors, whose span is the smallest (1.34) because slow transistors
 make the inverters a larger share of the period.
 
 R_c alone could not fix it: each percent of R_c lowered f(31) there by 0.57 %

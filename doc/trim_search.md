@@ -60,7 +60,7 @@ At 10 MHz a trial takes about 26.4 us, so a search takes 132 to 159 us. The tria
 
 A search trims the part at one supply and temperature, and the frequency then drifts with both (8.6 % over the full range in the drift row). With track high, the block keeps the stored code near 10 MHz while the reference clock runs. TRACK_INTERVAL reference cycles after the last tracking measurement, it measures one window at the stored code. When the count is within DEAD_BAND of TARGET nothing else happens. Otherwise it measures the neighbour toward 10 MHz (the next code up when the count is below TARGET) and keeps whichever of the two is nearer, with the same cross-multiplied comparison as the last step of a search. A tie keeps the stored code. The neighbour is driven on trim for its own window only, so a trial code appears on TRIM only when the stored code has left the band.
 
-The band is what keeps a part at constant temperature still. After a search the error is at most half the local step, which is at most 1 % (40 counts) under the 2 % step limit. With 2 counts for the count's own quantisation the default band of 42 counts holds every such part, so it never drives a trial code. A band of half a measured step would not, because a part stepping 1.96 % with 10 MHz mid-step sits 39 counts off at both codes. So DEAD_BAND must be at least TARGET / 100 + 2, and elaboration stops on a smaller value. A part that drifts leaves the band and moves one code, and its frequency stays within the band, one count and one interval's drift. On a part whose step is wider than twice the band, the neighbour measurement is what stops a hop back and forth, because the neighbour is no nearer.
+The band is what keeps a part at constant temperature still. After a search the error is at most half the local step, which is at most 1 % (40 counts) under the 2 % step limit. With 2 counts for the count's own quantisation the default band of 42 counts holds every such part, so it never drives a trial code. A band of half a measured step would not, because a part stepping 1.96 % with 10 MHz mid-step sits 39 counts off at both codes. So DEAD_BAND must be at least TARGET / 100 + 2, and elaboration stops on a smaller value. A part that drifts leaves the band and moves one code, and its frequency stays within the band, one count and one interval's drift, as long as a code nearer 10 MHz lies inside the trim range. A part whose drift carries 10 MHz past code 0 or 31, as a slow part trimmed near code 0 does when hot, stays on that end code and drifts as at fixed trim. On a part whose step is wider than twice the band, the neighbour measurement is what stops a hop back and forth, because the neighbour is no nearer.
 
 For example, the recorded tt table of the tracking testbench is trimmed at 27 C to code 12, which counts 4007. The part slows by about 0.05 % a degree as it warms, so after about 15 C the count passes 4042. Code 11, one step of 1.2 % faster, is then measured at about 3993 counts and stored.
 
