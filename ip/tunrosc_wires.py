@@ -17,6 +17,10 @@ EXTRACTED = "build/extracted/tunrosc.spice"
 INSTANCE = "xdut"
 
 
+def schematic():
+    return "\n".join((ROOT / "ip" / f"{cell}.spice").read_text() for cell in CELLS)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--extracted", type=Path, default=ROOT / EXTRACTED,
@@ -25,9 +29,7 @@ def main():
     args = parser.parse_args()
 
     try:
-        schematic = "\n".join((ROOT / "ip" / f"{cell}.spice").read_text() for cell in CELLS)
-        extracted = args.extracted.read_text()
-        loads = wire_loads(schematic, extracted, "tunrosc")
+        loads = wire_loads(schematic(), args.extracted.read_text(), "tunrosc")
     except (OSError, MeasurementError) as error:
         sys.exit(f"tunrosc_wires: {error}")
     args.output.write_text(netlist(loads, INSTANCE, "the extracted layout"))

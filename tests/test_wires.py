@@ -9,16 +9,12 @@ from tunrosc.wires import flatten, net_map, netlist, unresolved, wire_loads
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
-CELLS = ["tunrosc", "tunrosc_gate", "tunrosc_stage", "tunrosc_trim", "tunrosc_bit", "tunrosc_buffer",
-         "tunrosc_sharpen"]
+sys.path.insert(0, str(ROOT / "ip"))
+from tunrosc_wires import schematic as ip_schematic  # noqa: E402
 
 
 def case(name):
     return (CASES / name).read_text()
-
-
-def ip_schematic():
-    return "\n".join((ROOT / "ip" / f"{cell}.spice").read_text() for cell in CELLS)
 
 
 def test_flatten_names_inner_nets_by_instance():

@@ -46,7 +46,7 @@ def flatten(text, top):
     for line in text.splitlines():
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt":
-            cells[words[1].lower()] = subcircuit_ports(text, words[1])
+            cells[words[1].lower()] = [word.lower() for word in words[2:] if "=" not in word]
 
     leaves, nets = [], []
 
@@ -187,13 +187,12 @@ def netlist(loads, instance, source):
     ]
     groups = {}
     for net, value in loads.items():
-        owner = net.rsplit(".", 1)[0] if "." in net else "tunrosc"
-        groups.setdefault(owner, []).append((net, round(value * 1e15, 1)))
+        femtofarads = round(value * 1e15, 1)
+        if femtofarads > 0:
+            owner = net.rsplit(".", 1)[0] if "." in net else "tunrosc"
+            groups.setdefault(owner, []).append(f"cw_{net.replace('.', '_')} {instance}.{net} 0 {femtofarads:.1f}f")
     for owner, members in groups.items():
-        lines.append(f"* {owner}")
-        lines += [f"cw_{net.replace('.', '_')} {instance}.{net} 0 {value:.1f}f"
-                  for net, value in members if value > 0]
-        lines.append("")
+        lines += [f"* {owner}", *members, ""]
     return "\n".join(lines)
 
 
